@@ -1,0 +1,147 @@
+# Layout primitives
+
+from advota import template
+from advota.rules import RULES
+
+snap = template.snap
+
+
+def half(value):
+    return value / 2.0
+
+
+def cut(cell, layer_name, x, y, size):
+    h = half(size)
+    return cell.rect(layer_name, x - h, y - h, x + h, y + h)
+
+
+def contact(cell, x, y, metal=True, endcap="y"):
+    """One Cont cut centred on (x, y), with its Metal1 pad."""
+    size = RULES["Cnt.a"]
+    cut(cell, "Cont", x, y, size)
+    if metal:
+        side = RULES["M1.c"]
+        cap = RULES["M1.c1"]
+        dx, dy = (side, cap) if endcap == "y" else (cap, side)
+        cell.rect("Metal1", x - half(size) - dx, y - half(size) - dy, x + half(size) + dx, y + half(size) + dy)
+
+
+def poly_contact(cell, x, y, endcap="x"):
+    """A Cont on a GatPoly landing pad, with its Metal1 pad."""
+    size = RULES["Cnt.a"]
+    enclosure = RULES["Cnt.d"]
+    h = half(size) + enclosure
+    cell.rect("GatPoly", x - h, y - h, x + h, y + h)
+    contact(cell, x, y, endcap=endcap)
+
+
+def via1(cell, x, y, below="x", above="y"):
+    """One Via1 cut with Metal1 and Metal2 pads; the endcap of each pad lies along the given axis."""
+    size = RULES["V1.a"]
+    _stack(cell, "Via1", x, y, size, ("Metal1", RULES["V1.c"], RULES["V1.c1"], below),
+           ("Metal2", RULES["M2.c"], RULES["M2.c1"], above))
+
+
+def via2(cell, x, y, below="y", above="x"):
+    """One Via2 cut with Metal2 and Metal3 pads."""
+    size = RULES["V2.a"]
+    _stack(cell, "Via2", x, y, size, ("Metal2", RULES["V2.c"], RULES["V2.c1"], below),
+           ("Metal3", RULES["M3.c"], RULES["M3.c1"], above))
+
+
+def _stack(cell, cut_layer, x, y, size, *pads):
+    cut(cell, cut_layer, x, y, size)
+    for layer_name, side, cap, axis in pads:
+        dx, dy = (cap, side) if axis == "x" else (side, cap)
+        h = half(size)
+        cell.rect(layer_name, x - h - dx, y - h - dy, x + h + dx, y + h + dy)
+
+
+def wire(cell, layer_name, points, width=None):
+    """A Manhattan path of rectangles, square-ended by half its width."""
+    width = width or RULES["M1.a" if layer_name == "Metal1" else "M2.a"]
+    h = half(width)
+    for (x0, y0), (x1, y1) in zip(points, points[1:]):
+        if x0 != x1 and y0 != y1:
+            raise ValueError(f"wire on {layer_name} from {(x0, y0)} to {(x1, y1)} is not Manhattan")
+        cell.rect(layer_name, min(x0, x1) - h, min(y0, y1) - h, max(x0, x1) + h, max(y0, y1) + h)
+
+
+def gate(cell, x, y0, y1):
+    """A straight GatPoly gate of minimum length from y0 to y1."""
+    h = half(RULES["Gat.a"])
+    cell.rect("GatPoly", x - h, y0, x + h, y1)
+
+
+def mos(cell, kind, left, right, bottom, top, gates, nets, contacts=()):
+    """One Activ strip from left to right with straight gates across it and contacts on its diffusion.
+
+    gates lists (x, gate net) of each finger, nets gives the net of each diffusion piece from left to
+    right, one more than the gates, and contacts lists the (x, y) centre of each diffusion contact.
+    Each piece goes in the sidecar. pMOS strips are covered by the template's pSD band.
+    """
+    if kind not in ("nmos", "pmos"):
+        raise ValueError(f"unknown device kind {kind}")
+    if len(nets) != len(gates) + 1:
+        raise ValueError(f"{kind} strip at x={left} has {len(gates)} gates and {len(nets)} diffusion nets")
+    side = kind[0]
+
+    # draw the diffusion and channel pieces
+    half_gate = half(RULES["Gat.a"])
+    edges = [left]
+    for x, _ in gates:
+        edges += [x - half_gate, x + half_gate]
+    edges.append(right)
+    for index, (x0, x1) in enumerate(zip(edges, edges[1:])):
+        if x1 - x0 <= 0:
+            raise ValueError(f"{kind} strip at x={left}: gates overlap or leave the strip")
+        if index % 2:
+            box = cell.rect("Activ", x0, bottom, x1, top)
+            cell.activ.append({"net": None, "gate": gates[index // 2][1], "side": side, "rect": list(box)})
+        else:
+            cell.activ_rect(nets[index // 2], x0, bottom, x1, top)
+            cell.activ[-1]["side"] = side
+
+    # draw the gates and contacts
+    for x, _ in gates:
+        gate(cell, x, bottom - RULES["Gat.c"], top + RULES["Gat.c"])
+    for x, y in contacts:
+        contact(cell, x, y)
+
+
+def tap_strip(cell, kind, x0, x1, y, net):
+    """An ntap or ptap strip on a rail's centre line, contacted on the rail contact grid."""
+    size = RULES["Cnt.a"]
+    enclosure = RULES["Cnt.c"]
+    h = half(size) + enclosure
+    cell.activ_rect(net, x0, y - h, x1, y + h)
+    if kind == "ptap":
+        reach = template.TAP_PSD_REACH
+        cell.rect("pSD", x0 - template.PSD_SIDE_OVERHANG, y - reach, x1 + template.PSD_SIDE_OVERHANG, y + reach)
+    for left in template.rail_contact_xs(cell.width, size):
+        if left - enclosure >= x0 - 1e-9 and left + size + enclosure <= x1 + 1e-9:
+            cut(cell, "Cont", left + half(size), y, size)
+
+
+def ntap(cell, x0, x1, net="VDD"):
+    tap_strip(cell, "ntap", x0, x1, template.VDD_RAIL_Y, net)
+
+
+def ptap(cell, x0, x1, net="VSS"):
+    tap_strip(cell, "ptap", x0, x1, template.VSS_RAIL_Y, net)
+
+
+def rails(cell):
+    """VDD and VSS rails across the cell, marked as pins."""
+    h = half(template.RAIL_WIDTH)
+    for name, y, use in (("VSS", template.VSS_RAIL_Y, "GROUND"), ("VDD", template.VDD_RAIL_Y, "POWER")):
+        box = cell.rect("Metal1", 0, y - h, cell.width, y + h)
+        cell.pin(name, "INOUT", "Metal1", box, use=use)
+
+
+def wells(cell):
+    """NWell and pSD of the template's PMOS band."""
+    side = template.NWELL_SIDE_OVERHANG
+    cell.rect("NWell", -side, template.NWELL_BOTTOM, cell.width + side, template.nwell_top())
+    side = template.PSD_SIDE_OVERHANG
+    cell.rect("pSD", -side, template.PSD_BOTTOM, cell.width + side, template.PSD_TOP)

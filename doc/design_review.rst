@@ -1,0 +1,86 @@
+Design review findings
+======================
+
+The Advota architecture was reviewed before any cell was drawn. The findings of that review ("Design review of the architecture", sections R1 to R8) were each shown with a failing case, and the architecture was changed to remove them. A second review of the changed architecture found four further cases, entered below as C1 to C4, whose severities are the project's own grading. This page holds the project's own record of every finding: the failing case, its severity, the fix as built or planned, and the test or run that covers it.
+
+Where the covering part is not built yet, the last column names its row in ``signoff/pending``. A pending row stays in that file until its item passes, and ``signoff run signoff/advota.toml`` ends with ``SIGNOFF OPEN`` rather than ``SIGNOFF PASS`` while any row that it judges remains.
+
+Status
+------
+
+The slice template, the primitives, the tap cell ``adv_tap_1``, the XOR-MUX voter ``adv_xmv_1``, the LEF view and the pin access check are built. The rule table generator and its tests are being written now, as are the tests and benches of ``adv_xmv_1``.
+
+The following parts are not built yet, so the fixes that live in them are planned and not yet tested: the characteriser and every Liberty file, the C-element ``adv_celem_1``, the DMV ``adv_dmv_1``, the flip-flop ``adv_dfrq_1``, the TMR slice ``adv_tmr_1``, the SET campaign, the assembler and channel router, the ring oscillators, the shift chain, the routed block and the test chip.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - A strike on the output of one DMV copy pushes charge through its conducting transmission gate onto a shared input net, and with a flip-flop-sized driver the other copy follows (about 65 fC at the slow corner).
+     - high
+     - Planned. The SET campaign drives A, B and C through the extracted output stage of ``adv_dfrq_1`` and 5 fF of wire, and that stage is sized until 100 fC holds at both corners. In ``adv_tmr_1`` each flip-flop has one output driver for each voter copy, so the copies share no net but Y and the supplies.
+     - ``unbuilt:study:set_campaign``, ``unbuilt:cell:adv_dfrq_1``, ``unbuilt:cell:adv_tmr_1``
+   * - R2
+     - A tap every 24 sites leaves 23 free sites, too few for the flip-flop, the DMV and the TMR slice, and detailed placement of a 96-site cell failed (DPL-0036).
+     - high
+     - Built in the template. Taps stand every 48 sites (23.04 um), which keeps every device within 12 um of a tap against 20 um in LU.b. A tapless cell is at most 46 sites wide. The DMV and the TMR slice carry their own tap columns on the 48-site grid, and the block's tap script places them first as fixed instances.
+     - ``tests/test_template_doc.py`` with ``TAP_PITCH_SITES = 48`` and ``TAPLESS_MAX_SITES = 46``. The tap script is ``unbuilt:block:routed``.
+   * - R3
+     - With the multiplexer passing A while the select is low, a ring of XOR-MUX voters chains transmission gates back to its one inverter, and the ring fell 28 % to 70 % short of its Liberty sum.
+     - high
+     - Built. The multiplexer of ``adv_xmv_1`` passes B while S = A xor B is low. The function is unchanged, because S is low only when A equals B (equation (1) in section 3.1 of "An SET hardened dual-modular majority voter circuit for TMR system"), and the cell keeps 12 transistors.
+     - ``tests/test_xmv.py`` simulates the hand-written CDL of ``adv_xmv_1`` in ngspice, sees B passed while S is low and counts 12 transistors. The ring is ``advota:spec:ring_xmv_period``.
+   * - R4
+     - Liberty keeps the slower of the side states (B, C) = (0, 1) and (1, 0), but a ring runs in one of them, which put a 10 % error on the DMV ring before any modelling error.
+     - medium
+     - Planned. The voters' Liberty carries conditional arcs for each side state (when "!B&C" and "B&!C") beside the unconditional arc, and the ring prediction uses the arc that matches the tie-off.
+     - ``unbuilt:view:liberty``, ``advota:spec:ring_xmv_period``
+   * - R5
+     - Characterisation at one table point a run needs about 11,900 ngspice runs over two corners, about 59 minutes on 2 cores against a CI limit of 60 minutes in all.
+     - high
+     - Partly built. Each stage of CI prints its time. Every table point of an arc goes into one deck as its own copy of the cell, and constraints use a secant search with a fixed count of iterations on 4 by 4 tables.
+     - ``.ci/run`` prints each stage's time. Batching is part of ``unbuilt:view:liberty``.
+   * - R6
+     - The deck's JSON keys do not map one to one onto rule names (NW_a1 is used by no rule, Metal2 to Metal5 and Via2 to Via4 sit under Mn_a and Vn_c, and parameters such as M1_e_cr are mixed in), so a rename never yields M2.a or V2.c.
+     - medium
+     - Being built. ``tools/rules_from_deck.py`` takes the names from the deck's own references to its rule values and expands the generic keys for each metal and via as the deck does. A name that the deck uses and the JSON lacks is an error.
+     - ``tests/test_rules.py``: regeneration against the committed table, M2.a, V2.c, missing and garbled JSON
+   * - R7
+     - The 192 flip-flops of the shift chain put 0.50 pF on CLK and 0.91 pF on RESET_B plus wire, past the 0.512 pF max_capacitance of ``sg13g2_IOPadIn`` at the slow corner, and no planned check judges timing.
+     - medium
+     - Planned. CLK and RESET_B are driven through trees of ``adv_buf_2`` (one buffer for each 8 slices) that are part of the chain's CDL. OpenSTA times the chain with its extracted parasitics at the slow corner for slew, capacitance, setup and hold.
+     - ``unbuilt:structure:shift_chain``, ``unbuilt:study:shift_chain_timing``
+   * - R8
+     - With 10 of the 50 routed slices failing, every miss is a pending row, so the run ends ``SIGNOFF OPEN`` with exit status 0 and CI passes.
+     - medium
+     - Planned. After the sign-off run, the study script reads its ``report.json``, counts the slices whose DRC and LVS both passed, prints the misses and exits non-zero below 48 of 50. Its tests cover 47 and 48 clean slices and a missing or garbled report.
+     - ``unbuilt:study:router_fifty``
+   * - C1
+     - With A = B = C = 1, both DMV copies pass B while S is low, so an upset on input B alone disturbs both C-element inputs for a few gate delays and Y glitches.
+     - high
+     - Planned. One voter copy takes A and B swapped. S = A xor B is symmetric, so that copy passes A while S is low, and no change of a single input disturbs both copies. A bench flips each input alone from 000 and from 111 and allows no output crossing.
+     - ``unbuilt:cell:adv_dmv_1``, ``unbuilt:study:single_input_change``
+   * - C2
+     - Setup and hold of the TMR slice measured at the voted Q hide a flip-flop that missed the data, because the other two outvote it.
+     - high
+     - Planned. The constraint searches of ``adv_tmr_1`` watch each of the three flip-flops and publish the worst limit.
+     - ``unbuilt:study:tmr_constraints``
+   * - C3
+     - Liberty of ``adv_xmv_1`` measured with ideal sources on B and C hides that the drivers of B and C charge the load on Y through the transmission gate, so net C dips and Y is slower than its table.
+     - medium
+     - Planned. Y gets a small max_capacitance in Liberty, and the cell is characterised with B and C driven by a stated restoring gate.
+     - ``benches/xmv_output_load.sp``, run by ``tests/test_xmv.py``, and ``unbuilt:study:xmv_output_load``
+   * - C4
+     - Only the two voter cores are kept apart, so one particle can flip two of the slice's flip-flops or both C-element input inverters (N2 and N3).
+     - high
+     - Planned. The voter copies and the C-element are placed between the flip-flops, and each of the N2 and N3 inverters sits inside its own copy's taps. The least N2-to-N3 and flip-flop-to-flip-flop diffusion distances are reported against a stated minimum.
+     - ``unbuilt:cell:adv_dmv_1``, ``unbuilt:cell:adv_tmr_1``
