@@ -24,6 +24,8 @@ DEFINITION = re.compile(r"^\s*def\s+([\w.?!]+)\s*\(([^)]*)\)")
 LOOP_HEADER = re.compile(r"([a-z_]\w*)(?:\.zip\(([\w\s,]*)\))?\.(each|each_with_index)\s*$")
 VALUE_REFERENCE = re.compile(r"drc_rules\[\s*(?:'([^']*)'|\"([^\"]*)\")\s*\]")
 IDENTIFIER = re.compile(r"(?<![\w.:@$])([a-z_]\w*)\b(?!\s*:[^:])")
+STATED_RULE = re.compile(r"\.output\(\s*\"([^\"]+)\"\s*,\s*\"[^\"]*=\s*([0-9]+(?:\.[0-9]+)?)\s*\"\s*\)")
+GENERIC_LAYER = re.compile(r"^([MV])([2-5])\.")
 PER_LAYER_SUFFIX = re.compile(r"_#\{[^}]*\}$")
 INTERPOLATION = re.compile(r"#\{[^}]*\}")
 
@@ -532,6 +534,28 @@ def read_statements(text, label):
     return outputs, referenced
 
 
+def stated_rules(path, label):
+    """Rules whose value the deck writes into its own message, "... = 0.18", instead of reading drc_rules."""
+    try:
+        text = path.read_text(encoding="utf-8", errors="replace")
+    except OSError as error:
+        raise DeckError(f"cannot read deck file {path}: {error}") from None
+    found = {}
+    for match in STATED_RULE.finditer(text):
+        line = text.count("\n", 0, match.start()) + 1
+        found.setdefault(match.group(1), (float(match.group(2)), f"{label} line {line}"))
+    return found
+
+
+def stated_keys(name):
+    """The JSON keys that would hold a stated rule's value: its own spelling, then the deck's generic Mn/Vn form."""
+    keys = [name.replace(".", "_")]
+    generic = GENERIC_LAYER.match(name)
+    if generic:
+        keys.append(generic.group(1) + "n_" + name[generic.end():].replace(".", "_"))
+    return keys
+
+
 def deck_files(drc_folder, deck_folder):
     top = sorted(drc_folder.glob("*.drc"))
     nested = sorted(deck_folder.rglob("*.drc"))
@@ -610,11 +634,37 @@ def build(pdk_root):
 
     if not rules:
         raise DeckError(f"no rule in {deck_folder} reads a value from {values_path}")
+
+    disagreeing = {}
+    # Rules that only state their value in the message text, such as Gat.c in the maximal deck.
+    # A stated rule is kept where the JSON holds its key, and the two values must agree.
+    for path in files:
+        label = path.relative_to(drc_folder).as_posix()
+        for name, (stated, place) in sorted(stated_rules(path, label).items()):
+            keys = [key for key in stated_keys(name) if key in values]
+            if not keys:
+                # No JSON key holds it (M2.c1 is one): the deck's own text is the only source.
+                if name not in rules:
+                    rules[name] = (f"stated at {place}", stated)
+                continue
+            key = keys[0]
+            if isinstance(values[key], bool) or not isinstance(values[key], (int, float)):
+                raise DeckError(f"key {key} in {values_path} is not a number: {values[key]!r}")
+            if abs(values[key] - stated) > 1e-9:
+                # The two sources disagree; the table leaves the rule out, so that a drawing asking for it stops.
+                disagreeing[name] = (stated, place, key, values[key])
+                continue
+            if name in rules:
+                if abs(rules[name][1] - stated) > 1e-9:
+                    raise DeckError(f"{place}: rule {name} states {stated}, but the deck reads {rules[name][1]} elsewhere")
+                continue
+            own_keys.add(key)
+            rules[name] = (key, values[key])
     parameters = {key: values[key] for key in referenced if key not in own_keys}
-    return rules, parameters, drc_folder, values_path
+    return rules, parameters, disagreeing, drc_folder, values_path
 
 
-def render(rules, parameters, drc_folder, values_path, pdk_root):
+def render(rules, parameters, disagreeing, drc_folder, values_path, pdk_root):
     def shown(path):
         return "$PDK_ROOT/" + path.relative_to(pdk_root).as_posix()
 
@@ -628,6 +678,11 @@ def render(rules, parameters, drc_folder, values_path, pdk_root):
     lines += [f"    {json.dumps(name)}: {rules[name][1]!r},  # {rules[name][0]}" for name in sorted(rules)]
     lines += ["}", "", "PARAMETERS = {"]
     lines += [f"    {json.dumps(key)}: {parameters[key]!r}," for key in sorted(parameters)]
+    lines += ["}", "", "# Rules whose stated value disagrees with the JSON; left out of RULES.", "DISAGREEING = {"]
+    lines += [
+        f"    {json.dumps(name)}: ({stated!r}, {json.dumps(key)}, {value!r}),  # stated at {place}"
+        for name, (stated, place, key, value) in sorted(disagreeing.items())
+    ]
     lines += ["}", ""]
     return "\n".join(lines)
 
@@ -657,14 +712,14 @@ def main(argv=None):
     pdk_root = Path(options.pdk_root).resolve()
 
     try:
-        rules, parameters, drc_folder, values_path = build(pdk_root)
-        text = render(rules, parameters, drc_folder, values_path, pdk_root)
+        rules, parameters, disagreeing, drc_folder, values_path = build(pdk_root)
+        text = render(rules, parameters, disagreeing, drc_folder, values_path, pdk_root)
         write(options.out, text)
     except DeckError as error:
         print(f"rules_from_deck: error: {error}", file=sys.stderr)
         return 1
 
-    print(f"rules_from_deck: {len(rules)} rules, {len(parameters)} parameters", flush=True)
+    print(f"rules_from_deck: {len(rules)} rules, {len(parameters)} parameters, {len(disagreeing)} left out as disagreeing", flush=True)
     print(f"rules_from_deck: wrote {options.out}", flush=True)
     return 0
 
