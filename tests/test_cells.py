@@ -1,0 +1,258 @@
+# Cell layout tests
+
+import json
+import re
+from pathlib import Path
+
+import gdstk
+import pytest
+
+from advota import build, template
+from advota.layers import LAYERS
+from advota.rules import RULES
+
+REPOSITORY = Path(__file__).resolve().parent.parent
+CDL = REPOSITORY / "cells" / "adv_xmv_1" / "adv_xmv_1.cdl"
+SITES = {"adv_xmv_1": 16, "adv_tap_1": 2}
+PINS = {"adv_xmv_1": {"A", "B", "C", "Y", "VDD", "VSS"}, "adv_tap_1": {"VDD", "VSS"}}
+SUPPLIES = {"VDD", "VSS"}
+NMOS_WIDTH = 0.56
+PMOS_WIDTH = 0.92
+PRECISION = 1e-4
+TOLERANCE = 1e-6
+
+
+@pytest.fixture(scope="module")
+def folder(tmp_path_factory):
+    out = tmp_path_factory.mktemp("gds")
+    assert build.main(["--out", str(out)]) == 0
+    return out
+
+
+class Drawn:
+    """One built cell: its flattened GDS shapes and labels and its sidecar."""
+
+    def __init__(self, folder, name):
+        library = gdstk.read_gds(str(folder / f"{name}.gds"), unit=1e-6)
+        tops = library.top_level()
+        assert [cell.name for cell in tops] == [name]
+        self.cell = tops[0]
+        self.sidecar = json.loads((folder / f"{name}.json").read_text())
+
+    def shapes(self, layer_name):
+        layer, datatype = LAYERS[layer_name]
+        return self.cell.get_polygons(layer=layer, datatype=datatype)
+
+    def labels(self, layer_name):
+        layer, texttype = LAYERS[layer_name]
+        return self.cell.get_labels(layer=layer, texttype=texttype)
+
+
+def box(rect):
+    return gdstk.rectangle(tuple(rect[:2]), tuple(rect[2:]))
+
+
+def area(polygons):
+    return sum(polygon.area() for polygon in polygons)
+
+
+def outside(shapes, cover):
+    """Area of the shapes that the cover leaves bare."""
+    return area(gdstk.boolean(shapes, cover, "not", precision=PRECISION))
+
+
+def overlap(shapes, other):
+    return area(gdstk.boolean(shapes, other, "and", precision=PRECISION))
+
+
+def extent(polygon):
+    (x0, y0), (x1, y1) = polygon.bounding_box()
+    return (x0, y0, x1, y1)
+
+
+def channels(drawn):
+    return [piece for piece in drawn.sidecar["activ"] if piece["net"] is None]
+
+
+def crossings(drawn):
+    """Every piece where GatPoly lies over Activ, as a rectangle."""
+    pieces = gdstk.boolean(drawn.shapes("GatPoly"), drawn.shapes("Activ"), "and", precision=PRECISION)
+    rects = [extent(piece) for piece in pieces]
+    for piece, rect in zip(pieces, rects):
+        assert piece.area() == pytest.approx((rect[2] - rect[0]) * (rect[3] - rect[1]), abs=TOLERANCE), \
+            f"GatPoly over Activ at {rect} is not a rectangle"
+    return sorted(rects)
+
+
+def is_transistor(drawn, rect):
+    """A minimum-length gate that crosses the whole Activ strip with diffusion on both sides."""
+    x0, y0, x1, y1 = rect
+    activ, poly = drawn.shapes("Activ"), drawn.shapes("GatPoly")
+    step = template.GRID
+    sides = [box((x0 - step, y0, x0, y1)), box((x1, y0, x1 + step, y1))]
+    ends = [box((x0, y0 - step, x1, y0)), box((x0, y1, x1, y1 + step))]
+    endcaps = box((x0, y0 - RULES["Gat.c"], x1, y1 + RULES["Gat.c"]))
+    return (abs((x1 - x0) - RULES["Gat.a"]) < TOLERANCE
+            and outside(sides, activ) < TOLERANCE
+            and overlap(ends, activ) < TOLERANCE
+            and outside([endcaps], poly) < TOLERANCE)
+
+
+def device_side(drawn, rect):
+    """n below the NWell and outside pSD, p inside both, None for anything else."""
+    piece = [box(rect)]
+    nwell, psd = drawn.shapes("NWell"), drawn.shapes("pSD")
+    if overlap(piece, nwell) < TOLERANCE and overlap(piece, psd) < TOLERANCE and rect[3] < template.NWELL_BOTTOM:
+        return "n"
+    if outside(piece, nwell) < TOLERANCE and outside(piece, psd) < TOLERANCE:
+        return "p"
+    return None
+
+
+def micrometres(text):
+    """A CDL length such as 560.00n in micrometres."""
+    found = re.fullmatch(r"([0-9.]+)([nu])", text)
+    assert found, f"cannot read the length {text}"
+    return float(found.group(1)) * (1e-3 if found.group(2) == "n" else 1.0)
+
+
+def cdl_devices(path):
+    """Every MOS line of the CDL as (name, model, parameters, text)."""
+    devices = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words or words[0][0] not in "MmXx":
+            continue
+        model = next(word for word in reversed(words) if "=" not in word)
+        parameters = dict(word.lower().split("=", 1) for word in words if "=" in word)
+        devices.append((words[0], model, parameters, line))
+    return devices
+
+
+@pytest.mark.parametrize("name", list(SITES))
+def test_sidecar_activ_is_drawn(folder, name):
+    drawn = Drawn(folder, name)
+    activ = drawn.shapes("Activ")
+    pieces = drawn.sidecar["activ"]
+    print(f"{name}: {len(pieces)} sidecar Activ pieces, {len(activ)} Activ shapes")
+    assert pieces and activ
+
+    # Check each listed rectangle lies on drawn Activ
+    for piece in pieces:
+        bare = outside([box(piece["rect"])], activ)
+        assert bare < TOLERANCE, f"{name}: sidecar Activ {piece} is not drawn ({bare:.6f} um2 bare)"
+
+    # Check the list covers every drawn Activ
+    missed = gdstk.boolean(activ, [box(piece["rect"]) for piece in pieces], "not", precision=PRECISION)
+    assert area(missed) < TOLERANCE, f"{name}: Activ not in the sidecar at {[extent(p) for p in missed]}"
+
+
+@pytest.mark.parametrize("name", list(SITES))
+def test_outline(folder, name):
+    drawn = Drawn(folder, name)
+    sidecar = drawn.sidecar
+    print(f"{name}: {sidecar['sites']} sites, {sidecar['width']} x {sidecar['height']} um")
+
+    # Check the sidecar size
+    assert sidecar["sites"] == SITES[name]
+    assert sidecar["width"] == pytest.approx(SITES[name] * 0.48, abs=TOLERANCE)
+    assert sidecar["height"] == pytest.approx(3.78, abs=TOLERANCE)
+
+    # Check the drawn boundary
+    boundary = drawn.shapes("prBoundary")
+    assert len(boundary) == 1
+    assert extent(boundary[0]) == pytest.approx((0, 0, sidecar["width"], sidecar["height"]), abs=TOLERANCE)
+
+
+def test_every_gate_crossing_is_a_transistor(folder):
+    drawn = Drawn(folder, "adv_xmv_1")
+    found = crossings(drawn)
+    listed = sorted(tuple(piece["rect"]) for piece in channels(drawn))
+    print(f"adv_xmv_1: {len(found)} GatPoly crossings of Activ, {len(listed)} sidecar channels")
+
+    # Match the crossings to the sidecar channels
+    assert len(found) == len(listed)
+    for rect, channel in zip(found, listed):
+        assert rect == pytest.approx(channel, abs=TOLERANCE), f"crossing {rect} differs from channel {channel}"
+
+    # Check each crossing is a device
+    sides = []
+    for rect in found:
+        assert is_transistor(drawn, rect), f"GatPoly over Activ at {rect} is not a transistor"
+        side = device_side(drawn, rect)
+        assert side is not None, f"transistor at {rect} is neither NMOS below the NWell nor PMOS inside it"
+        sides.append(side)
+    print(f"adv_xmv_1: {sides.count('n')} NMOS, {sides.count('p')} PMOS")
+    assert len(found) == 12
+    assert sides.count("n") == 6
+    assert sides.count("p") == 6
+
+    # Check the sidecar sides agree
+    for rect, side in zip(found, sides):
+        channel = next(piece for piece in channels(drawn) if tuple(piece["rect"]) == pytest.approx(rect))
+        assert channel["side"] == side
+
+
+@pytest.mark.parametrize("name", list(SITES))
+def test_pins(folder, name):
+    drawn = Drawn(folder, name)
+    pins = {pin["name"]: pin for pin in drawn.sidecar["pins"]}
+    print(f"{name}: pins {sorted(pins)}")
+    assert len(pins) == len(drawn.sidecar["pins"])
+    assert set(pins) == PINS[name]
+
+    # Check each pin shape, label and metal
+    for pin_name, pin in pins.items():
+        layer_name = "Metal1" if pin_name in SUPPLIES else "Metal2"
+        assert pin["layer"] == layer_name, f"{name}: pin {pin_name} is on {pin['layer']}"
+        rect = tuple(pin["rect"])
+        shapes = [extent(shape) for shape in drawn.shapes(layer_name + ".pin")]
+        assert any(shape == pytest.approx(rect, abs=TOLERANCE) for shape in shapes), \
+            f"{name}: no {layer_name}.pin shape at {rect} for {pin_name}"
+        labels = [label.origin for label in drawn.labels(layer_name + ".text") if label.text == pin_name]
+        assert any(rect[0] <= x <= rect[2] and rect[1] <= y <= rect[3] for x, y in labels), \
+            f"{name}: no {layer_name}.text label {pin_name} on its pin"
+        assert outside([box(rect)], drawn.shapes(layer_name)) < TOLERANCE, \
+            f"{name}: pin {pin_name} is not on drawn {layer_name}"
+
+
+def test_tap_has_no_gates(folder):
+    drawn = Drawn(folder, "adv_tap_1")
+    print(f"adv_tap_1: {len(drawn.shapes('GatPoly'))} GatPoly shapes")
+    assert drawn.shapes("GatPoly") == []
+    assert channels(drawn) == []
+
+
+def test_schematic_devices():
+    devices = cdl_devices(CDL)
+    print(f"{CDL.name}: {len(devices)} MOS lines")
+
+    # Check the models and sizes
+    assert len(devices) == 12
+    models = [model for _, model, _, _ in devices]
+    assert models.count("sg13_lv_nmos") == 6
+    assert models.count("sg13_lv_pmos") == 6
+    for _, model, parameters, line in devices:
+        width = "560.00n" if model == "sg13_lv_nmos" else "920.00n"
+        assert parameters.get("w") == width, line
+        assert parameters.get("l") == "130.00n", line
+        assert "m" not in parameters, line
+
+
+def test_schematic_matches_drawn_widths(folder):
+    drawn = Drawn(folder, "adv_xmv_1")
+
+    # Collect the drawn channel sizes
+    drawn_widths, drawn_lengths = {"n": set(), "p": set()}, set()
+    for piece in channels(drawn):
+        x0, y0, x1, y1 = piece["rect"]
+        drawn_widths[piece["side"]].add(round(y1 - y0, 4))
+        drawn_lengths.add(round(x1 - x0, 4))
+    print(f"drawn widths {drawn_widths}, lengths {drawn_lengths}")
+    assert drawn_widths == {"n": {NMOS_WIDTH}, "p": {PMOS_WIDTH}}
+
+    # Compare with the schematic
+    for _, model, parameters, line in cdl_devices(CDL):
+        side = "n" if model == "sg13_lv_nmos" else "p"
+        assert {round(micrometres(parameters["w"]), 4)} == drawn_widths[side], line
+        assert {round(micrometres(parameters["l"]), 4)} == drawn_lengths, line

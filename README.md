@@ -25,26 +25,38 @@ Note that adv_xmv_1 drives Y through a transmission gate from input B or C, so i
 | IHP SG13G2 PDK | the kit, found as `$PDK_ROOT/ihp-sg13g2` |
 | Python 3.11 | the generators, views, checks and tests |
 
-The Python packages (gdstk, networkx, numpy and pytest) are pinned in `requirements.txt`. Run `make venv` once to create `.venv` from that file. On a fresh machine you can skip this step, because `make` and `make test` create the environment themselves.
+The Python packages (gdstk, networkx, numpy and pytest) are pinned in `requirements.txt`. `make` and `make test` create the virtual environment `.venv` from that file on their first run, so a fresh machine needs no other set-up step. `make venv` does only this step.
 
 ## Building and testing
 
-Run `make` to build the library and sign it off. It writes the GDS of every cell into `build/gds`, writes `lef/advota.lef`, runs the pin access check (`python -m advota.checks.access`), extracts the cells (`signoff extract`) and runs `signoff run signoff/advota.toml`.
+Run `make` to build the library and sign it off. The stages run in this order, and each prints its wall time.
+
+| stage | what it does |
+| --- | --- |
+| venv | creates `.venv` from `requirements.txt` |
+| rules | regenerates the rule table from the kit's KLayout deck and compares it with `advota/rules.py` |
+| gds | draws every cell into `build/gds` (NAME.gds and the sidecar NAME.json) |
+| lef | writes `build/lef/advota.lef` from the GDS |
+| access | runs the pin access check (`python -m advota.checks.access`) on that LEF |
+| extract | runs `signoff extract`, which writes `build/extracted/NAME.spice` |
+| built-tests | runs the tests in `tests/built`, which read the built and extracted cells |
+| signoff | runs `signoff run signoff/advota.toml` |
+
+The committed `lef/advota.lef` is held equal to the rebuilt one by sign-off. After you change a layout, run `make lef-update` and commit the new LEF with the change.
 
 Run `make test` to run the unit tests and then `make`.
 
-Only a last line of `SIGNOFF PASS` means that the library is signed off. A last line of `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason. Every other ending is a failure.
+Only a last line of `SIGNOFF PASS` means that the library is signed off. A last line of `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason, and `make` treats it as a success. Every other ending fails the build.
 
-CI runs `bash .ci/run`. It installs the apt packages that it uses, runs with an empty HOME, calls `make test` and prints `signoff/pending` at the end. You can run the same script on your own machine to reproduce a CI result.
+CI runs `bash .ci/run`. It installs the Debian packages that it uses, checks that `signoff`, ngspice, KLayout, Magic and Netgen are on the PATH, runs `make test` with an empty HOME and prints `signoff/pending` at the end. You can run the same script on your own machine to reproduce a CI result.
 
 ## Repository layout
 
 | path | contents |
 | --- | --- |
 | `advota/` | the Python package: template, rules, primitives, cell generators, views and checks |
-| `cells/NAME/` | one folder for each cell, with its hand-written CDL, its Verilog model and its datasheet |
+| `cells/NAME/` | one folder for each cell, with its hand-written CDL and its Verilog model |
 | `lef/` | the library's LEF |
-| `lib/` | the library's Liberty files |
 | `benches/` | SPICE decks and bench scripts |
 | `signoff/` | sign-off configurations and the pending list |
 | `tests/` | unit tests, with `cases/` for inputs that the project writes, `fixtures/` for files from elsewhere and `faults/` for planted faults |
