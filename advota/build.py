@@ -29,7 +29,11 @@ def main(argv=None):
         except (RouteError, ValueError) as error:
             print(f"build: error: {name}: {error}", file=sys.stderr)
             return 1
-        path = cell.write(arguments.out)
+        try:
+            path = cell.write(arguments.out)
+        except (OSError, TypeError, ValueError) as error:
+            print(f"build: error: {name}: cannot write to {arguments.out}: {error}", file=sys.stderr)
+            return 1
         print(f"build: {path} ({cell.sites} sites, {len(cell.activ)} Activ pieces, "
               f"{time.monotonic() - start:.2f} s)")
     return 0

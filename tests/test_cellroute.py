@@ -65,7 +65,7 @@ def test_two_nets_share_the_grid():
     routed, order = cellroute.route(Grid(SITES), nets)
     print(f"order {order}, {len(routed.edges)} wires, {len(routed.vias)} vias")
 
-    # Check both nets are joined and no node is shared
+    # Check both nets are joined
     for net, groups in nets.items():
         assert connected(routed, net, [node for group in groups for node in group])
     assert set(order) == set(nets)

@@ -61,10 +61,15 @@ class Cell:
         library = gdstk.Library(unit=1e-6, precision=1e-9)
         library.add(self.gds)
         gds_path, json_path = folder / f"{self.name}.gds", folder / f"{self.name}.json"
-        library.write_gds(str(gds_path) + ".part")
-        with open(str(json_path) + ".part", "w") as stream:
-            json.dump(self.sidecar(), stream, indent=1)
-            stream.write("\n")
-        os.replace(str(gds_path) + ".part", gds_path)
-        os.replace(str(json_path) + ".part", json_path)
+        gds_part, json_part = Path(str(gds_path) + ".part"), Path(str(json_path) + ".part")
+        try:
+            library.write_gds(str(gds_part))
+            with open(json_part, "w") as stream:
+                json.dump(self.sidecar(), stream, indent=1)
+                stream.write("\n")
+            os.replace(gds_part, gds_path)
+            os.replace(json_part, json_path)
+        finally:
+            gds_part.unlink(missing_ok=True)
+            json_part.unlink(missing_ok=True)
         return gds_path
