@@ -8,7 +8,7 @@ Where the covering part is not built yet, the last column names its row in ``sig
 Status
 ------
 
-The slice template, the primitives, the tap cell ``adv_tap_1``, the XOR-MUX voter ``adv_xmv_1``, the LEF view and the pin access check are built. The rule table generator and its tests are being written now, as are the tests and benches of ``adv_xmv_1``.
+The rule table, the slice template, the primitives, the tap cell ``adv_tap_1``, the XOR-MUX voter ``adv_xmv_1``, the LEF view and the pin access check are built, and both cells pass drc, lvs, pex, lef, abutment and original in ``signoff run signoff/advota.toml``.
 
 The following parts are not built yet, so the fixes that live in them are planned and not yet tested: the characteriser and every Liberty file, the C-element ``adv_celem_1``, the DMV ``adv_dmv_1``, the flip-flop ``adv_dfrq_1``, the TMR slice ``adv_tmr_1``, the SET campaign, the assembler and channel router, the ring oscillators, the shift chain, the routed block and the test chip.
 
@@ -38,7 +38,7 @@ Findings
      - With the multiplexer passing A while the select is low, a ring of XOR-MUX voters chains transmission gates back to its one inverter, and the ring fell 28 % to 70 % short of its Liberty sum.
      - high
      - Built. The multiplexer of ``adv_xmv_1`` passes B while S = A xor B is low. The function is unchanged, because S is low only when A equals B (equation (1) in section 3.1 of "An SET hardened dual-modular majority voter circuit for TMR system"), and the cell keeps 12 transistors.
-     - ``tests/test_xmv.py`` simulates the hand-written CDL of ``adv_xmv_1`` in ngspice, sees B passed while S is low and counts 12 transistors. The ring is ``advota:spec:ring_xmv_period``.
+     - ``tests/test_xmv_function.py`` simulates the hand-written CDL of ``adv_xmv_1`` in ngspice over all 8 input vectors and shows Y following B's node while A equals B. ``tests/built/test_extracted.py`` counts 12 transistors in the extracted netlist. The ring is ``advota:spec:ring_xmv_period``.
    * - R4
      - Liberty keeps the slower of the side states (B, C) = (0, 1) and (1, 0), but a ring runs in one of them, which put a 10 % error on the DMV ring before any modelling error.
      - medium
@@ -52,7 +52,7 @@ Findings
    * - R6
      - The deck's JSON keys do not map one to one onto rule names (NW_a1 is used by no rule, Metal2 to Metal5 and Via2 to Via4 sit under Mn_a and Vn_c, and parameters such as M1_e_cr are mixed in), so a rename never yields M2.a or V2.c.
      - medium
-     - Being built. ``tools/rules_from_deck.py`` takes the names from the deck's own references to its rule values and expands the generic keys for each metal and via as the deck does. A name that the deck uses and the JSON lacks is an error.
+     - Built. ``tools/rules_from_deck.py`` takes the names from the deck's own references to its rule values and expands the generic keys for each metal and via as the deck does. A name that the deck uses and the JSON lacks is an error. Rules that the maximal deck states only in its message text (Gat.c, M2.c1) are added with the JSON value where a key exists and the stated value otherwise, and the two rules whose stated value disagrees with the JSON (AFil.b, GFil.j) are left out.
      - ``tests/test_rules.py``: regeneration against the committed table, M2.a, V2.c, missing and garbled JSON
    * - R7
      - The 192 flip-flops of the shift chain put 0.50 pF on CLK and 0.91 pF on RESET_B plus wire, past the 0.512 pF max_capacitance of ``sg13g2_IOPadIn`` at the slow corner, and no planned check judges timing.
@@ -77,8 +77,8 @@ Findings
    * - C3
      - Liberty of ``adv_xmv_1`` measured with ideal sources on B and C hides that the drivers of B and C charge the load on Y through the transmission gate, so net C dips and Y is slower than its table.
      - medium
-     - Planned. Y gets a small max_capacitance in Liberty, and the cell is characterised with B and C driven by a stated restoring gate.
-     - ``benches/xmv_output_load.sp``, run by ``tests/test_xmv.py``, and ``unbuilt:study:xmv_output_load``
+     - Still open. The case holds in simulation. On the extracted ``adv_xmv_1`` at mos_tt with 100 fF on Y, C driven through 5 kohm falls to 0.555 V and Y takes 820 ps from A, against 349 ps from an ideal source on C. Driven by an inverter of the kit's inv_1 size, C stays at 0.791 V and Y takes 579 ps. The planned fix is a small max_capacitance on Y in Liberty and characterisation with B and C driven by a stated restoring gate.
+     - ``benches/xmv_output_load.sp``, run by ``tests/built/test_xmv_output_load.py``, which lists the dip below VDD/2 as a miss. Figures from the run in "Output load of adv_xmv_1" (``doc/studies/xmv_output_load.md``). Pending row ``unbuilt:study:xmv_output_load``.
    * - C4
      - Only the two voter cores are kept apart, so one particle can flip two of the slice's flip-flops or both C-element input inverters (N2 and N3).
      - high
