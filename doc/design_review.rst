@@ -78,7 +78,7 @@ Findings
      - Liberty of ``adv_xmv_1`` measured with ideal sources on B and C hides that the drivers of B and C charge the load on Y through the transmission gate, so net C dips and Y is slower than its table.
      - medium
      - Still open. The case holds in simulation. On the extracted ``adv_xmv_1`` at mos_tt with 100 fF on Y, C driven through 5 kohm falls to 0.555 V and Y takes 820 ps from A, against 349 ps from an ideal source on C. Driven by an inverter of the kit's inv_1 size, C stays at 0.791 V and Y takes 579 ps. The planned fix is a small max_capacitance on Y in Liberty and characterisation with B and C driven by a stated restoring gate.
-     - ``benches/xmv_output_load.sp``, run by ``tests/built/test_xmv_output_load.py``, which lists the dip below VDD/2 as a miss. Figures from the run in "Output load of adv_xmv_1" (``doc/studies/xmv_output_load.md``). Pending row ``unbuilt:study:xmv_output_load``.
+     - ``benches/xmv_output_load.sp``, run by ``tests/built/test_xmv_output_load.py``, which lists the dip below VDD/2 as a miss. Figures from the run reported in "Output load of adv_xmv_1", section Results. Pending row ``unbuilt:study:xmv_output_load``.
    * - C4
      - Only the two voter cores are kept apart, so one particle can flip two of the slice's flip-flops or both C-element input inverters (N2 and N3).
      - high
