@@ -2,7 +2,11 @@
 
 SHELL := /bin/bash
 CELLS := adv_xmv_1 adv_tap_1
+KIT_CELLS := sg13g2_inv_1 sg13g2_xor2_1 sg13g2_mux2_1 sg13g2_dfrbp_1
+CORNERS := typ_1p20V_25C slow_1p08V_125C
 CONFIG := signoff/advota.toml
+KIT_CONFIG := signoff/kitref.toml
+KIT_LEF := $$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 BOOT_PYTHON ?= python3
@@ -17,9 +21,10 @@ define stage
 	echo "== $(1) done in $$((tenths / 10)).$$((tenths % 10)) s"
 endef
 
-.PHONY: all venv rules gds lef access extract built-tests signoff test unit-tests lef-update clean
+.PHONY: all venv rules gds lef access extract liberty verilog built-tests signoff kit-extract kit-liberty kitref \
+	test unit-tests views-update clean
 
-all: signoff
+all: signoff kitref
 
 venv: $(VENV)/.installed
 
@@ -36,21 +41,43 @@ gds: rules
 lef: gds
 	$(call stage,lef,$(PYTHON) -m advota.views.lef --gds build/gds --out build/lef/advota.lef $(CELLS))
 
-# copy the rebuilt LEF over the committed one, after a layout change
-lef-update: lef
-	cp build/lef/advota.lef lef/advota.lef
-
 access: lef
 	$(call stage,access,$(PYTHON) -m advota.checks.access --lef build/lef/advota.lef --gds build/gds $(CELLS))
 
 extract: access
 	$(call stage,extract,command -v signoff >/dev/null || { echo "extract: the signoff command is not on PATH" >&2; exit 1; }; signoff extract $(CONFIG) $(CELLS))
 
-built-tests: extract
+liberty: extract
+	$(call stage,liberty,for corner in $(CORNERS); do \
+		$(PYTHON) -m advota.characterise --corner $$corner --library advota --lef build/lef/advota.lef \
+			--out build/lib/advota_$$corner.lib $(CELLS) || exit 1; done)
+
+verilog: liberty
+	$(call stage,verilog,$(PYTHON) -m advota.views.verilog --lib build/lib/advota_typ_1p20V_25C.lib --out build/verilog $(CELLS))
+
+# copy the rebuilt LEF, Liberty and Verilog over the committed ones, after a change to a cell
+views-update: verilog
+	cp build/lef/advota.lef lef/advota.lef
+	mkdir -p lib verilog
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
+
+built-tests: verilog kit-extract
 	$(call stage,built-tests,$(PYTHON) -m pytest -q tests/built)
 
 signoff: built-tests
 	$(call stage,signoff,signoff run $(CONFIG) | tee build/signoff.out; test $${PIPESTATUS[0]} -eq 0 && tail -n 1 build/signoff.out | grep -Eq '^SIGNOFF (PASS|OPEN)')
+
+kit-extract: venv
+	$(call stage,kit-extract,signoff extract $(KIT_CONFIG) $(KIT_CELLS))
+
+kit-liberty: kit-extract
+	$(call stage,kit-liberty,for corner in $(CORNERS); do \
+		$(PYTHON) -m advota.characterise --corner $$corner --library kitref --grid kit_low_load --lef "$(KIT_LEF)" \
+			--out build/kitref/kitref_$$corner.lib $(KIT_CELLS) || exit 1; done)
+
+kitref: kit-liberty
+	$(call stage,kitref,signoff run $(KIT_CONFIG) | tee build/kitref.out; test $${PIPESTATUS[0]} -eq 0 && tail -n 1 build/kitref.out | grep -Eq '^SIGNOFF (PASS|OPEN)')
 
 unit-tests: venv
 	$(call stage,unit-tests,$(PYTHON) -m pytest -q tests --ignore=tests/built)

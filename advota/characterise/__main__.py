@@ -1,0 +1,122 @@
+# Characteriser command line
+
+import argparse
+import os
+import re
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from advota import spice
+from advota.characterise import figures, plan, writer
+from advota.characterise.decks import DeckError
+from advota.characterise.library import CELLS, CORNERS, GRIDS
+
+GENERATOR = "python -m advota.characterise"
+SIZE = re.compile(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", re.MULTILINE)
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+def areas(lef_files):
+    """Cell areas (um2) from the SIZE of each MACRO."""
+    found = {}
+    for path in lef_files:
+        path = Path(os.path.expandvars(str(path)))
+        if not path.is_file():
+            raise CharacteriseError(f"LEF {path} is missing")
+        text = path.read_text()
+        for match in re.finditer(r"^MACRO\s+(\S+)(.*?)^END\s+\1\b", text, re.MULTILINE | re.DOTALL):
+            size = SIZE.search(match.group(2))
+            if not size:
+                raise CharacteriseError(f"LEF {path}: MACRO {match.group(1)} has no SIZE")
+            found[match.group(1)] = round(float(size.group(1)) * float(size.group(2)), 6)
+    return found
+
+
+def run_one(job):
+    cell, deck, folder = job
+    return cell, deck, spice.simulate(folder, deck.name, deck.text, deck.measures)
+
+
+def characterise(names, corner, netlists, lef_files, runs, workers, grid, report=print):
+    sizes = areas(lef_files)
+    jobs, specs = [], {}
+    for cell in names:
+        if cell not in CELLS:
+            raise CharacteriseError(f"no characterisation plan for cell {cell}")
+        if cell not in sizes:
+            raise CharacteriseError(f"cell {cell} is in none of the LEF files {', '.join(map(str, lef_files))}")
+        specs[cell] = CELLS[cell]
+        netlist = Path(netlists) / f"{cell}.spice"
+        try:
+            decks = plan.cell_decks(cell, CELLS[cell], corner, netlist, grid)
+        except DeckError as error:
+            raise CharacteriseError(f"{cell}: {error}") from None
+        jobs += [(cell, deck, Path(runs) / corner.name / cell / deck.name) for deck in decks]
+
+    # run every deck, one ngspice thread each
+    start = time.monotonic()
+    report(f"characterise: {corner.name}: {len(jobs)} ngspice runs on {workers} workers")
+    results = {cell: {} for cell in names}
+    failures = []
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(run_one, job) for job in jobs]
+        for future, (cell, deck, _) in zip(futures, jobs):
+            try:
+                _, _, values = future.result()
+            except spice.SpiceError as error:
+                failures.append(f"{cell}: {error}")
+                continue
+            results[cell][deck.name] = {"deck": deck.name, "group": deck.group, "values": values}
+    report(f"characterise: {corner.name}: {len(jobs)} ngspice runs in {time.monotonic() - start:.1f} s")
+    if failures:
+        raise CharacteriseError("; ".join(failures))
+
+    # read the figures
+    described = []
+    for cell in names:
+        try:
+            described.append(figures.cell_figures(cell, specs[cell], corner, sizes[cell], results[cell], grid))
+        except (KeyError, figures.FigureError) as error:
+            raise CharacteriseError(f"{cell}: cannot read its figures ({error})") from None
+    return described
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=GENERATOR, description="Characterise cells into a Liberty file.")
+    parser.add_argument("--corner", required=True, choices=sorted(CORNERS))
+    parser.add_argument("--library", required=True, help="library name stem; the corner name is appended")
+    parser.add_argument("--netlists", default="build/extracted", help="folder of NAME.spice from signoff extract")
+    parser.add_argument("--lef", action="append", required=True, help="LEF files that give the cell sizes")
+    parser.add_argument("--runs", default="build/characterise", help="folder for the run folders")
+    parser.add_argument("--grid", default="kit", choices=sorted(GRIDS), help="index values of the tables")
+    parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--out", required=True, help="Liberty file to write")
+    parser.add_argument("cells", nargs="+", metavar="CELL")
+    arguments = parser.parse_args(argv)
+    corner = CORNERS[arguments.corner]
+    name = f"{arguments.library}_{corner.name}"
+    out = Path(arguments.out)
+    try:
+        described = characterise(arguments.cells, corner, arguments.netlists, arguments.lef, arguments.runs,
+                                 max(1, arguments.workers), GRIDS[arguments.grid])
+        text = writer.liberty(name, corner, described, f"{GENERATOR} from the netlists of signoff extract",
+                              GRIDS[arguments.grid])
+        out.parent.mkdir(parents=True, exist_ok=True)
+        partial = out.with_name(out.name + ".part")
+        partial.write_text(text)
+        os.replace(partial, out)
+    except (CharacteriseError, OSError) as error:
+        print(f"characterise: error: {error}", file=sys.stderr)
+        print(f"characterise: no Liberty written for {corner.name}", file=sys.stderr)
+        return 1
+    print(f"characterise: wrote {out} ({len(described)} cells)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

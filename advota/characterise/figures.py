@@ -1,0 +1,147 @@
+# Liberty figures from the deck results
+
+from advota.characterise import boolean
+from advota.characterise.library import CAPACITANCE_SLEW_INDEX, Combinational, FlipFlop
+from advota.characterise.plan import FEMTO, NANO, PICO, arc_figures, window
+
+
+class FigureError(Exception):
+    pass
+
+
+def slowest(tables):
+    """Point by point the greatest of equal-sized tables."""
+    if not tables:
+        raise FigureError("no table to take the slowest of")
+    shape(tables)
+    return [[max(table[i][j] for table in tables) for j in range(len(tables[0][0]))] for i in range(len(tables[0]))]
+
+
+def mean(tables):
+    if not tables:
+        raise FigureError("no table to average")
+    shape(tables)
+    return [[sum(table[i][j] for table in tables) / len(tables) for j in range(len(tables[0][0]))] for i in range(len(tables[0]))]
+
+
+def shape(tables):
+    sizes = {(len(table), tuple(len(row) for row in table)) for table in tables}
+    if len(sizes) != 1:
+        raise FigureError(f"tables of different sizes: {sorted(sizes)}")
+
+
+def sense(rises):
+    """Timing sense from the output edges that each input edge gives: {input_edge: output_rises}."""
+    senses = set()
+    for input_edge, output_rises in rises:
+        senses.add("positive_unate" if (input_edge == "rise") == output_rises else "negative_unate")
+    return senses.pop() if len(senses) == 1 else "non_unate"
+
+
+def timing_group(related, when, timing_type, parts):
+    """A timing group from the arc figures it covers: parts are (input_edge, output_rises, figures)."""
+    group = {"related_pin": related, "timing_type": timing_type, "when": when,
+             "timing_sense": sense([(edge, rises) for edge, rises, _ in parts])}
+    rising = [figures for _, rises, figures in parts if rises]
+    falling = [figures for _, rises, figures in parts if not rises]
+    if rising:
+        group["cell_rise"] = slowest([figures["delay"] for figures in rising])
+        group["rise_transition"] = slowest([figures["slew"] for figures in rising])
+        group["rise_power"] = mean([figures["energy"] for figures in rising])
+    if falling:
+        group["cell_fall"] = slowest([figures["delay"] for figures in falling])
+        group["fall_transition"] = slowest([figures["slew"] for figures in falling])
+        group["fall_power"] = mean([figures["energy"] for figures in falling])
+    return group
+
+
+def pin_figures(results, vdd, spec, grid):
+    """Capacitance (pF) of each input and its energy (pJ) with the outputs still."""
+    _, quiet_pins, edge_time, stop = results["group"]
+    start, end = window(edge_time, stop)
+    values = results["values"]
+    pins = {}
+    for pin in spec.inputs:
+        figures = {}
+        for input_edge in ("rise", "fall"):
+            key = f"{pin.lower()}{input_edge[0]}{CAPACITANCE_SLEW_INDEX}"
+            charge = values[f"q{key}"]
+            # the source delivers charge on a rising edge, so its current is negative then
+            delivered = -charge if input_edge == "rise" else charge
+            if delivered <= 0:
+                raise FigureError(f"{results['deck']}: the {input_edge} edge of {pin} takes no charge ({charge:g} C)")
+            figures[f"{input_edge}_capacitance"] = delivered / vdd * PICO
+            if pin in quiet_pins:
+                energies = []
+                for i in range(len(grid.slews)):
+                    key = f"{pin.lower()}{input_edge[0]}{i}"
+                    supplied = -values[f"e{key}"] * vdd * PICO
+                    leakage = -(values[f"la{key}"] + values[f"lb{key}"]) / 2 * vdd * (end - start) / NANO * PICO
+                    energies.append(supplied - leakage)
+                figures[f"{input_edge}_power"] = energies
+        figures["capacitance"] = (figures["rise_capacitance"] + figures["fall_capacitance"]) / 2
+        pins[pin] = figures
+    return pins
+
+
+def leakage_figures(results, vdd):
+    whens = results["group"][1]
+    states = [{"when": when, "value": -results["values"][f"i{index}"] * vdd * PICO} for index, when in enumerate(whens)]
+    return states, sum(state["value"] for state in states) / len(states)
+
+
+def cell_figures(cell, spec, corner, area, results, grid):
+    """The Liberty content of one cell from its deck results, by deck name."""
+    vdd = corner.vdd
+    description = {"name": cell, "area": area, "inputs": list(spec.inputs), "outputs": {}, "pins": {}}
+    if not spec.inputs:
+        description["leakage"], description["cell_leakage"] = [], 0.0
+        return description
+    description["leakage"], description["cell_leakage"] = leakage_figures(results["leakage"], vdd)
+    description["pins"] = pin_figures(results["pins"], vdd, spec, grid)
+
+    if isinstance(spec, Combinational):
+        arcs = {}
+        for name, result in results.items():
+            group = result["group"]
+            if group[0] != "arc":
+                continue
+            _, output, pin, side, input_edge, output_rises, edge_time, stop = group
+            figures = arc_figures(grid, result["values"], vdd, edge_time, stop, output_rises)
+            arcs.setdefault((output, pin), {}).setdefault(side, []).append((input_edge, output_rises, figures))
+        for output in spec.outputs:
+            groups = []
+            for pin in spec.inputs:
+                sides = arcs.get((output, pin), {})
+                if not sides:
+                    continue
+                every = [part for parts in sides.values() for part in parts]
+                groups.append(timing_group(pin, None, "combinational", every))
+                senses = {timing_group(pin, None, "combinational", parts)["timing_sense"] for parts in sides.values()}
+                if len(sides) > 1 and (spec.conditional or len(senses) > 1):
+                    for side, parts in sides.items():
+                        groups.append(timing_group(pin, boolean.condition(dict(side)), "combinational", parts))
+            description["outputs"][output] = {"function": spec.outputs[output], "timing": groups}
+        return description
+
+    if isinstance(spec, FlipFlop):
+        parts = {}
+        for name, result in results.items():
+            group = result["group"]
+            if group[0] != "sequential":
+                continue
+            _, arc, pin, output, output_rises, edge_time, stop = group
+            figures = arc_figures(grid, result["values"], vdd, edge_time, stop, output_rises)
+            input_edge = "rise" if pin == spec.clock else "fall"
+            parts.setdefault((output, pin), []).append((input_edge, output_rises, figures))
+        for output, function in ((spec.q, "IQ"), (spec.qn, "IQN")):
+            groups = [timing_group(spec.clock, None, "rising_edge", parts[(output, spec.clock)])]
+            groups[0]["timing_sense"] = "non_unate"
+            clear = timing_group(spec.clear, None, "clear" if output == spec.q else "preset", parts[(output, spec.clear)])
+            groups.append(clear)
+            description["outputs"][output] = {"function": function, "timing": groups}
+        description["ff"] = {"clocked_on": spec.clock, "next_state": spec.data, "clear": f"!{spec.clear}"}
+        description["clock"] = spec.clock
+        return description
+
+    raise FigureError(f"{cell}: no figures for a cell of kind {type(spec).__name__}")

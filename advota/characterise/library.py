@@ -1,0 +1,95 @@
+# Cells, corners and table indices
+
+from dataclasses import dataclass, field
+
+from advota.characterise import boolean
+
+# kit's own index values: input slew 20 % to 80 % (ns) and output load (pF)
+SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
+LOADS = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
+MAX_CAPACITANCE = 0.3
+
+
+@dataclass(frozen=True)
+class Grid:
+    slews: tuple
+    loads: tuple
+
+
+# The kit's grid, and the same with a load point added where the tables bend most (between 1 fF and 23.4 fF),
+# for libraries whose tables are checked between points but need not match the kit's grid point by point.
+GRIDS = {
+    "kit": Grid(SLEWS, LOADS),
+    "kit_low_load": Grid(SLEWS, LOADS[:1] + (0.012,) + LOADS[1:]),
+}
+MAX_TRANSITION = 2.5074
+
+# slew of the edges that only set a cell up, and of the pin-capacitance copies
+SET_UP_SLEW = 0.0186
+CAPACITANCE_SLEW_INDEX = 2
+CAPACITANCE_LOAD = 0.001
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    section: str
+    vdd: float
+    temp: float
+
+
+CORNERS = {
+    "typ_1p20V_25C": Corner("typ_1p20V_25C", "mos_tt", 1.20, 25),
+    "slow_1p08V_125C": Corner("slow_1p08V_125C", "mos_ss", 1.08, 125),
+}
+
+
+@dataclass
+class Combinational:
+    inputs: tuple
+    outputs: dict
+    conditional: bool = False
+    trees: dict = field(init=False)
+
+    def __post_init__(self):
+        self.trees = {name: boolean.parse(text) for name, text in self.outputs.items()}
+        for name, tree in self.trees.items():
+            unknown = boolean.pins(tree) - set(self.inputs)
+            if unknown:
+                raise boolean.FunctionError(f"function of {name} reads {', '.join(sorted(unknown))}, which are no inputs")
+
+    def value(self, output, state):
+        return boolean.evaluate(self.trees[output], state)
+
+
+@dataclass
+class FlipFlop:
+    clock: str
+    data: str
+    clear: str
+    q: str
+    qn: str
+
+    @property
+    def inputs(self):
+        return (self.clock, self.data, self.clear)
+
+    @property
+    def outputs(self):
+        return {self.q: "IQ", self.qn: "IQN"}
+
+
+@dataclass
+class NoLogic:
+    inputs: tuple = ()
+    outputs: dict = field(default_factory=dict)
+
+
+CELLS = {
+    "adv_xmv_1": Combinational(("A", "B", "C"), {"Y": "(A&B)|(B&C)|(A&C)"}, conditional=True),
+    "adv_tap_1": NoLogic(),
+    "sg13g2_inv_1": Combinational(("A",), {"Y": "!A"}),
+    "sg13g2_xor2_1": Combinational(("A", "B"), {"X": "(A^B)"}),
+    "sg13g2_mux2_1": Combinational(("A0", "A1", "S"), {"X": "(!S&A0)|(S&A1)"}),
+    "sg13g2_dfrbp_1": FlipFlop(clock="CLK", data="D", clear="RESET_B", q="Q", qn="Q_N"),
+}

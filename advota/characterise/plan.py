@@ -1,0 +1,222 @@
+# Characterisation decks of a cell and the figures read from them
+
+from dataclasses import dataclass
+
+from advota.characterise import boolean
+from advota.characterise.decks import Copy, Drive, ramp, render, names, TAIL_NS
+from advota.characterise.library import (CAPACITANCE_LOAD, CAPACITANCE_SLEW_INDEX, SET_UP_SLEW,
+                                         Combinational, FlipFlop)
+
+EDGE_START = 0.2
+SEQUENCE_START = 5.0
+LEAKAGE_STOP = 10000.0
+FEMTO = 1e15
+PICO = 1e12
+NANO = 1e9
+END_MARGIN = 0.005
+
+
+def window(edge_time, stop):
+    """Energy window of a copy: from just before its edge to just before the end of the run (ns)."""
+    return edge_time - 0.001, stop - END_MARGIN
+
+
+@dataclass
+class Deck:
+    name: str
+    text: str
+    measures: list
+    group: tuple
+
+
+class PlanError(Exception):
+    pass
+
+
+def table_copies(grid, pin, start, edge_time, side, output, output_edge, input_edge, sequence=None):
+    """The 49 copies of one arc table, each with its own input ramp and load."""
+    stop = edge_time + ramp(grid.slews[-1]) + TAIL_NS
+    copies = []
+    for i, slew in enumerate(grid.slews):
+        for j, load in enumerate(grid.loads):
+            key = f"{i}{j}"
+            drives = dict(side)
+            edges = list(sequence or []) + [(edge_time, slew, 1 - start)]
+            drives[pin] = Drive(start, edges)
+            measures = [
+                (f"d{key}", "delay", (pin, input_edge, output, output_edge, edge_time - 0.001)),
+                (f"s{key}", "slew", (output, output_edge, edge_time - 0.001)),
+                (f"e{key}", "integral", ("vvdd", *window(edge_time, stop))),
+                (f"la{key}", "current", ("vvdd", edge_time - 0.002)),
+                (f"lb{key}", "current", ("vvdd", window(edge_time, stop)[1])),
+            ]
+            copies.append(Copy(key, drives, {output: load}, measures))
+    return copies, stop
+
+
+def arc_figures(grid, values, vdd, edge_time, stop, output_rises):
+    """Delay and slew tables (ns) and internal energy (pJ) of one arc deck."""
+    start, stop = window(edge_time, stop)
+    delay, slew, energy = [], [], []
+    for i in range(len(grid.slews)):
+        delay.append([values[f"d{i}{j}"] * NANO for j in range(len(grid.loads))])
+        slew.append([values[f"s{i}{j}"] * NANO for j in range(len(grid.loads))])
+        row = []
+        for j, load in enumerate(grid.loads):
+            supplied = -values[f"e{i}{j}"] * vdd * PICO
+            leakage = -(values[f"la{i}{j}"] + values[f"lb{i}{j}"]) / 2 * vdd * (stop - start) / NANO * PICO
+            row.append(supplied - leakage - (load * vdd * vdd if output_rises else 0.0))
+        energy.append(row)
+    return {"delay": delay, "slew": slew, "energy": energy}
+
+
+# combinational cells
+
+def sensitising(spec, output, pin):
+    """Side states of the other inputs under which the pin sets the output, with the output's value for pin = 1."""
+    others = [name for name in spec.inputs if name != pin]
+    found = []
+    for side in boolean.states(others):
+        low = spec.value(output, {**side, pin: 0})
+        high = spec.value(output, {**side, pin: 1})
+        if low != high:
+            found.append((side, high))
+    return found
+
+
+def quiet(spec, pin):
+    """A side state under which the pin changes no output, or None."""
+    others = [name for name in spec.inputs if name != pin]
+    for side in boolean.states(others):
+        if all(spec.value(output, {**side, pin: 0}) == spec.value(output, {**side, pin: 1}) for output in spec.outputs):
+            return side
+    return None
+
+
+def combinational_decks(cell, spec, corner, netlist, grid):
+    decks = []
+    for output in spec.outputs:
+        for pin in spec.inputs:
+            for side, high in sensitising(spec, output, pin):
+                for input_edge in ("rise", "fall"):
+                    start = 0 if input_edge == "rise" else 1
+                    output_rises = bool(high) if input_edge == "rise" else not high
+                    output_edge = "rise" if output_rises else "fall"
+                    copies, stop = table_copies(grid, pin, start, EDGE_START, side, output, output_edge, input_edge)
+                    label = "".join(f"{name}{value}" for name, value in side.items()) or "none"
+                    name = f"arc_{output}_{pin}_{label}_{input_edge}"
+                    text = render(f"{cell} {corner.name} {name}", cell, netlist, corner, copies, stop)
+                    group = ("arc", output, pin, tuple(side.items()), input_edge, output_rises, EDGE_START, stop)
+                    decks.append(Deck(name, text, names(copies), group))
+    decks += pin_decks(cell, spec, corner, netlist, grid)
+    decks.append(leakage_deck(cell, corner, netlist, [(boolean.condition(state), state, []) for state in boolean.states(list(spec.inputs))]))
+    return decks
+
+
+def pin_decks(cell, spec, corner, netlist, grid, set_ups=None):
+    """Input energy with the outputs still, over the slew index, and the charge of each input edge.
+
+    set_ups maps (pin, edge) to (start level, the pin's own set-up edges, drives of the other inputs)."""
+    edge_time = SEQUENCE_START if set_ups else EDGE_START
+    stop = edge_time + ramp(grid.slews[-1]) + TAIL_NS
+    copies, quiet_pins = [], []
+    for pin in spec.inputs:
+        side = None if set_ups else quiet(spec, pin)
+        still = bool(set_ups) or side is not None
+        if still:
+            quiet_pins.append(pin)
+        elif not set_ups:
+            side, _ = sensitising(spec, next(iter(spec.outputs)), pin)[0]
+        for input_edge in ("rise", "fall"):
+            if set_ups:
+                start, own, others = set_ups[(pin, input_edge)]
+            else:
+                start, own, others = (0 if input_edge == "rise" else 1), [], side
+            for i in (range(len(grid.slews)) if still else [CAPACITANCE_SLEW_INDEX]):
+                key = f"{pin.lower()}{input_edge[0]}{i}"
+                drives = dict(others)
+                drives[pin] = Drive(start, list(own) + [(edge_time, grid.slews[i], 1 if input_edge == "rise" else 0)])
+                measures = [
+                    (f"q{key}", "integral", (f"v{pin.lower()}", *window(edge_time, stop))),
+                    (f"e{key}", "integral", ("vvdd", *window(edge_time, stop))),
+                    (f"la{key}", "current", ("vvdd", edge_time - 0.002)),
+                    (f"lb{key}", "current", ("vvdd", window(edge_time, stop)[1])),
+                ]
+                loads = {output: CAPACITANCE_LOAD for output in spec.outputs}
+                copies.append(Copy(key, drives, loads, measures))
+    text = render(f"{cell} {corner.name} pins", cell, netlist, corner, copies, stop)
+    return [Deck("pins", text, names(copies), ("pins", tuple(quiet_pins), edge_time, stop))]
+
+
+def leakage_deck(cell, corner, netlist, states):
+    """One copy for each state; states are (when, constant drives, set-up drives)."""
+    copies = []
+    for index, (_, constants, set_up) in enumerate(states):
+        drives = dict(constants)
+        drives.update(dict(set_up))
+        copies.append(Copy(f"k{index}", drives, {}, [(f"i{index}", "current", ("vvdd", LEAKAGE_STOP - 1.0))]))
+    # a long run with coarse steps, because the nodes of a latch settle over microseconds
+    text = render(f"{cell} {corner.name} leakage", cell, netlist, corner, copies, LEAKAGE_STOP, max_step=LEAKAGE_STOP / 100)
+    return Deck("leakage", text, names(copies), ("leakage", tuple(when for when, _, _ in states)))
+
+
+# flip-flops
+
+def flip_flop_decks(cell, spec, corner, netlist, grid):
+    clock, data, clear, q, qn = spec.clock, spec.data, spec.clear, spec.q, spec.qn
+    release = [(0.3, SET_UP_SLEW, 1)]
+    pulse = [(0.6, SET_UP_SLEW, 1), (1.0, SET_UP_SLEW, 0)]
+    t0 = SEQUENCE_START
+    arcs = {
+        # name: (input pin, input start, set-up edges of that pin, other drives, output, output rises, timing type)
+        "clk_q_rise": (clock, 0, [], {clear: Drive(0, release), data: 1}, q, True),
+        "clk_q_fall": (clock, 0, pulse, {clear: 1, data: Drive(1, [(1.2, SET_UP_SLEW, 0)])}, q, False),
+        "clk_qn_fall": (clock, 0, [], {clear: Drive(0, release), data: 1}, qn, False),
+        "clk_qn_rise": (clock, 0, pulse, {clear: 1, data: Drive(1, [(1.2, SET_UP_SLEW, 0)])}, qn, True),
+    }
+
+    # clear under each state of the clock and data, after a clock edge has stored a 1
+    for clock_level in (0, 1):
+        for data_level in (0, 1):
+            clocking = Drive(0, pulse if clock_level == 0 else pulse[:1])
+            data_drive = 1 if data_level else Drive(1, [(1.2, SET_UP_SLEW, 0)])
+            side = {clock: clocking, data: data_drive}
+            label = f"{clock}{clock_level}{data}{data_level}".lower()
+            arcs[f"clear_q_fall_{label}"] = (clear, 1, [], side, q, False)
+            arcs[f"clear_qn_rise_{label}"] = (clear, 1, [], side, qn, True)
+    decks = []
+    for name, (pin, start, set_up, side, output, output_rises) in arcs.items():
+        input_edge = "rise" if start == 0 else "fall"
+        output_edge = "rise" if output_rises else "fall"
+        copies, stop = table_copies(grid, pin, start, t0, side, output, output_edge, input_edge, sequence=set_up)
+        text = render(f"{cell} {corner.name} {name}", cell, netlist, corner, copies, stop)
+        decks.append(Deck(name, text, names(copies), ("sequential", name, pin, output, output_rises, t0, stop)))
+
+    # inputs with the outputs still: Q held at 0 by a reset at the start
+    reset = Drive(0, release)
+    set_ups = {
+        (clock, "rise"): (0, [], {clear: reset, data: 0}),
+        (clock, "fall"): (1, [], {clear: reset, data: 0}),
+        (data, "rise"): (0, [], {clear: reset, clock: 0}),
+        (data, "fall"): (1, [], {clear: reset, clock: 0}),
+        (clear, "rise"): (0, [], {clock: 0, data: 0}),
+        (clear, "fall"): (0, release, {clock: 0, data: 0}),
+    }
+    decks += pin_decks(cell, spec, corner, netlist, grid, set_ups)
+
+    states = [
+        (f"!{clock}&!{data}&!{clear}&!IQ&IQN", {clock: 0, data: 0, clear: 0}, []),
+        (f"!{clock}&!{data}&{clear}&!IQ&IQN", {clock: 0, data: 0}, [(clear, Drive(0, release))]),
+        (f"!{clock}&{data}&{clear}&IQ&!IQN", {data: 1, clear: 1}, [(clock, Drive(0, pulse))]),
+        (f"{clock}&{data}&{clear}&IQ&!IQN", {data: 1, clear: 1}, [(clock, Drive(0, pulse[:1]))]),
+    ]
+    decks.append(leakage_deck(cell, corner, netlist, states))
+    return decks
+
+
+def cell_decks(cell, spec, corner, netlist, grid):
+    if isinstance(spec, Combinational):
+        return combinational_decks(cell, spec, corner, netlist, grid)
+    if isinstance(spec, FlipFlop):
+        return flip_flop_decks(cell, spec, corner, netlist, grid)
+    return []
