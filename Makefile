@@ -62,7 +62,7 @@ views-update: verilog
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 
-built-tests: verilog kit-extract
+built-tests: verilog kit-liberty
 	$(call stage,built-tests,$(PYTHON) -m pytest -q tests/built)
 
 signoff: built-tests

@@ -1,0 +1,43 @@
+# Comparison table against a fresh run
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+REPOSITORY = Path(__file__).resolve().parent.parent.parent
+ROW = re.compile(r"^\| (\S+) \| ([-\d.]+) \| ([-\d.]+) \| [^|]+ \| ([-\d.]+) \| ([-\d.]+) \|$")
+
+
+def rows(text):
+    found = {}
+    for line in text.splitlines():
+        match = ROW.match(line)
+        if match:
+            found[match.group(1)] = [float(value) for value in match.group(2, 3, 4, 5)]
+    return found
+
+
+def test_committed_table_matches_a_fresh_run(tmp_path):
+    out = tmp_path / "comparison.md"
+    result = subprocess.run([sys.executable, "-m", "advota.studies.comparison", "--out", str(out)],
+                            cwd=REPOSITORY, capture_output=True, text=True)
+    print(result.stdout)
+    assert result.returncode == 0, result.stderr
+    fresh, committed = rows(out.read_text()), rows((REPOSITORY / "doc" / "comparison.md").read_text())
+    assert set(fresh) == {"adv_xmv_1", "sg13g2_xor2_1", "sg13g2_mux2_1"}
+    assert set(committed) == set(fresh)
+    for cell, values in fresh.items():
+        for new, old in zip(values, committed[cell]):
+            print(f"{cell}: fresh {new}, committed {old}")
+            assert new == pytest.approx(old, rel=0.01, abs=0.11)
+
+
+def test_missing_kit_liberty_fails(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "advota.studies.comparison", "--kit", str(tmp_path / "nokit.lib"),
+                             "--out", str(tmp_path / "comparison.md")], cwd=REPOSITORY, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "nokit.lib" in result.stderr
+    assert not (tmp_path / "comparison.md").exists()

@@ -39,16 +39,22 @@ Run `make` to build the library and sign it off. The stages run in this order, a
 | lef | writes `build/lef/advota.lef` from the GDS |
 | access | runs the pin access check (`python -m advota.checks.access`) on that LEF |
 | extract | runs `signoff extract`, which writes `build/extracted/NAME.spice` |
+| liberty | characterises the extracted cells into `build/lib/advota_typ_1p20V_25C.lib` and `build/lib/advota_slow_1p08V_125C.lib` |
+| verilog | writes the Verilog models with their specify blocks into `build/verilog` from the typical Liberty |
+| kit-extract, kit-liberty | extract sg13g2_inv_1, sg13g2_xor2_1, sg13g2_mux2_1 and sg13g2_dfrbp_1 and characterise them the same way into `build/kitref` |
 | built-tests | runs the tests in `tests/built`, which read the built and extracted cells |
 | signoff | runs `signoff run signoff/advota.toml` |
+| kitref | runs `signoff run signoff/kitref.toml`, which holds the characteriser to the kit's own Liberty |
 
-The committed `lef/advota.lef` is held equal to the rebuilt one by sign-off. After you change a layout, run `make lef-update` and commit the new LEF with the change.
+The committed LEF, Liberty and Verilog (`lef/`, `lib/`, `verilog/`) are held equal to the rebuilt ones by sign-off, Liberty figures within 1 %. After you change a cell or the characteriser, run `make views-update` and commit the new views with the change.
+
+The characteriser runs one ngspice process for each table of an arc, with every table point as its own copy of the cell, on as many workers as the machine has cores. Each ngspice process uses one thread.
 
 Run `make test` to run the unit tests and then `make`.
 
 Only a last line of `SIGNOFF PASS` means that the library is signed off. A last line of `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason, and `make` treats it as a success. Every other ending fails the build.
 
-CI runs `bash .ci/run`. It installs the Debian packages that it uses, checks that `signoff`, ngspice, KLayout, Magic and Netgen are on the PATH, runs `make test` with an empty HOME and prints `signoff/pending` at the end. You can run the same script on your own machine to reproduce a CI result.
+CI runs `bash .ci/run`. It installs the Debian packages that it uses, checks that `signoff`, ngspice, KLayout, Magic, Netgen and Icarus Verilog are on the PATH, runs `make test` with an empty HOME and prints `signoff/pending` at the end. You can run the same script on your own machine to reproduce a CI result.
 
 ## Repository layout
 
@@ -57,6 +63,8 @@ CI runs `bash .ci/run`. It installs the Debian packages that it uses, checks tha
 | `advota/` | the Python package: template, rules, primitives, cell generators, views and checks |
 | `cells/NAME/` | one folder for each cell, with its hand-written CDL and its Verilog model |
 | `lef/` | the library's LEF |
+| `lib/` | the library's Liberty files, one for each corner |
+| `verilog/` | the Verilog models, generated from the typical Liberty |
 | `benches/` | SPICE decks and bench scripts |
 | `signoff/` | sign-off configurations and the pending list |
 | `tests/` | unit tests, with `cases/` for inputs that the project writes, `fixtures/` for files from elsewhere and `faults/` for planted faults |
