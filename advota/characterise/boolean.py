@@ -3,7 +3,7 @@
 import itertools
 import re
 
-TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([!&*|+^()'])|(\S))")
+TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*|[01](?![0-9]))|([!&*|+^()'])|(\S))")
 
 
 class FunctionError(Exception):
@@ -75,9 +75,12 @@ class Parser:
             self.take(")")
         else:
             item = self.take()
-            if not re.match(r"[A-Za-z_]", item):
+            if item in ("0", "1"):
+                tree = ("constant", item == "1")
+            elif not re.match(r"[A-Za-z_]", item):
                 raise FunctionError(f"unexpected {item!r} in function {self.text!r}")
-            tree = ("pin", item)
+            else:
+                tree = ("pin", item)
         while self.peek() == "'":
             self.take()
             tree = ("not", tree)
@@ -90,6 +93,8 @@ def parse(text):
 
 def evaluate(tree, values):
     kind = tree[0]
+    if kind == "constant":
+        return tree[1]
     if kind == "pin":
         if tree[1] not in values:
             raise FunctionError(f"no value for pin {tree[1]}")
@@ -103,6 +108,8 @@ def evaluate(tree, values):
 def pins(tree):
     if tree[0] == "pin":
         return {tree[1]}
+    if tree[0] == "constant":
+        return set()
     return set().union(*(pins(branch) for branch in tree[1:]))
 
 

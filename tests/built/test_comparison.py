@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 REPOSITORY = Path(__file__).resolve().parent.parent.parent
-ROW = re.compile(r"^\| (\S+) \| ([-\d.]+) \| ([-\d.]+) \| [^|]+ \| ([-\d.]+) \| ([-\d.]+) \|$")
+ROW = re.compile(r"^\| (\w+) \| (-?\d[\d.]*) \| (-?\d[\d.]*) \| [^|]+ \| (-?\d[\d.]*) \| (-?\d[\d.]*) \|$")
 
 
 def rows(text):
