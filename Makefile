@@ -52,14 +52,17 @@ liberty: extract
 		$(PYTHON) -m advota.characterise --corner $$corner --library advota --lef build/lef/advota.lef \
 			--out build/lib/advota_$$corner.lib $(CELLS) || exit 1; done)
 
+# The models are written from the committed typical Liberty, so that they are the same on every machine;
+# sign-off holds that Liberty within 1 % of the one just characterised.
 verilog: liberty
-	$(call stage,verilog,$(PYTHON) -m advota.views.verilog --lib build/lib/advota_typ_1p20V_25C.lib --out build/verilog $(CELLS))
+	$(call stage,verilog,$(PYTHON) -m advota.views.verilog --lib lib/advota_typ_1p20V_25C.lib --out build/verilog $(CELLS))
 
 # copy the rebuilt LEF, Liberty and Verilog over the committed ones, after a change to a cell
-views-update: verilog
+views-update: liberty
 	cp build/lef/advota.lef lef/advota.lef
 	mkdir -p lib verilog
 	cp build/lib/*.lib lib/
+	$(PYTHON) -m advota.views.verilog --lib lib/advota_typ_1p20V_25C.lib --out build/verilog $(CELLS)
 	cp build/verilog/*.v verilog/
 
 built-tests: verilog kit-liberty

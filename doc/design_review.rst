@@ -8,9 +8,9 @@ Where the covering part is not built yet, the last column names its row in ``sig
 Status
 ------
 
-The rule table, the slice template, the primitives, the tap cell ``adv_tap_1``, the XOR-MUX voter ``adv_xmv_1``, the LEF view and the pin access check are built, and both cells pass drc, lvs, pex, lef, abutment and original in ``signoff run signoff/advota.toml``.
+The rule table, the slice template, the primitives, the tap cell ``adv_tap_1``, the XOR-MUX voter ``adv_xmv_1``, the LEF view, the pin access check, the characteriser with Liberty at the typical and slow corners, and the Verilog view are built. Both cells pass drc, lvs, pex, lef, abutment and original in ``signoff run signoff/advota.toml``, and ``adv_xmv_1`` passes logic, liberty and arcs at both corners.
 
-The following parts are not built yet, so the fixes that live in them are planned and not yet tested: the characteriser and every Liberty file, the C-element ``adv_celem_1``, the DMV ``adv_dmv_1``, the flip-flop ``adv_dfrq_1``, the TMR slice ``adv_tmr_1``, the SET campaign, the assembler and channel router, the ring oscillators, the shift chain, the routed block and the test chip.
+The following parts are not built yet, so the fixes that live in them are planned and not yet tested: the constraint search of the characteriser, the C-element ``adv_celem_1``, the DMV ``adv_dmv_1``, the flip-flop ``adv_dfrq_1``, the TMR slice ``adv_tmr_1``, the SET campaign, the assembler and channel router, the ring oscillators, the shift chain, the routed block and the test chip.
 
 Findings
 --------
@@ -42,13 +42,13 @@ Findings
    * - R4
      - Liberty keeps the slower of the side states (B, C) = (0, 1) and (1, 0), but a ring runs in one of them, which put a 10 % error on the DMV ring before any modelling error.
      - medium
-     - Planned. The voters' Liberty carries conditional arcs for each side state (when "!B&C" and "B&!C") beside the unconditional arc, and the ring prediction uses the arc that matches the tie-off.
-     - ``unbuilt:view:liberty``, ``advota:spec:ring_xmv_period``
+     - Built in the characteriser. The Liberty of ``adv_xmv_1`` carries a conditional arc for each side state (when "!B&C" and "B&!C" for A, and likewise for B and C) beside the unconditional arc, which takes the slowest side state point by point. The ring prediction that uses the conditional arcs is not built yet.
+     - ``signoff run signoff/advota.toml`` (liberty and arcs at both corners), ``tests/test_characterise.py`` for the slowest side state. The ring is ``advota:spec:ring_xmv_period``.
    * - R5
      - Characterisation at one table point a run needs about 11,900 ngspice runs over two corners, about 59 minutes on 2 cores against a CI limit of 60 minutes in all.
      - high
-     - Partly built. Each stage of CI prints its time. Every table point of an arc goes into one deck as its own copy of the cell, and constraints use a secant search with a fixed count of iterations on 4 by 4 tables.
-     - ``.ci/run`` prints each stage's time. Batching is part of ``unbuilt:view:liberty``.
+     - Built for the delay tables. Every table point of an arc goes into one deck as its own copy of the cell, so ``adv_xmv_1`` takes 14 ngspice runs for each corner and the four kit reference cells 42. Constraints will use a secant search with a fixed count of iterations on 4 by 4 tables, which comes with the flip-flop.
+     - ``.ci/run`` prints each stage's time, and the characteriser prints its count of ngspice runs and their time. The measured seconds per run are in "Characterisation budget". The constraint search is ``unbuilt:constraints:sg13g2_dfrbp_1`` and ``unbuilt:cell:adv_dfrq_1``.
    * - R6
      - The deck's JSON keys do not map one to one onto rule names (NW_a1 is used by no rule, Metal2 to Metal5 and Via2 to Via4 sit under Mn_a and Vn_c, and parameters such as M1_e_cr are mixed in), so a rename never yields M2.a or V2.c.
      - medium

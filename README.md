@@ -40,7 +40,7 @@ Run `make` to build the library and sign it off. The stages run in this order, a
 | access | runs the pin access check (`python -m advota.checks.access`) on that LEF |
 | extract | runs `signoff extract`, which writes `build/extracted/NAME.spice` |
 | liberty | characterises the extracted cells into `build/lib/advota_typ_1p20V_25C.lib` and `build/lib/advota_slow_1p08V_125C.lib` |
-| verilog | writes the Verilog models with their specify blocks into `build/verilog` from the typical Liberty |
+| verilog | writes the Verilog models with their specify blocks into `build/verilog` from the committed typical Liberty |
 | kit-extract, kit-liberty | extract sg13g2_inv_1, sg13g2_xor2_1, sg13g2_mux2_1 and sg13g2_dfrbp_1 and characterise them the same way into `build/kitref` |
 | built-tests | runs the tests in `tests/built`, which read the built and extracted cells |
 | signoff | runs `signoff run signoff/advota.toml` |
