@@ -1,7 +1,7 @@
 # Liberty figures from the deck results
 
 from advota.characterise import boolean
-from advota.characterise.library import CAPACITANCE_SLEW_INDEX, Combinational, FlipFlop
+from advota.characterise.library import CAPACITANCE_SLEW_INDEX, CElement, Combinational, FlipFlop
 from advota.characterise.plan import FEMTO, NANO, PICO, arc_figures, window
 
 
@@ -142,6 +142,22 @@ def cell_figures(cell, spec, corner, area, results, grid):
             description["outputs"][output] = {"function": function, "timing": groups}
         description["ff"] = {"clocked_on": spec.clock, "next_state": spec.data, "clear": f"!{spec.clear}"}
         description["clock"] = spec.clock
+        return description
+
+    if isinstance(spec, CElement):
+        parts = {}
+        for name, result in results.items():
+            group = result["group"]
+            if group[0] != "sequential":
+                continue
+            _, arc, pin, output, output_rises, edge_time, stop = group
+            figures = arc_figures(grid, result["values"], vdd, edge_time, stop, output_rises)
+            input_edge = "fall" if output_rises else "rise"
+            parts.setdefault(pin, []).append((input_edge, output_rises, figures))
+        groups = [timing_group(pin, None, "combinational", parts[pin]) for pin in spec.inputs]
+        description["outputs"][spec.output] = {"function": None, "state": "IQ", "timing": groups}
+        description["statetable"] = {"inputs": list(spec.inputs), "node": "IQ",
+                                     "table": ["L L : - : H", "H H : - : L", "L H : - : N", "H L : - : N"]}
         return description
 
     raise FigureError(f"{cell}: no figures for a cell of kind {type(spec).__name__}")

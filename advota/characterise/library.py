@@ -80,6 +80,22 @@ class FlipFlop:
 
 
 @dataclass
+class CElement:
+    """An inverting C-element: the output is the inverse of both inputs when they agree, else it holds."""
+    first: str
+    second: str
+    output: str
+
+    @property
+    def inputs(self):
+        return (self.first, self.second)
+
+    @property
+    def outputs(self):
+        return {self.output: "IQ"}
+
+
+@dataclass
 class NoLogic:
     inputs: tuple = ()
     outputs: dict = field(default_factory=dict)
@@ -88,6 +104,8 @@ class NoLogic:
 CELLS = {
     "adv_xmv_1": Combinational(("A", "B", "C"), {"Y": "(A&B)|(B&C)|(A&C)"}, conditional=True),
     "adv_tap_1": NoLogic(),
+    "adv_celem_1": CElement("A", "B", "Y"),
+    "adv_dmv_1": Combinational(("A", "B", "C"), {"Y": "(A&B)|(B&C)|(A&C)"}, conditional=True),
     "sg13g2_inv_1": Combinational(("A",), {"Y": "!A"}),
     "sg13g2_xor2_1": Combinational(("A", "B"), {"X": "(A^B)"}),
     "sg13g2_mux2_1": Combinational(("A0", "A1", "S"), {"X": "(!S&A0)|(S&A1)"}),

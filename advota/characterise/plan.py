@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from advota.characterise import boolean
 from advota.characterise.decks import Copy, Drive, ramp, render, names, TAIL_NS
 from advota.characterise.library import (CAPACITANCE_LOAD, CAPACITANCE_SLEW_INDEX, SET_UP_SLEW,
-                                         Combinational, FlipFlop)
+                                         CElement, Combinational, FlipFlop)
 
 EDGE_START = 0.2
 SEQUENCE_START = 5.0
@@ -214,7 +214,48 @@ def flip_flop_decks(cell, spec, corner, netlist, grid):
     return decks
 
 
+# C-elements
+
+def c_element_decks(cell, spec, corner, netlist, grid):
+    """Each input switches last, after the other has moved to its new level while the output held."""
+    early = 0.6
+    t0 = SEQUENCE_START
+    decks = []
+    for pin, other in ((spec.first, spec.second), (spec.second, spec.first)):
+        for input_edge in ("rise", "fall"):
+            start = 0 if input_edge == "rise" else 1
+            side = {other: Drive(start, [(early, SET_UP_SLEW, 1 - start)])}
+            output_rises = input_edge == "fall"
+            output_edge = "rise" if output_rises else "fall"
+            name = f"arc_{spec.output}_{pin}_{input_edge}"
+            copies, stop = table_copies(grid, pin, start, t0, side, spec.output, output_edge, input_edge)
+            text = render(f"{cell} {corner.name} {name}", cell, netlist, corner, copies, stop)
+            decks.append(Deck(name, text, names(copies), ("sequential", name, pin, spec.output, output_rises, t0, stop)))
+
+    # inputs with the output held at 1, from both inputs low
+    set_ups = {}
+    for pin, other in ((spec.first, spec.second), (spec.second, spec.first)):
+        set_ups[(pin, "rise")] = (0, [], {other: 0})
+        set_ups[(pin, "fall")] = (0, [(early, SET_UP_SLEW, 1)], {other: 0})
+    decks += pin_decks(cell, spec, corner, netlist, grid, set_ups)
+
+    first, second = spec.first, spec.second
+    rising, falling = [(early, SET_UP_SLEW, 1)], [(early, SET_UP_SLEW, 0)]
+    states = [
+        (f"!{first}&!{second}", {first: 0, second: 0}, []),
+        (f"{first}&{second}", {first: 1, second: 1}, []),
+        (f"!{first}&{second}&IQ", {first: 0}, [(second, Drive(0, rising))]),
+        (f"!{first}&{second}&!IQ", {second: 1}, [(first, Drive(1, falling))]),
+        (f"{first}&!{second}&IQ", {second: 0}, [(first, Drive(0, rising))]),
+        (f"{first}&!{second}&!IQ", {first: 1}, [(second, Drive(1, falling))]),
+    ]
+    decks.append(leakage_deck(cell, corner, netlist, states))
+    return decks
+
+
 def cell_decks(cell, spec, corner, netlist, grid):
+    if isinstance(spec, CElement):
+        return c_element_decks(cell, spec, corner, netlist, grid)
     if isinstance(spec, Combinational):
         return combinational_decks(cell, spec, corner, netlist, grid)
     if isinstance(spec, FlipFlop):

@@ -131,8 +131,17 @@ def cell_lines(grid, cell):
         ff = cell["ff"]
         lines += ['    ff (IQ, IQN) {', f'      clocked_on : "{ff["clocked_on"]}";',
                   f'      next_state : "{ff["next_state"]}";', f'      clear : "{ff["clear"]}";', "    }"]
+    if "statetable" in cell:
+        states = cell["statetable"]
+        rows = ", \\\n".join(f"               {row}" for row in states["table"])
+        lines += [f'    statetable ("{" ".join(states["inputs"])}", "{states["node"]}") {{',
+                  f'      table : "{rows.strip()}";', "    }"]
     for name, output in cell["outputs"].items():
-        lines += [f"    pin ({name}) {{", '      direction : "output";', f'      function : "{output["function"]}";',
+        if output["function"] is not None:
+            behaviour = [f'      function : "{output["function"]}";']
+        else:
+            behaviour = [f'      state_function : "{output["state"]}";', f'      internal_node : "{output["state"]}";']
+        lines += [f"    pin ({name}) {{", '      direction : "output";', *behaviour,
                   f"      max_capacitance : {number(MAX_CAPACITANCE)};",
                   '      related_power_pin : "VDD";', '      related_ground_pin : "VSS";']
         for group in output["timing"]:
