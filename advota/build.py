@@ -4,10 +4,10 @@ import argparse
 import sys
 import time
 
-from advota.cells import tap, xmv
+from advota.cells import celem, tap, xmv
 from advota.cellroute import RouteError
 
-GENERATORS = {"adv_tap_1": tap.generate, "adv_xmv_1": xmv.generate}
+GENERATORS = {"adv_tap_1": tap.generate, "adv_xmv_1": xmv.generate, "adv_celem_1": celem.generate}
 
 
 def main(argv=None):

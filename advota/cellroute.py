@@ -152,7 +152,7 @@ def add_stubs(grid):
             grid.join(node, choices[0], net)
 
 
-def route(grid, nets, tries=ORDER_TRIES):
+def route(grid, nets, tries=ORDER_TRIES, stubs=True):
     """Route the nets in the first order, out of a fixed count of orders, in which all of them fit."""
     names = list(nets)
     failures = []
@@ -165,12 +165,66 @@ def route(grid, nets, tries=ORDER_TRIES):
         try:
             for name in order:
                 route_net(trial, name, nets[name])
-            add_stubs(trial)
+            if stubs:
+                add_stubs(trial)
         except RouteError as error:
             failures.append(str(error))
             continue
         return trial, order
     raise RouteError(f"no order of {len(names)} nets routes in {tries} tries; first failure: {failures[0]}")
+
+
+def pieces(grid, net, groups):
+    """The separate parts of a net: its terminal groups and routed nodes, joined where wires and vias meet."""
+    nodes = {node for node, owner in grid.owner.items() if owner == net and grid.exists(node)}
+    nodes |= {node for group in groups for node in group}
+    parent = {node: node for node in nodes}
+
+    def root(node):
+        while parent[node] != node:
+            parent[node] = parent[parent[node]]
+            node = parent[node]
+        return node
+
+    links = [edge for edge in grid.edges if grid.owner.get(edge[0]) == net]
+    links += [((METAL1, k, j), (METAL2, k, j)) for (k, j), owner in grid.vias.items() if owner == net]
+    links += [(min(group), node) for group in groups for node in group]
+    for a, b in sorted(links):
+        if a in parent and b in parent:
+            parent[root(a)] = root(b)
+    found = {}
+    for node in sorted(nodes):
+        found.setdefault(root(node), set()).add(node)
+    return list(found.values())
+
+
+def route_in_blocks(grid, nets, fences, tries=ORDER_TRIES):
+    """Route block by block, each block within its own columns, then join what is still apart over the whole grid.
+
+    Within a fence a net joins those of its parts that reach into the fence, by their nodes inside it.
+    Returns the routed grid and the net order of each stage.
+    """
+    orders = []
+    for fence in [*fences, None]:
+        part = {}
+        for name, groups in nets.items():
+            found = pieces(grid, name, groups)
+            if fence is not None:
+                found = [inside for piece in found if (inside := {node for node in piece if node[1] in fence})]
+            if len(found) > 1:
+                part[name] = found
+        if not part:
+            orders.append(())
+            continue
+        fenced = grid.copy()
+        if fence is not None:
+            fenced.blocked |= {node for layer in (METAL1, METAL2) for node in grid.nodes(layer) if node[1] not in fence}
+        routed, order = route(fenced, part, tries, stubs=False)
+        routed.blocked = set(grid.blocked)
+        grid = routed
+        orders.append(order)
+    add_stubs(grid)
+    return grid, orders
 
 
 def node_xy(node):

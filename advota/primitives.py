@@ -5,6 +5,14 @@ from advota.rules import RULES
 
 snap = template.snap
 
+# guard ring columns
+RING_COLUMN_WIDTH = RULES["Cnt.a"] + 2 * RULES["Cnt.c"]
+RING_NTAP_BOTTOM = template.NWELL_BOTTOM + RULES["NW.e"]
+
+# Stop the ptap column a pSD space (pSD.b) below the 1.66 um pSD band edge of kit cells such as
+# sg13g2_dfrbpq_1, because such a cell can abut the ring column at the cell edge.
+RING_PTAP_TOP = 1.32
+
 
 def half(value):
     return value / 2.0
@@ -139,9 +147,48 @@ def rails(cell):
         cell.pin(name, "INOUT", "Metal1", box, use=use)
 
 
-def wells(cell):
-    """NWell and pSD of the template's PMOS band."""
+def wells(cell, gaps=()):
+    """NWell and pSD of the template's PMOS band.
+
+    gaps lists x intervals that the pSD band must leave open, such as the ntap columns of a guard ring.
+    With gaps, a piece of the band that covers no pMOS Activ is left out.
+    """
     side = template.NWELL_SIDE_OVERHANG
     cell.rect("NWell", -side, template.NWELL_BOTTOM, cell.width + side, template.nwell_top())
     side = template.PSD_SIDE_OVERHANG
-    cell.rect("pSD", -side, template.PSD_BOTTOM, cell.width + side, template.PSD_TOP)
+    if not gaps:
+        cell.rect("pSD", -side, template.PSD_BOTTOM, cell.width + side, template.PSD_TOP)
+        return
+
+    # split the band at the gaps
+    pmos = [piece["rect"] for piece in cell.activ if piece.get("side") == "p"]
+    edges = [-side] + [value for gap in sorted(gaps) for value in gap] + [cell.width + side]
+    for x0, x1 in zip(edges[::2], edges[1::2]):
+        if x1 > x0 and any(x0 < rect[0] and rect[2] < x1 for rect in pmos):
+            cell.rect("pSD", x0, template.PSD_BOTTOM, x1, template.PSD_TOP)
+
+
+def guard_ring(cell, left, right, strip_left=None, strip_right=None):
+    """A ptap strip under VSS and an ntap strip under VDD, joined at left and right by tap columns.
+
+    In the p-well half each column is ptap and in the NWell half ntap, with the well edge between them,
+    because one Activ shape across both would short VDD to VSS through its silicide. The strips run from
+    strip_left to strip_right (by default the ring's own span). Returns the x intervals that the PMOS pSD
+    band must leave open over the ntap columns.
+    """
+    strip_left = left if strip_left is None else strip_left
+    strip_right = right if strip_right is None else strip_right
+    ptap(cell, strip_left, strip_right)
+    ntap(cell, strip_left, strip_right)
+
+    # draw the tap columns
+    strip_half = half(RULES["Cnt.a"]) + RULES["Cnt.c"]
+    enclosure = RULES["pSD.c1"]
+    gaps = []
+    for x0 in (left, right - RING_COLUMN_WIDTH):
+        x1 = x0 + RING_COLUMN_WIDTH
+        cell.activ_rect("VSS", x0, template.VSS_RAIL_Y + strip_half, x1, RING_PTAP_TOP)
+        cell.rect("pSD", x0 - enclosure, template.VSS_RAIL_Y, x1 + enclosure, RING_PTAP_TOP + enclosure)
+        cell.activ_rect("VDD", x0, RING_NTAP_BOTTOM, x1, template.VDD_RAIL_Y - strip_half)
+        gaps.append((snap(x0 - RULES["pSD.d1"]), snap(x1 + RULES["pSD.d1"])))
+    return gaps

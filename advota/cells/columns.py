@@ -30,7 +30,13 @@ class Plan:
     """A cell as columns: diffusion contacts on odd tracks and gates on even tracks.
 
     contacts maps a column to its (nMOS net, pMOS net), gates maps a column to its (nMOS gate, pMOS gate),
-    and None leaves that side empty. nmos and pmos list the Activ strips as (first column, last column).
+    and None leaves that side empty. bare names the diffusion of a column that has no contact, such as the
+    node between two series devices. nmos and pmos list the Activ strips as (first column, last column).
+
+    A wide cell can be routed in blocks: each fence (first column, last column) is routed in turn within
+    its columns, and a trunk (Metal2 row, first column, last column) is a straight wire of its net drawn
+    before any block, which carries that net from one fence to another. rings lists the guard rings as
+    (left, right, strip left, strip right) in micrometres.
     """
 
     name: str
@@ -42,6 +48,48 @@ class Plan:
     pins: dict
     outputs: tuple = ("Y",)
     pad_rows: dict = field(default_factory=dict)
+    bare: dict = field(default_factory=dict)
+    trunks: dict = field(default_factory=dict)
+    fences: list = field(default_factory=list)
+    rings: list = field(default_factory=list)
+
+
+def placed(plan, first, mirrored=False, nets=None):
+    """The devices of a plan moved so that its column 1 lies at first, or mirrored so that its last column does.
+
+    nets renames the plan's nets. Returns the contacts, gates, bare, pad_rows, nmos and pmos of a Plan.
+    """
+    nets = nets or {}
+    top = max([*plan.contacts, *plan.gates, *plan.bare])
+
+    def column(local):
+        return first - 1 + (top + 1 - local if mirrored else local)
+
+    def renamed(pair):
+        return tuple(None if net is None else nets.get(net, net) for net in pair)
+
+    return {
+        "contacts": {column(local): renamed(pair) for local, pair in plan.contacts.items()},
+        "gates": {column(local): renamed(pair) for local, pair in plan.gates.items()},
+        "bare": {column(local): renamed(pair) for local, pair in plan.bare.items()},
+        "pad_rows": {(column(local), side): row for (local, side), row in plan.pad_rows.items()},
+        "nmos": [tuple(sorted((column(a), column(b)))) for a, b in plan.nmos],
+        "pmos": [tuple(sorted((column(a), column(b)))) for a, b in plan.pmos],
+    }
+
+
+def joined(parts):
+    """Merge the placed parts of several plans, and refuse two parts on one column."""
+    whole = {"contacts": {}, "gates": {}, "bare": {}, "pad_rows": {}, "nmos": [], "pmos": []}
+    for part in parts:
+        for key in ("contacts", "gates", "bare", "pad_rows"):
+            clash = set(whole[key]) & set(part[key])
+            if clash:
+                raise ValueError(f"placed plans share {key} at {sorted(clash)}")
+            whole[key].update(part[key])
+        whole["nmos"] += part["nmos"]
+        whole["pmos"] += part["pmos"]
+    return whole
 
 
 def x_of(column):
@@ -62,6 +110,7 @@ def draw_strip(cell, plan, side, first, last):
     for column in range(first, last + 1):
         gate = plan.gates.get(column, (None, None))[index]
         net = plan.contacts.get(column, (None, None))[index]
+        bare = plan.bare.get(column, (None, None))[index]
         if gate is not None:
             gates.append((x_of(column), gate))
             nets.append(current)
@@ -69,6 +118,8 @@ def draw_strip(cell, plan, side, first, last):
         elif net is not None:
             current.add(net)
             contacts += [(x_of(column), y_of(row)) for row in rows]
+        elif bare is not None:
+            current.add(bare)
     nets.append(current)
     for piece in nets:
         if len(piece) != 1:
@@ -145,6 +196,14 @@ def draw_pins(cell, plan, grid, terminals):
         cell.pin(name, direction, "Metal2", box)
 
 
+def draw_trunks(plan, grid):
+    """Lay each trunk on its Metal2 row as wires of its net."""
+    for net, (row, first, last) in sorted(plan.trunks.items()):
+        nodes = [(cellroute.METAL2, column, row) for column in range(first, last + 1)]
+        for a, b in zip(nodes, nodes[1:]):
+            grid.join(a, b, net)
+
+
 def draw_routes(cell, grid):
     """Draw the routed wires and vias."""
     widths = {cellroute.METAL1: RULES["M1.a"], cellroute.METAL2: RULES["M2.a"]}
@@ -191,12 +250,20 @@ def build(plan):
     single = [net for net, groups in nets.items() if len(groups) < 2 and net not in plan.pins]
     if single:
         raise cellroute.RouteError(f"{plan.name}: nets with one terminal: {', '.join(single)}")
-    routed, order = cellroute.route(grid, nets)
+    if plan.fences:
+        draw_trunks(plan, grid)
+        fences = [range(first, last + 1) for first, last in plan.fences]
+        routed, order = cellroute.route_in_blocks(grid, nets, fences)
+    else:
+        routed, order = cellroute.route(grid, nets)
     cell.route_order = order
     draw_routes(cell, routed)
 
     # finish the frame
+    gaps = []
+    for ring in plan.rings:
+        gaps += primitives.guard_ring(cell, *ring)
     primitives.rails(cell)
-    primitives.wells(cell)
+    primitives.wells(cell, gaps)
     cell.boundary()
     return cell

@@ -239,15 +239,15 @@ def c_element_decks(cell, spec, corner, netlist, grid):
         set_ups[(pin, "fall")] = (0, [(early, SET_UP_SLEW, 1)], {other: 0})
     decks += pin_decks(cell, spec, corner, netlist, grid, set_ups)
 
-    first, second = spec.first, spec.second
+    first, second, held = spec.first, spec.second, spec.output
     rising, falling = [(early, SET_UP_SLEW, 1)], [(early, SET_UP_SLEW, 0)]
     states = [
         (f"!{first}&!{second}", {first: 0, second: 0}, []),
         (f"{first}&{second}", {first: 1, second: 1}, []),
-        (f"!{first}&{second}&IQ", {first: 0}, [(second, Drive(0, rising))]),
-        (f"!{first}&{second}&!IQ", {second: 1}, [(first, Drive(1, falling))]),
-        (f"{first}&!{second}&IQ", {second: 0}, [(first, Drive(0, rising))]),
-        (f"{first}&!{second}&!IQ", {first: 1}, [(second, Drive(1, falling))]),
+        (f"!{first}&{second}&{held}", {first: 0}, [(second, Drive(0, rising))]),
+        (f"!{first}&{second}&!{held}", {second: 1}, [(first, Drive(1, falling))]),
+        (f"{first}&!{second}&{held}", {second: 0}, [(first, Drive(0, rising))]),
+        (f"{first}&!{second}&!{held}", {first: 1}, [(second, Drive(1, falling))]),
     ]
     decks.append(leakage_deck(cell, corner, netlist, states))
     return decks

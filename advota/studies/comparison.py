@@ -9,7 +9,7 @@ from advota import liberty
 
 OWN = "lib/advota_typ_1p20V_25C.lib"
 KIT = "build/kitref/kitref_typ_1p20V_25C.lib"
-ROWS = (("adv_xmv_1", OWN), ("sg13g2_xor2_1", KIT), ("sg13g2_mux2_1", KIT))
+ROWS = (("adv_xmv_1", OWN), ("sg13g2_xor2_1", KIT), ("sg13g2_mux2_1", KIT), ("adv_celem_1", OWN))
 SLEW = 0.0966
 LOAD = 0.0234
 VDD = 1.2
@@ -65,8 +65,10 @@ def report(rows):
         "",
         "adv_xmv_1 computes the majority of three inputs with 12 transistors, an XOR of A and B that selects",
         "between B and C through transmission gates. The nearest kit cells are the XOR gate and the 2-to-1",
-        "multiplexer that it is built from. All three cells were extracted by `signoff extract` and",
-        "characterised by `python -m advota.characterise` at the typical corner (mos_tt, 1.20 V, 25 C).",
+        "multiplexer that it is built from. The C-element inverter with keeper (adv_celem_1), which the DMV",
+        "puts after its two voter copies, is listed for its share of the DMV's delay and energy. Every cell was",
+        "extracted by `signoff extract` and characterised by `python -m advota.characterise` at the typical",
+        "corner (mos_tt, 1.20 V, 25 C).",
         "",
         f"Delays and energies are read at an input slew of {SLEW * 1000:g} ps (20 % to 80 %) and a load of",
         f"{LOAD * 1000:g} fF. The delay is the slowest unconditional arc, and the energy is the internal energy of",

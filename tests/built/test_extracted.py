@@ -69,3 +69,15 @@ def test_twelve_devices():
     print(f"{NETLIST.name}: {len(devices)} MOS lines, {counts}")
     assert counts == {"sg13_lv_nmos": 6, "sg13_lv_pmos": 6}
     assert sum(counts.values()) == 12
+
+
+def test_celem_has_twelve_transistors():
+    path = NETLIST.with_name("adv_celem_1.spice")
+    if not path.is_file():
+        pytest.fail(f"{path} is missing; run `signoff extract signoff/advota.toml adv_celem_1` to make it")
+    ports, body = subcircuit(path, "adv_celem_1")
+    devices = mos_devices(body)
+    counts = {model: sum(multiplier for found, multiplier, _ in devices if found == model) for model in MODELS}
+    print(f"{path.name}: ports {' '.join(ports)}, {counts}")
+    assert ports == ["A", "B", "Y", "VDD", "VSS"]
+    assert counts == {"sg13_lv_nmos": 6, "sg13_lv_pmos": 6}

@@ -11,7 +11,8 @@ The following cells are built so far.
 | cell | function | transistors | pins | width |
 | --- | --- | --- | --- | --- |
 | adv_xmv_1 | XOR-MUX majority voter | 12 | A B C Y | 16 sites |
-| adv_tap_1 | well and substrate tap | 0 | VDD VSS | |
+| adv_celem_1 | C-element inverter with keeper, Y = !A when A equals B, else Y holds | 12 | A B Y | 14 sites |
+| adv_tap_1 | well and substrate tap | 0 | VDD VSS | 2 sites |
 
 Note that adv_xmv_1 drives Y through a transmission gate from input B or C, so it must be driven by a restoring gate and must not drive long wires.
 

@@ -4,8 +4,10 @@
 
 adv_xmv_1 computes the majority of three inputs with 12 transistors, an XOR of A and B that selects
 between B and C through transmission gates. The nearest kit cells are the XOR gate and the 2-to-1
-multiplexer that it is built from. All three cells were extracted by `signoff extract` and
-characterised by `python -m advota.characterise` at the typical corner (mos_tt, 1.20 V, 25 C).
+multiplexer that it is built from. The C-element inverter with keeper (adv_celem_1), which the DMV
+puts after its two voter copies, is listed for its share of the DMV's delay and energy. Every cell was
+extracted by `signoff extract` and characterised by `python -m advota.characterise` at the typical
+corner (mos_tt, 1.20 V, 25 C).
 
 Delays and energies are read at an input slew of 96.6 ps (20 % to 80 %) and a load of
 23.4 fF. The delay is the slowest unconditional arc, and the energy is the internal energy of
@@ -17,6 +19,7 @@ load's own energy. Leakage is the mean over the input states.
 | adv_xmv_1 | 29.03 | 240.2 | A to Y, rise | -12.79 | 86.4 |
 | sg13g2_xor2_1 | 14.52 | 232.4 | A to X, rise | 5.73 | 132.4 |
 | sg13g2_mux2_1 | 18.14 | 236.8 | S to X, fall | 9.92 | 186.0 |
+| adv_celem_1 | 25.40 | 267.4 | B to Y, rise | 11.45 | 133.3 |
 
 The internal energy of adv_xmv_1 is negative. Its output is charged through a transmission gate from
 input B or C, so the load's energy comes from the driver of that input and not from the cell's own
