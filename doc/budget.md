@@ -8,22 +8,24 @@ runs of one build, their copies and the seconds that ngspice reported for each r
 
 | corner | cell | ngspice runs | copies | seconds in all | seconds per run | longest run (s) |
 | --- | --- | --- | --- | --- | --- | --- |
-| slow_1p08V_125C | adv_xmv_1 | 14 | 638 | 70.9 | 5.1 | 6.1 |
-| slow_1p08V_125C | sg13g2_dfrbp_1 | 14 | 718 | 477.9 | 34.1 | 40.1 |
-| slow_1p08V_125C | sg13g2_inv_1 | 4 | 116 | 2.4 | 0.6 | 1.1 |
-| slow_1p08V_125C | sg13g2_mux2_1 | 14 | 722 | 94.9 | 6.8 | 8.4 |
-| slow_1p08V_125C | sg13g2_xor2_1 | 10 | 456 | 45.4 | 4.5 | 5.9 |
-| typ_1p20V_25C | adv_xmv_1 | 14 | 638 | 94.7 | 6.8 | 10.3 |
-| typ_1p20V_25C | sg13g2_dfrbp_1 | 14 | 718 | 475.1 | 33.9 | 41.2 |
-| typ_1p20V_25C | sg13g2_inv_1 | 4 | 116 | 2.9 | 0.7 | 1.5 |
-| typ_1p20V_25C | sg13g2_mux2_1 | 14 | 722 | 121.1 | 8.6 | 11.0 |
-| typ_1p20V_25C | sg13g2_xor2_1 | 10 | 456 | 52.8 | 5.3 | 7.8 |
-| all | | 112 | | 1438.1 | 12.8 | |
+| slow_1p08V_125C | adv_celem_1 | 6 | 230 | 45.0 | 7.5 | 11.0 |
+| slow_1p08V_125C | adv_xmv_1 | 14 | 638 | 97.7 | 7.0 | 9.4 |
+| slow_1p08V_125C | sg13g2_dfrbp_1 | 14 | 718 | 626.6 | 44.8 | 60.8 |
+| slow_1p08V_125C | sg13g2_inv_1 | 4 | 116 | 5.5 | 1.4 | 2.8 |
+| slow_1p08V_125C | sg13g2_mux2_1 | 14 | 722 | 162.2 | 11.6 | 14.1 |
+| slow_1p08V_125C | sg13g2_xor2_1 | 10 | 456 | 95.2 | 9.5 | 13.0 |
+| typ_1p20V_25C | adv_celem_1 | 6 | 230 | 54.3 | 9.0 | 13.7 |
+| typ_1p20V_25C | adv_xmv_1 | 14 | 638 | 124.0 | 8.9 | 11.7 |
+| typ_1p20V_25C | sg13g2_dfrbp_1 | 14 | 718 | 699.9 | 50.0 | 61.2 |
+| typ_1p20V_25C | sg13g2_inv_1 | 4 | 116 | 4.1 | 1.0 | 1.9 |
+| typ_1p20V_25C | sg13g2_mux2_1 | 14 | 722 | 138.9 | 9.9 | 13.3 |
+| typ_1p20V_25C | sg13g2_xor2_1 | 10 | 456 | 63.2 | 6.3 | 9.5 |
+| all | | 124 | | 2116.3 | 17.1 | |
 
-On 2 cores these runs take about 12.0 minutes, against a CI limit of 60 minutes for everything. A new cell can be planned from the seconds per run of a cell of
+On 2 cores these runs take about 17.6 minutes, against a CI limit of 60 minutes for everything. A new cell can be planned from the seconds per run of a cell of
 similar size, times its count of arcs and side states (two runs for each), plus one run for its pins and
 one for its leakage at each corner.
 
 ## Run
 
-The logs come from `bash .ci/run` on a clean clone of commit c4bef34, on a machine with 8 cores, where ngspice ran on 8 workers. `python tools/budget.py --run SENTENCE` writes this page from the logs under build/characterise.
+The logs come from `bash .ci/run` on a clean clone of commit 07b11d8, on a machine with 8 cores, where ngspice ran on 8 workers while other work shared the cores. `python tools/budget.py --run SENTENCE` writes this page from the logs under build/characterise.
