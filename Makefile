@@ -1,7 +1,7 @@
 # Advota cell library
 
 SHELL := /bin/bash
-CELLS := adv_xmv_1 adv_tap_1 adv_celem_1
+CELLS := adv_xmv_1 adv_tap_1 adv_celem_1 adv_dmv_1
 KIT_CELLS := sg13g2_inv_1 sg13g2_xor2_1 sg13g2_mux2_1 sg13g2_dfrbp_1
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 CONFIG := signoff/advota.toml

@@ -4,10 +4,11 @@ import argparse
 import sys
 import time
 
-from advota.cells import celem, tap, xmv
+from advota.cells import celem, dmv, tap, xmv
 from advota.cellroute import RouteError
 
-GENERATORS = {"adv_tap_1": tap.generate, "adv_xmv_1": xmv.generate, "adv_celem_1": celem.generate}
+GENERATORS = {"adv_tap_1": tap.generate, "adv_xmv_1": xmv.generate, "adv_celem_1": celem.generate,
+              "adv_dmv_1": dmv.generate}
 
 
 def main(argv=None):
@@ -34,7 +35,8 @@ def main(argv=None):
         except (OSError, TypeError, ValueError) as error:
             print(f"build: error: {name}: cannot write to {arguments.out}: {error}", file=sys.stderr)
             return 1
-        print(f"build: {path} ({cell.sites} sites, {len(cell.activ)} Activ pieces, "
+        figures = "".join(f", {key} {value}" for key, value in cell.figures.items())
+        print(f"build: {path} ({cell.sites} sites, {len(cell.activ)} Activ pieces{figures}, "
               f"{time.monotonic() - start:.2f} s)")
     return 0
 

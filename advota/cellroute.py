@@ -9,13 +9,27 @@ METAL1, METAL2 = 1, 2
 METAL1_ROWS = range(2, 8)
 METAL2_ROWS = range(1, 7)
 PIN_ROW = 7
+SUPPLIES = ("VDD", "VSS")
 STEP_COST = 1
 VIA_COST = 3
 ORDER_TRIES = 720
 
+# With these prices adv_dmv_1 settles in about 20 rounds. Some nearby settings do not settle within the
+# round limit, so check that cell again after a change.
+NEGOTIATION_ROUNDS = 200
+HISTORY_STEP = 2.0
+PRESENT_START = 0.3
+PRESENT_GROWTH = 1.3
+
 
 class RouteError(Exception):
     pass
+
+
+class StubError(RouteError):
+    def __init__(self, message, node):
+        super().__init__(message)
+        self.node = node
 
 
 class Grid:
@@ -24,24 +38,26 @@ class Grid:
     Every Metal1 via pad has its endcap along x, and so has every Metal2 via pad, which keeps each
     shape within 0.105 um of its row. Rows 0.42 um apart can then hold different nets. Metal2 via pads
     of two nets on neighbouring columns would stand 0.19 um apart, under M2.b, so a via never sits
-    beside a via of another net on a Metal2 row.
+    beside a via of another net on a Metal2 row. A crowded cell may route Metal2 on the pin row too,
+    where each pin holds its own column.
     """
 
-    def __init__(self, sites):
+    def __init__(self, sites, metal2_rows=METAL2_ROWS):
         self.sites = sites
         self.columns = range(1, sites)
+        self.metal2_rows = metal2_rows
         self.owner = {}
         self.edges = set()
         self.vias = {}
         self.blocked = set()
 
     def nodes(self, layer):
-        rows = METAL1_ROWS if layer == METAL1 else METAL2_ROWS
+        rows = METAL1_ROWS if layer == METAL1 else self.metal2_rows
         return [(layer, k, j) for k in self.columns for j in rows]
 
     def exists(self, node):
         layer, k, j = node
-        rows = METAL1_ROWS if layer == METAL1 else METAL2_ROWS
+        rows = METAL1_ROWS if layer == METAL1 else self.metal2_rows
         return k in self.columns and j in rows
 
     def claim(self, node, net):
@@ -76,7 +92,7 @@ class Grid:
         yield (METAL2 if layer == METAL1 else METAL1, k, j), VIA_COST
 
     def copy(self):
-        other = Grid(self.sites)
+        other = Grid(self.sites, self.metal2_rows)
         other.owner = dict(self.owner)
         other.edges = set(self.edges)
         other.vias = dict(self.vias)
@@ -84,8 +100,8 @@ class Grid:
         return other
 
 
-def _path(grid, tree, targets, net):
-    """Cheapest path from any node of the tree to any target node, by Dijkstra."""
+def _cheapest(grid, tree, targets, net, price):
+    """Cheapest path from the tree to any target, where price(node, step, base) gives the cost of each step."""
     queue = [(0, node) for node in sorted(tree)]
     heapq.heapify(queue)
     came = {node: None for node in tree}
@@ -99,18 +115,23 @@ def _path(grid, tree, targets, net):
             while came[path[-1]] is not None:
                 path.append(came[path[-1]])
             return path[::-1]
-        for step, price in grid.neighbours(node):
+        for step, base in grid.neighbours(node):
             via = step[0] != node[0]
             if not grid.free_for(step, net, via) or (via and not grid.free_for(node, net, via)):
                 continue
             if step not in targets and grid.owner.get(step) == net and step not in tree:
                 continue
-            total = spent + price
+            total = spent + price(node, step, base)
             if total < cost.get(step, float("inf")):
                 cost[step] = total
                 came[step] = node
                 heapq.heappush(queue, (total, step))
     return None
+
+
+def _path(grid, tree, targets, net):
+    """Cheapest path from any node of the tree to any target node, by Dijkstra."""
+    return _cheapest(grid, tree, targets, net, lambda node, step, base: base)
 
 
 def route_net(grid, net, groups):
@@ -138,21 +159,25 @@ def route_net(grid, net, groups):
         tree |= set(path) | reached
 
 
-def add_stubs(grid):
-    """Give every Metal1 and Metal2 piece with no wire a short stub, to reach the layer's minimum area."""
+def add_stubs(grid, fed=()):
+    """Give every Metal1 and Metal2 piece with no wire a short stub, to reach the layer's minimum area.
+
+    fed lists nets whose contacts are already strapped to a rail, so that they need no stub.
+    """
     for layer in (METAL1, METAL2):
         touched = {node for edge in grid.edges for node in edge if node[0] == layer}
-        lonely = sorted(node for node, net in grid.owner.items() if node[0] == layer and node not in touched)
+        lonely = sorted(node for node, net in grid.owner.items()
+                        if node[0] == layer and node not in touched and net not in fed)
         for node in lonely:
             net = grid.owner[node]
             choices = [step for step, _ in grid.neighbours(node)
                        if step[0] == layer and grid.free_for(step, net) and step not in grid.owner]
             if not choices:
-                raise RouteError(f"no room for a minimum-area stub of {net} at {node}")
+                raise StubError(f"no room for a minimum-area stub of {net} at {node}", node)
             grid.join(node, choices[0], net)
 
 
-def route(grid, nets, tries=ORDER_TRIES, stubs=True):
+def route(grid, nets, tries=ORDER_TRIES):
     """Route the nets in the first order, out of a fixed count of orders, in which all of them fit."""
     names = list(nets)
     failures = []
@@ -165,8 +190,7 @@ def route(grid, nets, tries=ORDER_TRIES, stubs=True):
         try:
             for name in order:
                 route_net(trial, name, nets[name])
-            if stubs:
-                add_stubs(trial)
+            add_stubs(trial)
         except RouteError as error:
             failures.append(str(error))
             continue
@@ -174,57 +198,107 @@ def route(grid, nets, tries=ORDER_TRIES, stubs=True):
     raise RouteError(f"no order of {len(names)} nets routes in {tries} tries; first failure: {failures[0]}")
 
 
-def pieces(grid, net, groups):
-    """The separate parts of a net: its terminal groups and routed nodes, joined where wires and vias meet."""
-    nodes = {node for node, owner in grid.owner.items() if owner == net and grid.exists(node)}
-    nodes |= {node for group in groups for node in group}
-    parent = {node: node for node in nodes}
+class _Usage:
+    """Which nets use each node and each via place in the current round of negotiation."""
 
-    def root(node):
-        while parent[node] != node:
-            parent[node] = parent[parent[node]]
-            node = parent[node]
-        return node
+    def __init__(self):
+        self.nodes = {}
+        self.vias = {}
 
-    links = [edge for edge in grid.edges if grid.owner.get(edge[0]) == net]
-    links += [((METAL1, k, j), (METAL2, k, j)) for (k, j), owner in grid.vias.items() if owner == net]
-    links += [(min(group), node) for group in groups for node in group]
-    for a, b in sorted(links):
-        if a in parent and b in parent:
-            parent[root(a)] = root(b)
-    found = {}
-    for node in sorted(nodes):
-        found.setdefault(root(node), set()).add(node)
-    return list(found.values())
+    def change(self, name, route, sign):
+        tree, _, vias = route
+        for table, keys in ((self.nodes, tree), (self.vias, vias)):
+            for key in keys:
+                held = table.setdefault(key, set())
+                if sign > 0:
+                    held.add(name)
+                else:
+                    held.discard(name)
+
+    def others(self, table, key, name):
+        return len(table.get(key, set()) - {name})
+
+    def shared(self):
+        return [node for node, held in sorted(self.nodes.items()) if len(held) > 1]
+
+    def crowded(self):
+        return [(k, j) for (k, j), held in sorted(self.vias.items())
+                if held and any(self.vias.get((k + side, j), set()) - held for side in (-1, 1))]
 
 
-def route_in_blocks(grid, nets, fences, tries=ORDER_TRIES):
-    """Route block by block, each block within its own columns, then join what is still apart over the whole grid.
+def _tree(grid, name, groups, price):
+    """One net's wires and vias from its first terminal group to all the others."""
+    groups = [set(group) for group in groups]
+    tree, edges, vias = set(groups.pop(0)), [], []
+    while groups:
+        path = _cheapest(grid, tree, set().union(*groups), name, price)
+        if path is None:
+            raise RouteError(f"no path for {name}")
+        for a, b in zip(path, path[1:]):
+            if a[0] != b[0]:
+                vias.append((a[1], a[2]))
+            else:
+                edges.append(tuple(sorted((a, b))))
+        reached = next(group for group in groups if path[-1] in group)
+        groups.remove(reached)
+        tree |= set(path) | reached
+    return tree, edges, vias
 
-    Within a fence a net joins those of its parts that reach into the fence, by their nodes inside it.
-    Returns the routed grid and the net order of each stage.
+
+def negotiate(grid, nets, rounds=NEGOTIATION_ROUNDS):
+    """Route all nets together by negotiated congestion, for a row too crowded for route().
+
+    Nets may share nodes, or put vias side by side, at a price. Each round takes up and reroutes every
+    net in name order against the others. The price of sharing grows each round, and a place that stays
+    shared, or that leaves a terminal no room for its stub, costs more in every later round. Returns the
+    routed grid and the count of rounds.
     """
-    orders = []
-    for fence in [*fences, None]:
-        part = {}
-        for name, groups in nets.items():
-            found = pieces(grid, name, groups)
-            if fence is not None:
-                found = [inside for piece in found if (inside := {node for node in piece if node[1] in fence})]
-            if len(found) > 1:
-                part[name] = found
-        if not part:
-            orders.append(())
-            continue
-        fenced = grid.copy()
-        if fence is not None:
-            fenced.blocked |= {node for layer in (METAL1, METAL2) for node in grid.nodes(layer) if node[1] not in fence}
-        routed, order = route(fenced, part, tries, stubs=False)
-        routed.blocked = set(grid.blocked)
-        grid = routed
-        orders.append(order)
-    add_stubs(grid)
-    return grid, orders
+    names = sorted(nets)
+    reserved = grid.copy()
+    for name in names:
+        for node in set().union(*nets[name]):
+            reserved.claim(node, name)
+    history, via_history, routes, usage = {}, {}, {}, _Usage()
+    for count in range(1, rounds + 1):
+        present = PRESENT_START * PRESENT_GROWTH ** (count - 1)
+
+        def price(node, step, base, name):
+            cost = (base + history.get(step, 0)) * (1 + present * usage.others(usage.nodes, step, name))
+            if step[0] != node[0]:
+                place = (step[1], step[2])
+                beside = sum(usage.others(usage.vias, (place[0] + side, place[1]), name) for side in (-1, 1))
+                cost += (base + via_history.get(place, 0)) * present * beside
+            return cost
+
+        # reroute every net against the others
+        for name in names:
+            if name in routes:
+                usage.change(name, routes[name], -1)
+            routes[name] = _tree(reserved, name, nets[name], lambda node, step, base: price(node, step, base, name))
+            usage.change(name, routes[name], +1)
+
+        # finish when nothing is shared and every stub fits
+        shared, crowded = usage.shared(), usage.crowded()
+        if not shared and not crowded:
+            routed = reserved.copy()
+            for name in names:
+                tree, edges, vias = routes[name]
+                for node in tree:
+                    routed.claim(node, name)
+                routed.edges.update(edges)
+                routed.vias.update((place, name) for place in vias)
+            try:
+                add_stubs(routed, fed=SUPPLIES)
+                return routed, count
+            except StubError as error:
+                shared = [step for step, _ in routed.neighbours(error.node) if step[0] == error.node[0]]
+
+        # raise the price of what is still shared
+        for node in shared:
+            history[node] = history.get(node, 0) + HISTORY_STEP
+        for place in crowded:
+            via_history[place] = via_history.get(place, 0) + HISTORY_STEP
+    raise RouteError(f"nets still share the grid after {rounds} rounds of negotiation")
 
 
 def node_xy(node):

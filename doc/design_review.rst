@@ -8,9 +8,9 @@ Where the covering part is not built yet, the last column names its row in ``sig
 Status
 ------
 
-The rule table, the slice template, the primitives, the tap cell ``adv_tap_1``, the XOR-MUX voter ``adv_xmv_1``, the LEF view, the pin access check, the C-element inverter with keeper ``adv_celem_1``, the characteriser with Liberty at the typical and slow corners, and the Verilog view are built. The three cells pass drc, lvs, pex, lef, abutment and original in ``signoff run signoff/advota.toml``, and ``adv_xmv_1`` and ``adv_celem_1`` pass logic, liberty and arcs at both corners.
+The rule table, the slice template, the primitives, the tap cell ``adv_tap_1``, the XOR-MUX voter ``adv_xmv_1``, the LEF view, the pin access check, the C-element inverter with keeper ``adv_celem_1``, the DMV ``adv_dmv_1``, the characteriser with Liberty at the typical and slow corners, and the Verilog view are built. The four cells pass drc, lvs, pex, lef, abutment and original in ``signoff run signoff/advota.toml``, and ``adv_xmv_1``, ``adv_celem_1`` and ``adv_dmv_1`` pass logic, liberty and arcs at both corners.
 
-The following parts are not built yet, so the fixes that live in them are planned and not yet tested: the constraint search of the characteriser, the layout of the DMV ``adv_dmv_1``, the flip-flop ``adv_dfrq_1``, the TMR slice ``adv_tmr_1``, the SET campaign, the assembler and channel router, the ring oscillators, the shift chain, the routed block and the test chip.
+The following parts are not built yet, so the fixes that live in them are planned and not yet tested: the constraint search of the characteriser, the flip-flop ``adv_dfrq_1``, the TMR slice ``adv_tmr_1``, the SET campaign, the assembler and channel router, the ring oscillators, the shift chain, the routed block and the test chip.
 
 Findings
 --------
@@ -27,8 +27,8 @@ Findings
    * - R1
      - A strike on the output of one DMV copy pushes charge through its conducting transmission gate onto a shared input net, and with a flip-flop-sized driver the other copy follows (about 65 fC at the slow corner).
      - high
-     - Planned. The SET campaign drives A, B and C through the extracted output stage of ``adv_dfrq_1`` and 5 fF of wire, and that stage is sized until 100 fC holds at both corners. In ``adv_tmr_1`` each flip-flop has one output driver for each voter copy, so the copies share no net but Y and the supplies. The first run of the case, on the DMV's schematic at the slow corner with A = B = 1 and C = 0 and a strike on N0, upset Y at 61.0 fC with each input driven by an inverter of the size of sg13g2_dfrbp_1's output stage through 5 fF of wire, and held above the 1 pC ceiling with ideal sources (``python -m advota.studies.r1_coupling --schematic``). The case holds, and the driven figure is short of the 100 fC target.
-     - ``tests/test_dmv_studies.py``, ``unbuilt:study:set_campaign``, ``unbuilt:cell:adv_dfrq_1``, ``unbuilt:cell:adv_tmr_1``
+     - Planned. The SET campaign drives A, B and C through the extracted output stage of ``adv_dfrq_1`` and 5 fF of wire, and that stage is sized until 100 fC holds at both corners. In ``adv_tmr_1`` each flip-flop has one output driver for each voter copy, so the copies share no net but Y and the supplies. The first run of the case, on the extracted ``adv_dmv_1`` at the slow corner with A = B = 1 and C = 0 and a strike on N0, upset Y at 70.4 fC with each input driven by an inverter of the size of sg13g2_dfrbp_1's output stage through 5 fF of wire, and held above the 1 pC ceiling with ideal sources (``python -m advota.studies.r1_coupling``; on the schematic the driven figure was 61.0 fC). The case holds, and the driven figure is short of the 100 fC target.
+     - ``tests/built/test_dmv_studies.py``, ``unbuilt:study:set_campaign``, ``unbuilt:cell:adv_dfrq_1``, ``unbuilt:cell:adv_tmr_1``
    * - R2
      - A tap every 24 sites leaves 23 free sites, too few for the flip-flop, the DMV and the TMR slice, and detailed placement of a 96-site cell failed (DPL-0036).
      - high
@@ -67,8 +67,8 @@ Findings
    * - C1
      - With A = B = C = 1, both DMV copies pass B while S is low, so an upset on input B alone disturbs both C-element inputs for a few gate delays and Y glitches.
      - high
-     - Fixed in the schematic. Copy 1 of ``adv_dmv_1`` takes A and B swapped. S = A xor B is symmetric, so that copy passes A while S is low, and no change of a single input disturbs both copies. The bench flips each input alone from 000 and from 111. On the schematic, at both corners, Y crossed VDD/2 in none of the 12 cases and moved at most 73 mV (``python -m advota.studies.single_input_change --schematic``). The layout is not drawn yet.
-     - ``tests/test_dmv_studies.py``, ``unbuilt:cell:adv_dmv_1``, ``unbuilt:study:single_input_change``
+     - Fixed. Copy 1 of ``adv_dmv_1`` takes A and B swapped. S = A xor B is symmetric, so that copy passes A while S is low, and no change of a single input disturbs both copies. The bench flips each input alone from 000 and from 111. On the extracted cell, at both corners, Y crossed VDD/2 in none of the 12 cases and moved at most 48 mV, while the copy that the input reaches moved by up to 1.13 V (``python -m advota.studies.single_input_change``).
+     - ``tests/built/test_dmv_studies.py``. The same bench for ``adv_tmr_1`` is ``unbuilt:study:single_input_change``.
    * - C2
      - Setup and hold of the TMR slice measured at the voted Q hide a flip-flop that missed the data, because the other two outvote it.
      - high
@@ -82,5 +82,5 @@ Findings
    * - C4
      - Only the two voter cores are kept apart, so one particle can flip two of the slice's flip-flops or both C-element input inverters (N2 and N3).
      - high
-     - Planned. The voter copies and the C-element are placed between the flip-flops, and each of the N2 and N3 inverters sits inside its own copy's taps. The least N2-to-N3 and flip-flop-to-flip-flop diffusion distances are reported against a stated minimum.
-     - ``unbuilt:cell:adv_dmv_1``, ``unbuilt:cell:adv_tmr_1``
+     - Partly built. In ``adv_dmv_1`` each voter copy with its own N2 or N3 inverter sits inside its own guard ring of tap columns and rail tap strips, with the C-element between the rings. The generator reports the least diffusion distance between the copies and between N2 and N3, both 8.34 um (``python -m advota.build adv_dmv_1``, sidecar keys copy_spacing_um and n2_n3_spacing_um). The slice's flip-flop placement and the stated minimum come with ``adv_tmr_1``.
+     - ``tests/test_cells_dmv.py``, ``unbuilt:cell:adv_tmr_1``

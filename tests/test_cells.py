@@ -12,9 +12,10 @@ from advota.layers import LAYERS
 from advota.rules import RULES
 
 REPOSITORY = Path(__file__).resolve().parent.parent
-CDL = REPOSITORY / "cells" / "adv_xmv_1" / "adv_xmv_1.cdl"
-SITES = {"adv_xmv_1": 16, "adv_tap_1": 2}
-PINS = {"adv_xmv_1": {"A", "B", "C", "Y", "VDD", "VSS"}, "adv_tap_1": {"VDD", "VSS"}}
+SITES = {"adv_xmv_1": 16, "adv_tap_1": 2, "adv_celem_1": 14, "adv_dmv_1": 58}
+PINS = {"adv_xmv_1": {"A", "B", "C", "Y", "VDD", "VSS"}, "adv_tap_1": {"VDD", "VSS"},
+        "adv_celem_1": {"A", "B", "Y", "VDD", "VSS"}, "adv_dmv_1": {"A", "B", "C", "Y", "VDD", "VSS"}}
+TRANSISTORS = {"adv_xmv_1": 12, "adv_celem_1": 12, "adv_dmv_1": 40}
 SUPPLIES = {"VDD", "VSS"}
 NMOS_WIDTH = 0.56
 PMOS_WIDTH = 0.92
@@ -164,11 +165,12 @@ def test_outline(folder, name):
     assert extent(boundary[0]) == pytest.approx((0, 0, sidecar["width"], sidecar["height"]), abs=TOLERANCE)
 
 
-def test_every_gate_crossing_is_a_transistor(folder):
-    drawn = Drawn(folder, "adv_xmv_1")
+@pytest.mark.parametrize("name", list(TRANSISTORS))
+def test_every_gate_crossing_is_a_transistor(folder, name):
+    drawn = Drawn(folder, name)
     found = crossings(drawn)
     listed = sorted(tuple(piece["rect"]) for piece in channels(drawn))
-    print(f"adv_xmv_1: {len(found)} GatPoly crossings of Activ, {len(listed)} sidecar channels")
+    print(f"{name}: {len(found)} GatPoly crossings of Activ, {len(listed)} sidecar channels")
 
     # Match the crossings to the sidecar channels
     assert len(found) == len(listed)
@@ -182,10 +184,10 @@ def test_every_gate_crossing_is_a_transistor(folder):
         side = device_side(drawn, rect)
         assert side is not None, f"transistor at {rect} is neither NMOS below the NWell nor PMOS inside it"
         sides.append(side)
-    print(f"adv_xmv_1: {sides.count('n')} NMOS, {sides.count('p')} PMOS")
-    assert len(found) == 12
-    assert sides.count("n") == 6
-    assert sides.count("p") == 6
+    print(f"{name}: {sides.count('n')} NMOS, {sides.count('p')} PMOS")
+    assert len(found) == TRANSISTORS[name]
+    assert sides.count("n") == TRANSISTORS[name] // 2
+    assert sides.count("p") == TRANSISTORS[name] // 2
 
     # Check the sidecar sides agree
     for rect, side in zip(found, sides):
@@ -223,9 +225,14 @@ def test_tap_has_no_gates(folder):
     assert channels(drawn) == []
 
 
-def test_schematic_devices():
-    devices = cdl_devices(CDL)
-    print(f"{CDL.name}: {len(devices)} MOS lines")
+def schematic(name):
+    return REPOSITORY / "cells" / name / f"{name}.cdl"
+
+
+@pytest.mark.parametrize("name", ["adv_xmv_1", "adv_celem_1"])
+def test_schematic_devices(name):
+    devices = cdl_devices(schematic(name))
+    print(f"{name}.cdl: {len(devices)} MOS lines")
 
     # Check the models and sizes
     assert len(devices) == 12
@@ -239,8 +246,9 @@ def test_schematic_devices():
         assert "m" not in parameters, line
 
 
-def test_schematic_matches_drawn_widths(folder):
-    drawn = Drawn(folder, "adv_xmv_1")
+@pytest.mark.parametrize("name", list(TRANSISTORS))
+def test_schematic_matches_drawn_widths(folder, name):
+    drawn = Drawn(folder, name)
 
     # Collect the drawn channel sizes
     drawn_widths, drawn_lengths = {"n": set(), "p": set()}, set()
@@ -252,7 +260,9 @@ def test_schematic_matches_drawn_widths(folder):
     assert drawn_widths == {"n": {NMOS_WIDTH}, "p": {PMOS_WIDTH}}
 
     # Compare with the schematic
-    for _, model, parameters, line in cdl_devices(CDL):
+    for _, model, parameters, line in cdl_devices(schematic(name)):
+        if model not in ("sg13_lv_nmos", "sg13_lv_pmos"):
+            continue
         side = "n" if model == "sg13_lv_nmos" else "p"
         assert {round(micrometres(parameters["w"]), 4)} == drawn_widths[side], line
         assert {round(micrometres(parameters["l"]), 4)} == drawn_lengths, line

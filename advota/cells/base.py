@@ -23,6 +23,7 @@ class Cell:
         self.gds = gdstk.Cell(name)
         self.pins = []
         self.activ = []
+        self.figures = {}
 
     def rect(self, layer_name, x0, y0, x1, y1):
         layer, datatype = LAYERS[layer_name]
@@ -52,7 +53,7 @@ class Cell:
 
     def sidecar(self):
         return {"cell": self.name, "sites": self.sites, "width": self.width, "height": self.height,
-                "pins": self.pins, "activ": self.activ}
+                **self.figures, "pins": self.pins, "activ": self.activ}
 
     def write(self, folder=BUILD_GDS):
         """Write NAME.gds and NAME.json under a temporary name, then rename both."""

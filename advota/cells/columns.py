@@ -27,16 +27,14 @@ PIN_TOP = 3.53
 
 @dataclass
 class Plan:
-    """A cell as columns: diffusion contacts on odd tracks and gates on even tracks.
+    """A cell as columns: diffusion contacts and gates on alternate tracks.
 
     contacts maps a column to its (nMOS net, pMOS net), gates maps a column to its (nMOS gate, pMOS gate),
     and None leaves that side empty. bare names the diffusion of a column that has no contact, such as the
     node between two series devices. nmos and pmos list the Activ strips as (first column, last column).
 
-    A wide cell can be routed in blocks: each fence (first column, last column) is routed in turn within
-    its columns, and a trunk (Metal2 row, first column, last column) is a straight wire of its net drawn
-    before any block, which carries that net from one fence to another. rings lists the guard rings as
-    (left, right, strip left, strip right) in micrometres.
+    A row too crowded for the router's fixed net orders is routed by negotiation, and may open more
+    Metal2 rows. rings lists guard rings as (left, right, strip left, strip right) in micrometres.
     """
 
     name: str
@@ -49,8 +47,8 @@ class Plan:
     outputs: tuple = ("Y",)
     pad_rows: dict = field(default_factory=dict)
     bare: dict = field(default_factory=dict)
-    trunks: dict = field(default_factory=dict)
-    fences: list = field(default_factory=list)
+    negotiated: bool = False
+    metal2_rows: range = cellroute.METAL2_ROWS
     rings: list = field(default_factory=list)
 
 
@@ -190,29 +188,27 @@ def draw_pins(cell, plan, grid, terminals):
         grid.claim(node, name)
         grid.vias[(column, cellroute.PIN_ROW)] = name
         grid.blocked.add((cellroute.METAL2, column, cellroute.PIN_ROW - 1))
+        if cellroute.PIN_ROW in grid.metal2_rows:
+            grid.blocked.add((cellroute.METAL2, column, cellroute.PIN_ROW))
         terminals.setdefault(name, []).append({node})
         box = cell.rect("Metal2", x - half, y - cap, x + half, PIN_TOP)
         direction = "OUTPUT" if name in plan.outputs else "INPUT"
         cell.pin(name, direction, "Metal2", box)
 
 
-def draw_trunks(plan, grid):
-    """Lay each trunk on its Metal2 row as wires of its net."""
-    for net, (row, first, last) in sorted(plan.trunks.items()):
-        nodes = [(cellroute.METAL2, column, row) for column in range(first, last + 1)]
-        for a, b in zip(nodes, nodes[1:]):
-            grid.join(a, b, net)
+def draw_routes(cell, grid, pin_columns=None):
+    """Draw the routed wires and vias.
 
-
-def draw_routes(cell, grid):
-    """Draw the routed wires and vias."""
+    A via on the pin row gets a tall Metal2 pad where it feeds a pin, on every column unless pin_columns
+    names them.
+    """
     widths = {cellroute.METAL1: RULES["M1.a"], cellroute.METAL2: RULES["M2.a"]}
     names = {cellroute.METAL1: "Metal1", cellroute.METAL2: "Metal2"}
     for a, b in sorted(grid.edges):
         primitives.wire(cell, names[a[0]], [cellroute.node_xy(a), cellroute.node_xy(b)], width=widths[a[0]])
     for (column, row), _ in sorted(grid.vias.items()):
         x, y = x_of(column), y_of(row)
-        if row == cellroute.PIN_ROW:
+        if row == cellroute.PIN_ROW and (pin_columns is None or column in pin_columns):
             primitives.via1(cell, x, y, below="x", above="y")
         else:
             primitives.via1(cell, x, y, below="x", above="x")
@@ -233,7 +229,7 @@ def merge_terminals(groups):
 def build(plan):
     """Draw a column cell, route it and return the finished canvas."""
     cell = Cell(plan.name, plan.sites)
-    grid = cellroute.Grid(plan.sites)
+    grid = cellroute.Grid(plan.sites, plan.metal2_rows)
     terminals = {}
 
     # draw devices
@@ -250,14 +246,12 @@ def build(plan):
     single = [net for net, groups in nets.items() if len(groups) < 2 and net not in plan.pins]
     if single:
         raise cellroute.RouteError(f"{plan.name}: nets with one terminal: {', '.join(single)}")
-    if plan.fences:
-        draw_trunks(plan, grid)
-        fences = [range(first, last + 1) for first, last in plan.fences]
-        routed, order = cellroute.route_in_blocks(grid, nets, fences)
+    if plan.negotiated:
+        routed, order = cellroute.negotiate(grid, nets)
     else:
         routed, order = cellroute.route(grid, nets)
     cell.route_order = order
-    draw_routes(cell, routed)
+    draw_routes(cell, routed, set(plan.pins.values()))
 
     # finish the frame
     gaps = []

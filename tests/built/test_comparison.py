@@ -27,7 +27,7 @@ def test_committed_table_matches_a_fresh_run(tmp_path):
     print(result.stdout)
     assert result.returncode == 0, result.stderr
     fresh, committed = rows(out.read_text()), rows((REPOSITORY / "doc" / "comparison.md").read_text())
-    assert set(fresh) == {"adv_xmv_1", "sg13g2_xor2_1", "sg13g2_mux2_1", "adv_celem_1"}
+    assert set(fresh) == {"adv_dmv_1", "adv_xmv_1", "sg13g2_xor2_1", "sg13g2_mux2_1", "adv_celem_1"}
     assert set(committed) == set(fresh)
     for cell, values in fresh.items():
         for new, old in zip(values, committed[cell]):

@@ -81,3 +81,18 @@ def test_celem_has_twelve_transistors():
     print(f"{path.name}: ports {' '.join(ports)}, {counts}")
     assert ports == ["A", "B", "Y", "VDD", "VSS"]
     assert counts == {"sg13_lv_nmos": 6, "sg13_lv_pmos": 6}
+
+
+def test_dmv_has_forty_transistors():
+    path = NETLIST.with_name("adv_dmv_1.spice")
+    if not path.is_file():
+        pytest.fail(f"{path} is missing; run `signoff extract signoff/advota.toml adv_dmv_1` to make it")
+    ports, body = subcircuit(path, "adv_dmv_1")
+    devices = mos_devices(body)
+
+    # Count devices, a multiplier counting as that many
+    counts = {model: sum(multiplier for found, multiplier, _ in devices if found == model) for model in MODELS}
+    print(f"{path.name}: ports {' '.join(ports)}, {len(devices)} MOS lines, {counts}")
+    assert ports == ["A", "B", "C", "Y", "VDD", "VSS"]
+    assert counts == {"sg13_lv_nmos": 20, "sg13_lv_pmos": 20}
+    assert sum(counts.values()) == 40

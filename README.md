@@ -11,6 +11,7 @@ The following cells are built so far.
 | cell | function | transistors | pins | width |
 | --- | --- | --- | --- | --- |
 | adv_xmv_1 | XOR-MUX majority voter | 12 | A B C Y | 16 sites |
+| adv_dmv_1 | dual-modular majority voter, self-tapped, copies 8.34 um apart | 40 | A B C Y | 58 sites |
 | adv_celem_1 | C-element inverter with keeper, Y = !A when A equals B, else Y holds | 12 | A B Y | 14 sites |
 | adv_tap_1 | well and substrate tap | 0 | VDD VSS | 2 sites |
 
