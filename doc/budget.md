@@ -8,24 +8,26 @@ runs of one build, their copies and the seconds that ngspice reported for each r
 
 | corner | cell | ngspice runs | copies | seconds in all | seconds per run | longest run (s) |
 | --- | --- | --- | --- | --- | --- | --- |
-| slow_1p08V_125C | adv_celem_1 | 6 | 230 | 45.0 | 7.5 | 11.0 |
-| slow_1p08V_125C | adv_xmv_1 | 14 | 638 | 97.7 | 7.0 | 9.4 |
-| slow_1p08V_125C | sg13g2_dfrbp_1 | 14 | 718 | 626.6 | 44.8 | 60.8 |
-| slow_1p08V_125C | sg13g2_inv_1 | 4 | 116 | 5.5 | 1.4 | 2.8 |
-| slow_1p08V_125C | sg13g2_mux2_1 | 14 | 722 | 162.2 | 11.6 | 14.1 |
-| slow_1p08V_125C | sg13g2_xor2_1 | 10 | 456 | 95.2 | 9.5 | 13.0 |
-| typ_1p20V_25C | adv_celem_1 | 6 | 230 | 54.3 | 9.0 | 13.7 |
-| typ_1p20V_25C | adv_xmv_1 | 14 | 638 | 124.0 | 8.9 | 11.7 |
-| typ_1p20V_25C | sg13g2_dfrbp_1 | 14 | 718 | 699.9 | 50.0 | 61.2 |
-| typ_1p20V_25C | sg13g2_inv_1 | 4 | 116 | 4.1 | 1.0 | 1.9 |
-| typ_1p20V_25C | sg13g2_mux2_1 | 14 | 722 | 138.9 | 9.9 | 13.3 |
-| typ_1p20V_25C | sg13g2_xor2_1 | 10 | 456 | 63.2 | 6.3 | 9.5 |
-| all | | 124 | | 2116.3 | 17.1 | |
+| slow_1p08V_125C | adv_celem_1 | 6 | 230 | 39.8 | 6.6 | 9.7 |
+| slow_1p08V_125C | adv_dmv_1 | 14 | 638 | 382.8 | 27.3 | 33.1 |
+| slow_1p08V_125C | adv_xmv_1 | 14 | 638 | 100.0 | 7.1 | 11.6 |
+| slow_1p08V_125C | sg13g2_dfrbp_1 | 14 | 718 | 585.2 | 41.8 | 52.7 |
+| slow_1p08V_125C | sg13g2_inv_1 | 4 | 116 | 4.2 | 1.0 | 1.9 |
+| slow_1p08V_125C | sg13g2_mux2_1 | 14 | 722 | 129.2 | 9.2 | 11.9 |
+| slow_1p08V_125C | sg13g2_xor2_1 | 10 | 456 | 72.9 | 7.3 | 10.3 |
+| typ_1p20V_25C | adv_celem_1 | 6 | 230 | 49.3 | 8.2 | 12.0 |
+| typ_1p20V_25C | adv_dmv_1 | 14 | 638 | 512.7 | 36.6 | 46.1 |
+| typ_1p20V_25C | adv_xmv_1 | 14 | 638 | 106.0 | 7.6 | 10.0 |
+| typ_1p20V_25C | sg13g2_dfrbp_1 | 14 | 718 | 621.9 | 44.4 | 57.1 |
+| typ_1p20V_25C | sg13g2_inv_1 | 4 | 116 | 2.6 | 0.7 | 1.3 |
+| typ_1p20V_25C | sg13g2_mux2_1 | 14 | 722 | 117.0 | 8.4 | 11.4 |
+| typ_1p20V_25C | sg13g2_xor2_1 | 10 | 456 | 52.1 | 5.2 | 7.1 |
+| all | | 152 | | 2775.9 | 18.3 | |
 
-On 2 cores these runs take about 17.6 minutes, against a CI limit of 60 minutes for everything. A new cell can be planned from the seconds per run of a cell of
+On 2 cores these runs take about 23.1 minutes, against a CI limit of 60 minutes for everything. A new cell can be planned from the seconds per run of a cell of
 similar size, times its count of arcs and side states (two runs for each), plus one run for its pins and
 one for its leakage at each corner.
 
 ## Run
 
-The logs come from `bash .ci/run` on a clean clone of commit 07b11d8, on a machine with 8 cores, where ngspice ran on 8 workers while other work shared the cores. `python tools/budget.py --run SENTENCE` writes this page from the logs under build/characterise.
+The logs come from `bash .ci/run` on a clean clone of commit b72ce21, on a machine with 8 cores, where ngspice ran on 8 workers. That run took 527 s in all. `python tools/budget.py --run SENTENCE` writes this page from the logs under build/characterise.
