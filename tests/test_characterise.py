@@ -5,7 +5,6 @@ import os
 import re
 import subprocess
 import sys
-import warnings
 from pathlib import Path
 
 import pytest
@@ -14,6 +13,7 @@ from advota import spice
 from advota.characterise import boolean, decks, figures, plan
 from advota.characterise.__main__ import CharacteriseError, characterise, main
 from advota.characterise.library import CELLS, CORNERS, GRIDS, LOADS, SLEWS, Combinational
+from tests import listed
 
 REPOSITORY = Path(__file__).resolve().parent.parent
 KIT_LIBERTY = Path("ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib")
@@ -51,17 +51,8 @@ GARBLED = {
 }
 
 
-class ListedMiss(UserWarning):
-    pass
-
-
 def record(case, held, detail):
-    if case in MISSES:
-        assert not held, f"{case} now holds ({detail}), so it must come off MISSES"
-        print(f"listed miss {case}: {detail}")
-        warnings.warn(ListedMiss(f"{case}: {detail}"))
-        return
-    assert held, f"{case}: {detail}"
+    listed.record(case, held, detail, MISSES)
 
 
 def table(value):

@@ -90,6 +90,19 @@ def leakage_figures(results, vdd):
     return states, sum(state["value"] for state in states) / len(states)
 
 
+def sequential_parts(results, grid, vdd, input_edge):
+    """Arc figures of the sequential decks by (output, input pin); input_edge(pin, output_rises) names the edge."""
+    parts = {}
+    for result in results.values():
+        group = result["group"]
+        if group[0] != "sequential":
+            continue
+        _, _, pin, output, output_rises, edge_time, stop = group
+        figures = arc_figures(grid, result["values"], vdd, edge_time, stop, output_rises)
+        parts.setdefault((output, pin), []).append((input_edge(pin, output_rises), output_rises, figures))
+    return parts
+
+
 def cell_figures(cell, spec, corner, area, results, grid):
     """The Liberty content of one cell from its deck results, by deck name."""
     vdd = corner.vdd
@@ -125,15 +138,7 @@ def cell_figures(cell, spec, corner, area, results, grid):
         return description
 
     if isinstance(spec, FlipFlop):
-        parts = {}
-        for name, result in results.items():
-            group = result["group"]
-            if group[0] != "sequential":
-                continue
-            _, arc, pin, output, output_rises, edge_time, stop = group
-            figures = arc_figures(grid, result["values"], vdd, edge_time, stop, output_rises)
-            input_edge = "rise" if pin == spec.clock else "fall"
-            parts.setdefault((output, pin), []).append((input_edge, output_rises, figures))
+        parts = sequential_parts(results, grid, vdd, lambda pin, output_rises: "rise" if pin == spec.clock else "fall")
         for output, function in ((spec.q, "IQ"), (spec.qn, "IQN")):
             groups = [timing_group(spec.clock, None, "rising_edge", parts[(output, spec.clock)])]
             groups[0]["timing_sense"] = "non_unate"
@@ -145,16 +150,8 @@ def cell_figures(cell, spec, corner, area, results, grid):
         return description
 
     if isinstance(spec, CElement):
-        parts = {}
-        for name, result in results.items():
-            group = result["group"]
-            if group[0] != "sequential":
-                continue
-            _, arc, pin, output, output_rises, edge_time, stop = group
-            figures = arc_figures(grid, result["values"], vdd, edge_time, stop, output_rises)
-            input_edge = "fall" if output_rises else "rise"
-            parts.setdefault(pin, []).append((input_edge, output_rises, figures))
-        groups = [timing_group(pin, None, "combinational", parts[pin]) for pin in spec.inputs]
+        parts = sequential_parts(results, grid, vdd, lambda pin, output_rises: "fall" if output_rises else "rise")
+        groups = [timing_group(pin, None, "combinational", parts[(spec.output, pin)]) for pin in spec.inputs]
         description["outputs"][spec.output] = {"function": None, "state": "IQ", "timing": groups}
         description["statetable"] = {"inputs": list(spec.inputs), "node": "IQ",
                                      "table": ["L L : - : H", "H H : - : L", "L H : - : N", "H L : - : N"]}

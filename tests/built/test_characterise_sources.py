@@ -1,7 +1,6 @@
 # Kit inverter figures against second sources
 
 import os
-import warnings
 from pathlib import Path
 
 import numpy as np
@@ -11,6 +10,7 @@ from advota import spice
 from advota.characterise import decks, plan
 from advota.characterise.__main__ import characterise
 from advota.characterise.library import CORNERS, GRIDS
+from tests import listed
 
 REPOSITORY = Path(__file__).resolve().parents[2]
 CELL = "sg13g2_inv_1"
@@ -56,17 +56,8 @@ FEMTO = 1e15
 MISSES = ("slew_fastest",)
 
 
-class ListedMiss(UserWarning):
-    pass
-
-
 def record(case, held, detail):
-    if case in MISSES:
-        assert not held, f"{case} now holds ({detail}), so it must come off MISSES"
-        print(f"listed miss {case}: {detail}")
-        warnings.warn(ListedMiss(f"{case}: {detail}"))
-        return
-    assert held, f"{case}: {detail}"
+    listed.record(case, held, detail, MISSES)
 
 
 def close(value, reference, floor=0.0):

@@ -1,12 +1,12 @@
 # DMV input coupling and single input change tests
 
 import itertools
-import warnings
 
 import pytest
 
 from advota import spice
 from advota.studies import r1_coupling, single_input_change
+from tests import listed
 
 # Cases that fail because the design has that weakness; each is reported as a warning and fails once it holds
 MISSES = ()
@@ -14,17 +14,8 @@ MISSES = ()
 CHANGES = list(itertools.product(r1_coupling.CORNERS, ("low", "high"), single_input_change.INPUTS))
 
 
-class ListedMiss(UserWarning):
-    pass
-
-
 def record(case, held, detail):
-    if case in MISSES:
-        assert not held, f"{case} now holds ({detail}), so it must come off MISSES"
-        print(f"listed miss {case}: {detail}")
-        warnings.warn(ListedMiss(f"{case}: {detail}"))
-        return
-    assert held, f"{case}: {detail}"
+    listed.record(case, held, detail, MISSES)
 
 
 @pytest.fixture(scope="module")

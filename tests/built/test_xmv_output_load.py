@@ -1,28 +1,19 @@
 # XOR-MUX voter output load tests
 
 import math
-import warnings
 
 import pytest
 
 from advota import spice
 from advota.studies import xmv_output_load
+from tests import listed
 
 # Cases that fail because the design has that weakness; each is reported as a warning and fails once it holds
 MISSES = ("c_above_half_supply_through_5k",)
 
 
-class ListedMiss(UserWarning):
-    pass
-
-
 def record(case, held, detail):
-    if case in MISSES:
-        assert not held, f"{case} now holds ({detail}), so it must come off MISSES"
-        print(f"listed miss {case}: {detail}")
-        warnings.warn(ListedMiss(f"{case}: {detail}"))
-        return
-    assert held, f"{case}: {detail}"
+    listed.record(case, held, detail, MISSES)
 
 
 @pytest.fixture(scope="module")
