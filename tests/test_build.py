@@ -16,11 +16,11 @@ FAILING = "adv_bad_1"
 
 # one diffusion strip that joins A and Y
 SHORTED = Plan(name=FAILING, sites=4, nmos=[(1, 3)], pmos=[(1, 3)],
-               contacts={1: ("A", "A"), 3: ("Y", "Y")}, gates={}, pins={"A": 1, "Y": 3})
+               contacts={1: ("A", "A"), 3: ("Y", "Y")}, gates={}, pins={"A": (1, 7), "Y": (3, 7)})
 
 # a gate net S with nothing else on it
 FLOATING = Plan(name=FAILING, sites=4, nmos=[(1, 3)], pmos=[(1, 3)],
-                contacts={1: ("VSS", "VDD"), 3: ("Y", "Y")}, gates={2: ("S", "S")}, pins={"Y": 3})
+                contacts={1: ("VSS", "VDD"), 3: ("Y", "Y")}, gates={2: ("S", "S")}, pins={"Y": (3, 7)})
 
 
 def run(module, *arguments):

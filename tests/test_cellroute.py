@@ -157,3 +157,93 @@ def test_voter_wires_do_not_depend_on_hash_seed():
         outputs.append(result.stdout)
     print(f"adv_xmv_1: route order {outputs[0].splitlines()[0]}, {len(outputs[0].splitlines()) - 1} shapes")
     assert outputs[0] == outputs[1]
+
+
+# columns at any x, as the column compiler places them
+
+def footprints_apart(grid):
+    """Pairs of nodes of different nets whose metal comes within the layer's spacing."""
+    near = []
+    for node, net in sorted(grid.owner.items()):
+        for other in grid.around(node):
+            held = grid.owner.get(other)
+            if held not in (None, net) and node < other and not grid.apart(node, other):
+                near.append((node, other))
+    return near
+
+
+@pytest.mark.parametrize("gap, apart", [(0.34, True), (0.335, False)])
+def test_wires_on_close_columns(gap, apart):
+    grid = cellroute.Grid(4, xs={1: 0.5, 2: 0.5 + gap})
+    a, b = (METAL1, 1, 4), (METAL1, 2, 4)
+    print(f"wires {gap} um apart: {'apart' if grid.apart(a, b) else 'too close'}")
+    assert grid.apart(a, b) == apart
+    assert grid.apart(b, a) == apart
+
+
+def test_crossing_nets_on_close_columns_keep_their_spacing():
+    grid = cellroute.Grid(6, xs={1: 0.3, 2: 0.55, 3: 0.8, 4: 1.3, 5: 1.8})
+    nets = {"A": [{(METAL1, 1, 4)}, {(METAL1, 5, 4)}], "B": [{(METAL1, 3, 3)}, {(METAL1, 3, 5)}]}
+    routed, rounds = cellroute.negotiate(grid, nets, fed=())
+    print(f"negotiated in {rounds} rounds, {len(routed.edges)} wires, {len(routed.vias)} vias")
+    for net, groups in nets.items():
+        assert connected(routed, net, [node for group in groups for node in group])
+    assert footprints_apart(routed) == []
+
+
+def test_notch_between_pieces_of_one_net_is_bridged():
+    grid = cellroute.Grid(4, xs={1: 0.5, 2: 0.75, 3: 1.5})
+    for a, b in (((METAL1, 1, 4), (METAL1, 1, 5)), ((METAL1, 1, 5), (METAL1, 2, 5)), ((METAL1, 2, 5), (METAL1, 2, 4))):
+        grid.join(a, b, "A")
+    cellroute.bridge(grid)
+    print(f"edges after bridging: {sorted(grid.edges)}")
+    assert ((METAL1, 1, 4), (METAL1, 2, 4)) in grid.edges
+
+
+def test_pieces_far_apart_are_left_alone():
+    grid = cellroute.Grid(4, xs={1: 0.5, 2: 0.84, 3: 1.5})
+    grid.join((METAL1, 1, 4), (METAL1, 1, 5), "A")
+    grid.join((METAL1, 2, 4), (METAL1, 2, 5), "A")
+    before = set(grid.edges)
+    cellroute.bridge(grid)
+    assert grid.edges == before
+
+
+def test_stub_on_close_columns_reaches_the_least_area():
+    grid = cellroute.Grid(4, xs={1: 0.5, 2: 0.7, 3: 0.9, 4: 1.1})
+    grid.owner[(METAL1, 2, 4)] = "A"
+    grid.pads[(METAL1, 2, 4)] = (0.13, 0.08)
+    grid.blocked.update({(METAL1, 2, 3), (METAL1, 2, 5)})
+    cellroute.add_stubs(grid)
+    nodes = {node for node, net in grid.owner.items() if net == "A"}
+    area = cellroute.piece_area(grid, METAL1, nodes)
+    print(f"stub over {len(nodes)} nodes: {area:.4f} um2, M1.d {RULES['M1.d']} um2")
+    assert area >= RULES["M1.d"]
+    assert len(nodes) > 2
+
+
+@pytest.mark.parametrize("detour", [True, False])
+def test_polish_keeps_the_cheaper_tree(detour):
+    grid = Grid(SITES)
+    first, second = (METAL1, 1, 3), (METAL1, 3, 3)
+    nets = {"A": [{first}, {second}]}
+    grid.owner.update({first: "A", second: "A"})
+
+    # Lay the net either over Metal2 or straight along its row
+    if detour:
+        path = [(METAL2, 1, 3), (METAL2, 2, 3), (METAL2, 3, 3)]
+        edges = list(zip(path, path[1:]))
+        vias = [(1, 3), (3, 3)]
+    else:
+        path = [first, (METAL1, 2, 3), second]
+        edges = list(zip(path, path[1:]))
+        vias = []
+    for a, b in edges:
+        grid.join(a, b, "A")
+    grid.vias.update((place, "A") for place in vias)
+    routes = {"A": (set(path) | {first, second}, [tuple(sorted(edge)) for edge in edges], vias)}
+    cellroute.polish(grid, nets, routes)
+    layers = {node[0] for edge in grid.edges for node in edge}
+    print(f"detour {detour}: layers {layers}, vias {grid.vias}")
+    assert layers == {METAL1} and grid.vias == {}
+    assert connected(grid, "A", [first, second])

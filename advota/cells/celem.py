@@ -1,6 +1,6 @@
 # C-element inverter with keeper
 
-from advota.cells.columns import Plan, build
+from advota.cells.columns import Plan, build, on_sites
 
 # The YB inverter shares its VSS and VDD contacts with the C-element stack, so one strip on each side
 # holds all six devices of that side. N1 and P1 lie between two series gates and carry no contact.
@@ -26,7 +26,8 @@ PLAN = Plan(
         10: ("A", "A"),
         12: ("B", "B"),
     },
-    pins={"A": 4, "B": 12, "Y": 7},
+    pins={"A": (4, 7), "B": (12, 7), "Y": (7, 7)},
+    anchors=on_sites(range(1, 14)),
 )
 
 

@@ -1,9 +1,14 @@
 # Column cell compiler
 
+import math
 from dataclasses import dataclass, field
 
+import gdstk
+
 from advota import cellroute, primitives, template
+from advota.cellroute import METAL1, METAL2
 from advota.cells.base import Cell
+from advota.layers import LAYERS
 from advota.rules import RULES
 
 snap = template.snap
@@ -21,197 +26,490 @@ NMOS_PAD_ROW = 3
 SHARED_PAD_ROW = 4
 PMOS_PAD_ROW = 5
 
-# pin shape
+# pin shape and the Metal2 rows of the router
 PIN_TOP = 3.53
+TOP_ROW = template.TRACKS - 1
+METAL2_ROWS = range(1, TOP_ROW + 1)
+
+# Metal2 costs this many times a Metal1 step, and a via this many times the via cost, so that a net
+# takes Metal2 only where Metal1 has no way through.
+METAL2_PRICE = 4.0
+
+CUT_HALF = RULES["Cnt.a"] / 2
+POLY_PAD_HALF = CUT_HALF + RULES["Cnt.d"]
+DIFFUSION_REACH = CUT_HALF + RULES["Cnt.c"]
+GATE_HALF = RULES["Gat.a"] / 2
+METAL1_HALF = RULES["M1.a"] / 2
+
+# spacing between shapes of two slots, by pair of layers
+SPACING = {
+    ("GatPoly", "GatPoly"): "Gat.b",
+    ("GatPoly", "Activ"): "Gat.d",
+    ("GatPoly", "DiffCont"): "Cnt.f",
+    ("DiffCont", "DiffCont"): "Cnt.b",
+    ("DiffCont", "PolyCont"): "Cnt.b",
+    ("PolyCont", "PolyCont"): "Cnt.b",
+    ("PolyCont", "Activ"): "Cnt.e",
+    ("Activ", "Activ"): "Act.b",
+    ("Metal1", "Metal1"): "M1.b",
+}
+EDGE_SPACING = {"Activ": "Act.b", "GatPoly": "Gat.b", "DiffCont": "Cnt.b", "PolyCont": "Cnt.b", "Metal1": "M1.b"}
+TOLERANCE = 1e-6
 
 
 @dataclass
 class Plan:
-    """A cell as columns: diffusion contacts and gates on alternate tracks.
+    """A cell as slots from left to right: diffusion slots and gate slots.
 
-    contacts maps a column to its (nMOS net, pMOS net), gates maps a column to its (nMOS gate, pMOS gate),
-    and None leaves that side empty. bare names the diffusion of a column that has no contact, such as the
-    node between two series devices. nmos and pmos list the Activ strips as (first column, last column).
+    contacts maps a slot to its (nMOS net, pMOS net), gates maps a slot to its (nMOS gate, pMOS gate),
+    and None leaves that side empty. bare names the diffusion of a slot that has no contact, such as the
+    node between two series devices. nmos and pmos list the Activ strips as (first slot, last slot).
+    Every slot sits at the least x that the rule table allows after the slots before it.
 
-    A row too crowded for the router's fixed net orders is routed by negotiation, and may open more
-    Metal2 rows. rings lists guard rings as (left, right, strip left, strip right) in micrometres.
+    straps lists contact slots whose nMOS and pMOS contacts are joined straight across on Metal1, and
+    pmos_rows gives the contact rows of a pMOS contact where they are not both of PMOS_CONTACT_ROWS.
+    pins maps a pin to (slot, row): the pin takes the free track nearest the slot and runs from the row
+    to the top of the cell. pad_rows moves a gate pad, space adds room before a slot, and anchors puts a slot
+    on a track ("track") or at least at an x.
+
+    A row too crowded for the router's fixed net orders is routed by negotiation. rings lists guard rings
+    as (left, right, strip left, strip right) in micrometres. sites, when given, is the cell's width.
     """
 
     name: str
-    sites: int
     nmos: list
     pmos: list
     contacts: dict
     gates: dict
     pins: dict
+    sites: int = None
     outputs: tuple = ("Y",)
     pad_rows: dict = field(default_factory=dict)
     bare: dict = field(default_factory=dict)
-    negotiated: bool = False
-    metal2_rows: range = cellroute.METAL2_ROWS
+    straps: tuple = ()
+    pmos_rows: dict = field(default_factory=dict)
+    space: dict = field(default_factory=dict)
+    anchors: dict = field(default_factory=dict)
+    negotiated: bool = True
+    metal2_rows: range = METAL2_ROWS
+    metal2_price: float = METAL2_PRICE
     rings: list = field(default_factory=list)
 
 
-def placed(plan, first, mirrored=False, nets=None):
-    """The devices of a plan moved so that its column 1 lies at first, or mirrored so that its last column does.
+@dataclass(frozen=True)
+class Shape:
+    layer: str
+    x0: float
+    y0: float
+    x1: float
+    y1: float
+    owner: object
 
-    nets renames the plan's nets. Returns the contacts, gates, bare, pad_rows, nmos and pmos of a Plan.
+
+def on_sites(slots):
+    """Anchors that put each slot on its own track, x = slot * 0.48 um."""
+    return {slot: snap(slot * template.SITE_WIDTH) for slot in slots}
+
+
+def placed(plan, first, mirrored=False, nets=None):
+    """The devices of a plan moved so that its slot 1 lies at first, or mirrored so that its last slot does.
+
+    nets renames the plan's nets. Returns the slot-keyed fields of a Plan.
     """
     nets = nets or {}
     top = max([*plan.contacts, *plan.gates, *plan.bare])
 
-    def column(local):
+    def slot(local):
         return first - 1 + (top + 1 - local if mirrored else local)
 
     def renamed(pair):
         return tuple(None if net is None else nets.get(net, net) for net in pair)
 
     return {
-        "contacts": {column(local): renamed(pair) for local, pair in plan.contacts.items()},
-        "gates": {column(local): renamed(pair) for local, pair in plan.gates.items()},
-        "bare": {column(local): renamed(pair) for local, pair in plan.bare.items()},
-        "pad_rows": {(column(local), side): row for (local, side), row in plan.pad_rows.items()},
-        "nmos": [tuple(sorted((column(a), column(b)))) for a, b in plan.nmos],
-        "pmos": [tuple(sorted((column(a), column(b)))) for a, b in plan.pmos],
+        "contacts": {slot(local): renamed(pair) for local, pair in plan.contacts.items()},
+        "gates": {slot(local): renamed(pair) for local, pair in plan.gates.items()},
+        "bare": {slot(local): renamed(pair) for local, pair in plan.bare.items()},
+        "pad_rows": {(slot(local), side): row for (local, side), row in plan.pad_rows.items()},
+        "nmos": [tuple(sorted((slot(a), slot(b)))) for a, b in plan.nmos],
+        "pmos": [tuple(sorted((slot(a), slot(b)))) for a, b in plan.pmos],
+        "straps": tuple(slot(local) for local in plan.straps),
+        "pmos_rows": {slot(local): rows for local, rows in plan.pmos_rows.items()},
+        "space": {slot(local) + 1 if mirrored else slot(local): value for local, value in plan.space.items()},
     }
 
 
 def joined(parts):
-    """Merge the placed parts of several plans, and refuse two parts on one column."""
-    whole = {"contacts": {}, "gates": {}, "bare": {}, "pad_rows": {}, "nmos": [], "pmos": []}
+    """Merge the placed parts of several plans, and refuse two parts on one slot."""
+    whole = {"contacts": {}, "gates": {}, "bare": {}, "pad_rows": {}, "nmos": [], "pmos": [], "straps": (),
+             "pmos_rows": {}, "space": {}}
     for part in parts:
-        for key in ("contacts", "gates", "bare", "pad_rows"):
+        for key in ("contacts", "gates", "bare", "pad_rows", "pmos_rows"):
             clash = set(whole[key]) & set(part[key])
             if clash:
                 raise ValueError(f"placed plans share {key} at {sorted(clash)}")
             whole[key].update(part[key])
+        for key, value in part["space"].items():
+            whole["space"][key] = whole["space"].get(key, 0) + value
         whole["nmos"] += part["nmos"]
         whole["pmos"] += part["pmos"]
+        whole["straps"] += part["straps"]
     return whole
-
-
-def x_of(column):
-    return snap(column * template.SITE_WIDTH)
 
 
 def y_of(row):
     return snap(row * template.TRACK_PITCH_Y)
 
 
-def draw_strip(cell, plan, side, first, last):
-    """Draw one Activ strip of the plan with its gates and contacts."""
-    index = 0 if side == "n" else 1
-    bottom, top = (NMOS_BOTTOM, NMOS_TOP) if side == "n" else (PMOS_BOTTOM, PMOS_TOP)
-    rows = (NMOS_CONTACT_ROW,) if side == "n" else PMOS_CONTACT_ROWS
-    reach = RULES["Cnt.a"] / 2 + RULES["Cnt.c"]
-    gates, nets, current, contacts = [], [], set(), []
-    for column in range(first, last + 1):
-        gate = plan.gates.get(column, (None, None))[index]
-        net = plan.contacts.get(column, (None, None))[index]
-        bare = plan.bare.get(column, (None, None))[index]
-        if gate is not None:
-            gates.append((x_of(column), gate))
-            nets.append(current)
-            current = set()
-        elif net is not None:
-            current.add(net)
-            contacts += [(x_of(column), y_of(row)) for row in rows]
-        elif bare is not None:
-            current.add(bare)
-    nets.append(current)
-    for piece in nets:
-        if len(piece) != 1:
-            raise ValueError(f"{plan.name}: a {side} diffusion piece between columns {first} and {last} "
-                             f"has nets {sorted(piece)}, expected exactly one")
-    primitives.mos(cell, "nmos" if side == "n" else "pmos", x_of(first) - reach, x_of(last) + reach,
-                   bottom, top, gates, [piece.pop() for piece in nets], contacts)
-
-
-def pad_row(plan, column, side):
-    nmos_gate, pmos_gate = plan.gates[column]
-    if (column, side) in plan.pad_rows:
-        return plan.pad_rows[(column, side)]
+def pad_row(plan, slot, side):
+    nmos_gate, pmos_gate = plan.gates[slot]
+    if (slot, side) in plan.pad_rows:
+        row = plan.pad_rows[(slot, side)]
+        if row not in (NMOS_PAD_ROW, SHARED_PAD_ROW, PMOS_PAD_ROW):
+            raise ValueError(f"{plan.name}: the pad of slot {slot} is on row {row}, between the device bands "
+                             f"there are rows {NMOS_PAD_ROW} to {PMOS_PAD_ROW}")
+        return row
     if nmos_gate == pmos_gate:
         return SHARED_PAD_ROW
     return NMOS_PAD_ROW if side == "n" else PMOS_PAD_ROW
 
 
-def draw_gates(cell, plan, terminals):
-    """Join each gate to its poly pad, and list the pads as routing terminals."""
-    pad_half = RULES["Cnt.a"] / 2 + RULES["Cnt.d"]
-    for column, (nmos_gate, pmos_gate) in sorted(plan.gates.items()):
-        x = x_of(column)
-        shared = nmos_gate is not None and nmos_gate == pmos_gate
-        for side, net in (("n", nmos_gate), ("p", pmos_gate)):
-            if net is None or (shared and side == "p"):
-                continue
-            row = pad_row(plan, column, side)
+def pad_endcap(row):
+    """A pad between two routing rows has its Metal1 endcap along y, the others along x."""
+    return "y" if row == SHARED_PAD_ROW else "x"
+
+
+def pad_metal(row):
+    """Half width and half height of a gate pad's Metal1."""
+    side, cap = CUT_HALF + RULES["M1.c"], CUT_HALF + RULES["M1.c1"]
+    return (side, cap) if pad_endcap(row) == "y" else (cap, side)
+
+
+CONTACT_METAL = (CUT_HALF + RULES["M1.c"], CUT_HALF + RULES["M1.c1"])
+
+
+def pmos_rows(plan, slot):
+    return tuple(plan.pmos_rows.get(slot, PMOS_CONTACT_ROWS))
+
+
+def strips(plan):
+    """Each slot's Activ strip on each side, as {(slot, side): (side, first, last)}."""
+    found = {}
+    for side, pieces in (("n", plan.nmos), ("p", plan.pmos)):
+        for first, last in pieces:
+            for slot in range(first, last + 1):
+                if (slot, side) in found:
+                    raise ValueError(f"{plan.name}: {side} strips overlap at slot {slot}")
+                found[(slot, side)] = (side, first, last)
+    return found
+
+
+def gate_pieces(plan, slot):
+    """The GatPoly line and pad of each side of a gate slot, as (side, net, line y0, line y1, pad row)."""
+    nmos_gate, pmos_gate = plan.gates.get(slot, (None, None))
+    if nmos_gate is not None and nmos_gate == pmos_gate:
+        row = pad_row(plan, slot, "n")
+        return [("n", nmos_gate, NMOS_BOTTOM - RULES["Gat.c"], PMOS_TOP + RULES["Gat.c"], row)]
+    pieces = []
+    if nmos_gate is not None:
+        row = pad_row(plan, slot, "n")
+        pieces.append(("n", nmos_gate, NMOS_BOTTOM - RULES["Gat.c"], y_of(row) + POLY_PAD_HALF, row))
+    if pmos_gate is not None:
+        row = pad_row(plan, slot, "p")
+        pieces.append(("p", pmos_gate, y_of(row) - POLY_PAD_HALF, PMOS_TOP + RULES["Gat.c"], row))
+    return pieces
+
+
+def slot_shapes(plan, slot, belongs):
+    """The shapes of one slot, with x relative to the slot's centre."""
+    shapes = []
+    bands = {"n": (NMOS_BOTTOM, NMOS_TOP), "p": (PMOS_BOTTOM, PMOS_TOP)}
+
+    # gates with their pads
+    for side, net, y0, y1, row in gate_pieces(plan, slot):
+        y = y_of(row)
+        hx, hy = pad_metal(row)
+        shapes += [Shape("GatPoly", -GATE_HALF, y0, GATE_HALF, y1, slot),
+                   Shape("GatPoly", -POLY_PAD_HALF, y - POLY_PAD_HALF, POLY_PAD_HALF, y + POLY_PAD_HALF, slot),
+                   Shape("PolyCont", -CUT_HALF, y - CUT_HALF, CUT_HALF, y + CUT_HALF, net),
+                   Shape("Metal1", -hx, y - hy, hx, y + hy, net)]
+    gated = plan.gates.get(slot, (None, None))
+
+    # diffusion contacts, straps and rail straps
+    nmos_net, pmos_net = plan.contacts.get(slot, (None, None))
+    hx, hy = CONTACT_METAL
+    for side, net, rows in (("n", nmos_net, (NMOS_CONTACT_ROW,)), ("p", pmos_net, pmos_rows(plan, slot))):
+        if net is None:
+            continue
+        for row in rows:
             y = y_of(row)
-            if shared:
-                primitives.gate(cell, x, NMOS_TOP, PMOS_BOTTOM)
-            elif side == "n":
-                primitives.gate(cell, x, NMOS_TOP, y + pad_half)
-            else:
-                primitives.gate(cell, x, y - pad_half, PMOS_BOTTOM)
-            primitives.poly_contact(cell, x, y)
-            terminals.setdefault(net, []).append({(cellroute.METAL1, column, row)})
+            shapes += [Shape("DiffCont", -CUT_HALF, y - CUT_HALF, CUT_HALF, y + CUT_HALF, net),
+                       Shape("Metal1", -hx, y - hy, hx, y + hy, net)]
+        low, high = y_of(min(rows)), y_of(max(rows))
+        if net == "VSS":
+            low = template.VSS_RAIL_Y
+        if net == "VDD":
+            high = template.VDD_RAIL_Y
+        shapes.append(Shape("Metal1", -METAL1_HALF, low, METAL1_HALF, high, net))
+    if slot in plan.straps:
+        shapes.append(Shape("Metal1", -METAL1_HALF, y_of(NMOS_CONTACT_ROW), METAL1_HALF,
+                            y_of(min(pmos_rows(plan, slot))), nmos_net))
+
+    # diffusion of each strip through the slot
+    for side in ("n", "p"):
+        strip = belongs.get((slot, side))
+        if strip is None:
+            continue
+        if gated[0 if side == "n" else 1] is not None:
+            half = GATE_HALF
+        elif (nmos_net, pmos_net)[0 if side == "n" else 1] is not None:
+            half = DIFFUSION_REACH
+        else:
+            half = 0.0
+        shapes.append(Shape("Activ", -half, bands[side][0], half, bands[side][1], strip))
+    return shapes
 
 
-def draw_contacts(cell, plan, grid, terminals):
-    """Strap supply contacts to their rails, and list the other contacts as terminals."""
-    half = RULES["M1.a"] / 2
-    for column, (nmos_net, pmos_net) in sorted(plan.contacts.items()):
-        x = x_of(column)
+def exempt(a, b, gate_strips):
+    """True when two shapes of different slots need no spacing between them."""
+    if a.layer == b.layer == "Metal1" or a.layer == b.layer == "Activ":
+        return a.owner == b.owner
+    if a.layer == b.layer == "GatPoly":
+        return a.owner == b.owner
+    if {a.layer, b.layer} == {"GatPoly", "Activ"}:
+        gate, activ = (a, b) if a.layer == "GatPoly" else (b, a)
+        return activ.owner in gate_strips.get(gate.owner, ())
+    return False
+
+
+def needed(left, right, gate_strips):
+    """Least distance between the centres of two slots, from their shapes."""
+    least = 0.0
+    for a in left:
+        for b in right:
+            rule = SPACING.get((a.layer, b.layer)) or SPACING.get((b.layer, a.layer))
+            if rule is None or exempt(a, b, gate_strips):
+                continue
+            space = RULES[rule]
+            if min(a.y1, b.y1) - max(a.y0, b.y0) > -space + TOLERANCE:
+                least = max(least, a.x1 + space - b.x0)
+    return least
+
+
+def ceil_grid(value):
+    return snap(math.ceil(value / template.GRID - TOLERANCE) * template.GRID)
+
+
+def positions(plan):
+    """x of every slot, each at the least distance from the slots before it, and the cell's sites."""
+    belongs = strips(plan)
+    slots = sorted({*plan.contacts, *plan.gates, *plan.bare, *(slot for slot, _ in belongs)})
+    shapes = {slot: slot_shapes(plan, slot, belongs) for slot in slots}
+    gate_strips = {slot: {belongs[(slot, side)] for side in ("n", "p") if (slot, side) in belongs} for slot in slots}
+    for side, pieces in (("n", plan.nmos), ("p", plan.pmos)):
+        index = 0 if side == "n" else 1
+        for first, last in pieces:
+            for end in (first, last):
+                if plan.contacts.get(end, (None, None))[index] is None:
+                    raise ValueError(f"{plan.name}: the {side} strip from slot {first} to {last} must end on a contact")
+
+    # place the slots from the left edge
+    xs = {}
+    for slot in slots:
+        x = max([RULES[EDGE_SPACING[shape.layer]] / 2 - shape.x0 for shape in shapes[slot]] + [0.0])
+        for other, at in xs.items():
+            x = max(x, at + needed(shapes[other], shapes[slot], gate_strips))
+        x = ceil_grid(x + plan.space.get(slot, 0.0))
+        anchor = plan.anchors.get(slot)
+        if anchor == "track":
+            x = snap(math.ceil(x / template.SITE_WIDTH - TOLERANCE) * template.SITE_WIDTH)
+        elif anchor is not None:
+            x = ceil_grid(max(x, anchor))
+        xs[slot] = x
+
+    # centre the slots that hold no shape between their neighbours
+    for index, slot in enumerate(slots):
+        if not any(shape.x1 > shape.x0 for shape in shapes[slot]) and 0 < index < len(slots) - 1:
+            xs[slot] = snap((xs[slots[index - 1]] + xs[slots[index + 1]]) / 2)
+
+    # size the cell
+    right = max(xs[slot] + shape.x1 + RULES[EDGE_SPACING[shape.layer]] / 2 for slot in slots for shape in shapes[slot])
+    sites = math.ceil(right / template.SITE_WIDTH - TOLERANCE)
+    if plan.sites is not None:
+        if plan.sites < sites:
+            raise ValueError(f"{plan.name}: the slots need {sites} sites, the plan gives {plan.sites}")
+        sites = plan.sites
+    return xs, sites
+
+
+def draw_strip(cell, plan, xs, side, first, last):
+    """Draw one Activ strip of the plan with its gates and contacts."""
+    index = 0 if side == "n" else 1
+    bottom, top = (NMOS_BOTTOM, NMOS_TOP) if side == "n" else (PMOS_BOTTOM, PMOS_TOP)
+    gates, nets, current, contacts = [], [], set(), []
+    for slot in range(first, last + 1):
+        gate = plan.gates.get(slot, (None, None))[index]
+        net = plan.contacts.get(slot, (None, None))[index]
+        bare = plan.bare.get(slot, (None, None))[index]
+        if gate is not None:
+            gates.append((xs[slot], gate))
+            nets.append(current)
+            current = set()
+        elif net is not None:
+            current.add(net)
+            rows = (NMOS_CONTACT_ROW,) if side == "n" else pmos_rows(plan, slot)
+            contacts += [(xs[slot], y_of(row)) for row in rows]
+        elif bare is not None:
+            current.add(bare)
+    nets.append(current)
+    for piece in nets:
+        if len(piece) != 1:
+            raise ValueError(f"{plan.name}: a {side} diffusion piece between slots {first} and {last} "
+                             f"has nets {sorted(piece)}, expected exactly one")
+    primitives.mos(cell, "nmos" if side == "n" else "pmos", xs[first] - DIFFUSION_REACH, xs[last] + DIFFUSION_REACH,
+                   bottom, top, gates, [piece.pop() for piece in nets], contacts)
+
+
+class Columns:
+    """The router's columns: every slot and every track, merged where they share an x."""
+
+    def __init__(self, xs, sites):
+        places = sorted({*xs.values(), *template.pin_tracks(sites)})
+        self.index = {x: number for number, x in enumerate(places)}
+        self.xs = {number: x for x, number in self.index.items()}
+        self.slot = {slot: self.index[x] for slot, x in xs.items()}
+        self.tracks = {k: self.index[x] for k, x in enumerate(template.pin_tracks(sites), 1)}
+
+    def nearest_track(self, x, taken=()):
+        free = [k for k in self.tracks if k not in taken]
+        if not free:
+            raise ValueError("every track already holds a pin")
+        return min(free, key=lambda k: (abs(k * template.SITE_WIDTH - x), k))
+
+
+def draw_gates(cell, plan, xs, columns, grid, terminals):
+    """Join each gate to its poly pad, and list the pads as routing terminals."""
+    for slot in sorted(plan.gates):
+        x = xs[slot]
+        for side, net, y0, y1, row in gate_pieces(plan, slot):
+            primitives.gate(cell, x, y0, y1)
+            primitives.poly_contact(cell, x, y_of(row), endcap=pad_endcap(row))
+            node = (METAL1, columns.slot[slot], row)
+            grid.pads[node] = pad_metal(row)
+            grid.uncut.add(node)
+            terminals.setdefault(net, []).append({node})
+
+
+def draw_contacts(cell, plan, xs, columns, grid, terminals):
+    """Strap supply contacts to their rails and straps across, and list the other contacts as terminals."""
+    half = METAL1_HALF
+    for slot, (nmos_net, pmos_net) in sorted(plan.contacts.items()):
+        x, column = xs[slot], columns.slot[slot]
+        groups = []
         if nmos_net is not None:
-            node = (cellroute.METAL1, column, NMOS_CONTACT_ROW)
+            node = (METAL1, column, NMOS_CONTACT_ROW)
             grid.claim(node, nmos_net)
+            grid.pads[node] = CONTACT_METAL
+            grid.uncut.add(node)
             if nmos_net == "VSS":
                 cell.rect("Metal1", x - half, template.VSS_RAIL_Y, x + half, y_of(NMOS_CONTACT_ROW))
-            else:
-                terminals.setdefault(nmos_net, []).append({node})
+            groups.append((nmos_net, {node}))
         if pmos_net is not None:
-            nodes = [(cellroute.METAL1, column, row) for row in PMOS_CONTACT_ROWS]
-            grid.join(nodes[0], nodes[1], pmos_net)
+            rows = pmos_rows(plan, slot)
+            nodes = [(METAL1, column, row) for row in rows]
+            for node in nodes:
+                grid.claim(node, pmos_net)
+                grid.pads[node] = CONTACT_METAL
+                grid.uncut.add(node)
             if pmos_net == "VDD":
-                cell.rect("Metal1", x - half, y_of(PMOS_CONTACT_ROWS[-1]), x + half, template.VDD_RAIL_Y)
-            else:
-                terminals.setdefault(pmos_net, []).append(set(nodes))
+                nodes += [(METAL1, column, row) for row in range(max(rows) + 1, max(cellroute.METAL1_ROWS) + 1)]
+                cell.rect("Metal1", x - half, y_of(max(rows)), x + half, template.VDD_RAIL_Y)
+            for a, b in zip(nodes, nodes[1:]):
+                grid.join(a, b, pmos_net)
+            groups.append((pmos_net, set(nodes)))
+        if slot in plan.straps:
+            if nmos_net != pmos_net or nmos_net is None:
+                raise ValueError(f"{plan.name}: slot {slot} is strapped across nets {nmos_net} and {pmos_net}")
+            rows = range(NMOS_CONTACT_ROW, min(pmos_rows(plan, slot)) + 1)
+            nodes = [(METAL1, column, row) for row in rows]
+            for a, b in zip(nodes, nodes[1:]):
+                grid.join(a, b, nmos_net)
+            groups = [(nmos_net, set(nodes).union(*(group for _, group in groups)))]
+        for net, group in groups:
+            if net not in cellroute.SUPPLIES:
+                terminals.setdefault(net, []).append(group)
 
 
-def draw_pins(cell, plan, grid, terminals):
-    """Put each pin on its own Metal2 track above the top routing row, dropped to Metal1 by a Via1."""
+def draw_pins(cell, plan, xs, columns, grid, terminals):
+    """Put each pin on the free track nearest its slot, from its lowest row to the top.
+
+    Pins take their tracks in the plan's order. The router drops each pin to Metal1 by a Via1 on any row
+    that the pin covers.
+    """
     cap = RULES["V1.a"] / 2 + RULES["M2.c1"]
     half = template.PIN_WIDTH / 2
-    for name, column in plan.pins.items():
-        node = (cellroute.METAL1, column, cellroute.PIN_ROW)
-        x, y = x_of(column), y_of(cellroute.PIN_ROW)
-        grid.claim(node, name)
-        grid.vias[(column, cellroute.PIN_ROW)] = name
-        grid.blocked.add((cellroute.METAL2, column, cellroute.PIN_ROW - 1))
-        if cellroute.PIN_ROW in grid.metal2_rows:
-            grid.blocked.add((cellroute.METAL2, column, cellroute.PIN_ROW))
-        terminals.setdefault(name, []).append({node})
-        box = cell.rect("Metal2", x - half, y - cap, x + half, PIN_TOP)
+    held, areas = {}, {}
+    for name, (slot, lowest) in plan.pins.items():
+        try:
+            k = columns.nearest_track(xs[slot], held)
+        except ValueError as error:
+            raise ValueError(f"{plan.name}: no track for pin {name}: {error}") from None
+        held[k] = name
+        column = columns.tracks[k]
+        metal2 = [(METAL2, column, row) for row in range(lowest, max(plan.metal2_rows) + 1)]
+        if lowest not in cellroute.METAL1_ROWS:
+            raise ValueError(f"{plan.name}: pin {name} starts on row {lowest}, where no Via1 can reach it")
+        for node in metal2:
+            grid.claim(node, name)
+            grid.tall.add((column, node[2]))
+        for a, b in zip(metal2, metal2[1:]):
+            grid.join(a, b, name)
+        grid.blocked.add((METAL2, column, lowest - 1))
+        terminals.setdefault(name, []).append(set(metal2))
+        x = snap(k * template.SITE_WIDTH)
+        box = cell.rect("Metal2", x - half, y_of(lowest) - cap, x + half, PIN_TOP)
+        area = (box[2] - box[0]) * (box[3] - box[1])
+        if area < RULES["M2.d"] - TOLERANCE:
+            raise ValueError(f"{plan.name}: pin {name} covers {area:.4f} um2, under M2.d")
+        areas.update((node, area) for node in metal2)
         direction = "OUTPUT" if name in plan.outputs else "INPUT"
         cell.pin(name, direction, "Metal2", box)
+    return held, areas
 
 
-def draw_routes(cell, grid, pin_columns=None):
-    """Draw the routed wires and vias.
-
-    A via on the pin row gets a tall Metal2 pad where it feeds a pin, on every column unless pin_columns
-    names them.
-    """
-    widths = {cellroute.METAL1: RULES["M1.a"], cellroute.METAL2: RULES["M2.a"]}
-    names = {cellroute.METAL1: "Metal1", cellroute.METAL2: "Metal2"}
+def draw_routes(cell, grid):
+    """Draw the routed wires and vias, with a tall Metal2 pad where a via lies inside a pin."""
+    widths = {METAL1: RULES["M1.a"], METAL2: RULES["M2.a"]}
+    names = {METAL1: "Metal1", METAL2: "Metal2"}
     for a, b in sorted(grid.edges):
-        primitives.wire(cell, names[a[0]], [cellroute.node_xy(a), cellroute.node_xy(b)], width=widths[a[0]])
+        primitives.wire(cell, names[a[0]], [grid.xy(a), grid.xy(b)], width=widths[a[0]])
     for (column, row), _ in sorted(grid.vias.items()):
-        x, y = x_of(column), y_of(row)
-        if row == cellroute.PIN_ROW and (pin_columns is None or column in pin_columns):
-            primitives.via1(cell, x, y, below="x", above="y")
-        else:
-            primitives.via1(cell, x, y, below="x", above="x")
+        x, y = grid.xy((METAL1, column, row))
+        primitives.via1(cell, x, y, below="x", above="y" if (column, row) in grid.tall else "x")
+
+
+def close_notches(cell, grid):
+    """Fill every gap narrower than M1.b within the Metal1 of one net.
+
+    A pad taller or wider than the wire beside it leaves a slot between itself and the next wire of its
+    net, which the kit's deck reports as a notch. The net of each merged piece comes from the grid nodes
+    inside it, and a piece that holds two nets stops the build.
+    """
+    layer, datatype = LAYERS["Metal1"]
+    drawn = [polygon for polygon in cell.gds.polygons if (polygon.layer, polygon.datatype) == (layer, datatype)]
+    nodes = [(grid.xy(node), net) for node, net in grid.owner.items() if node[0] == METAL1]
+    by_net = {}
+    for index, piece in enumerate(gdstk.boolean(drawn, [], "or", precision=1e-4)):
+        nets = {net for point, net in nodes if piece.contain(point)}
+        if len(nets) > 1:
+            raise ValueError(f"{cell.name}: one piece of Metal1 joins {', '.join(sorted(nets))}")
+        by_net.setdefault(nets.pop() if nets else index, []).append(piece)
+
+    # close each net's metal by half the spacing
+    cell.gds.remove(*drawn)
+    reach = RULES["M1.b"] / 2
+    for key in sorted(by_net, key=str):
+        grown = gdstk.offset(by_net[key], reach, join="miter", precision=1e-4)
+        cell.gds.add(*gdstk.offset(grown, -reach, join="miter", precision=1e-4, layer=layer, datatype=datatype))
 
 
 def merge_terminals(groups):
@@ -228,36 +526,48 @@ def merge_terminals(groups):
 
 def build(plan):
     """Draw a column cell, route it and return the finished canvas."""
-    cell = Cell(plan.name, plan.sites)
-    grid = cellroute.Grid(plan.sites, plan.metal2_rows)
+    xs, sites = positions(plan)
+    cell = Cell(plan.name, sites)
+    columns = Columns(xs, sites)
+    grid = cellroute.Grid(sites, plan.metal2_rows, xs=columns.xs, metal2_columns=columns.tracks.values(),
+                          metal2_price=plan.metal2_price)
     terminals = {}
 
     # draw devices
     for first, last in plan.nmos:
-        draw_strip(cell, plan, "n", first, last)
+        draw_strip(cell, plan, xs, "n", first, last)
     for first, last in plan.pmos:
-        draw_strip(cell, plan, "p", first, last)
-    draw_gates(cell, plan, terminals)
-    draw_contacts(cell, plan, grid, terminals)
-    draw_pins(cell, plan, grid, terminals)
+        draw_strip(cell, plan, xs, "p", first, last)
+    draw_gates(cell, plan, xs, columns, grid, terminals)
+    draw_contacts(cell, plan, xs, columns, grid, terminals)
+    pins, pin_areas = draw_pins(cell, plan, xs, columns, grid, terminals)
+    pin_columns = {columns.tracks[k] for k in pins}
 
     # route the signal nets
     nets = {net: merge_terminals(groups) for net, groups in sorted(terminals.items())}
     single = [net for net, groups in nets.items() if len(groups) < 2 and net not in plan.pins]
     if single:
         raise cellroute.RouteError(f"{plan.name}: nets with one terminal: {', '.join(single)}")
+
+    def pin_area(layer, nodes):
+        """Give a pin's Metal2 piece the area of its drawn pin, which the grid does not hold."""
+        return max([pin_areas[node] for node in nodes if node in pin_areas] + [0.0])
+
     if plan.negotiated:
-        routed, order = cellroute.negotiate(grid, nets)
+        routed, order = cellroute.negotiate(grid, nets, extra=pin_area)
     else:
-        routed, order = cellroute.route(grid, nets)
+        routed, order = cellroute.route(grid, nets, fed=cellroute.SUPPLIES, extra=pin_area)
     cell.route_order = order
-    draw_routes(cell, routed, set(plan.pins.values()))
+    draw_routes(cell, routed)
+    cell.slots = xs
+    cell.grid = routed
 
     # finish the frame
     gaps = []
     for ring in plan.rings:
         gaps += primitives.guard_ring(cell, *ring)
     primitives.rails(cell)
+    close_notches(cell, routed)
     primitives.wells(cell, gaps)
     cell.boundary()
     return cell

@@ -1,6 +1,6 @@
 # Reset flip-flop
 
-from advota.cells.columns import Plan, build
+from advota.cells.columns import Plan, build, on_sites
 
 # Output stage fingers, sized so that the DMV holds 100 fC with its inputs driven from Q
 OUTPUT_FINGERS = 3
@@ -59,9 +59,9 @@ def plan(fingers=OUTPUT_FINGERS):
             26: ("RESET_B", "RESET_B"),
             **stage_gates,
         },
-        pins={"CLK": 2, "D": 7, "RESET_B": 14, "Q": last - 1 if fingers % 2 == 0 else last},
+        pins={"CLK": (2, 7), "D": (7, 7), "RESET_B": (14, 7), "Q": (last - 1 if fingers % 2 == 0 else last, 7)},
         outputs=("Q",),
-        negotiated=True,
+        anchors=on_sites(range(1, last + 1)),
     )
 
 

@@ -1,24 +1,23 @@
 # Dual-modular majority voter
 
+from dataclasses import replace
+
 from advota import template
-from advota.cellroute import PIN_ROW
 from advota.primitives import RING_COLUMN_WIDTH
 from advota.cells import celem, xmv
-from advota.cells.columns import Plan, build, joined, placed, x_of
-from advota.rules import RULES
+from advota.cells.columns import DIFFUSION_REACH, Plan, build, joined, on_sites, placed, positions
 
 snap = template.snap
 
 SITES = 58
 COPY_FIRST = (2, 38)
 CELEM_FIRST = 23
-PINS = {"A": 8, "B": 12, "C": 16, "Y": 29}
+PINS = {"A": (8, 7), "B": (12, 7), "C": (16, 7), "Y": (29, 7)}
 
 # One voter copy with its own output inverter (Y -> YN) beside the C input, on the side that faces the
 # C-element, so that N2 and N3 stay short.
 COPY = Plan(
     name="adv_xmv_1",
-    sites=20,
     nmos=xmv.PLAN.nmos + [(17, 19)],
     pmos=xmv.PLAN.pmos + [(17, 19)],
     contacts={**xmv.PLAN.contacts, 17: ("VSS", "VDD"), 19: ("YN", "YN")},
@@ -32,24 +31,23 @@ def copy_nets(index, first_input, second_input):
     return {"A": first_input, "B": second_input, "Y": f"N{index}", "YN": f"N{index + 2}", **inner}
 
 
-def strip_span(plan, first, mirrored):
+def strip_span(plan, xs, first, mirrored):
     """x of the left and right Activ edges of a placed plan."""
     parts = placed(plan, first, mirrored)
-    columns = [column for strip in parts["nmos"] + parts["pmos"] for column in strip]
-    reach = RULES["Cnt.a"] / 2 + RULES["Cnt.c"]
-    return snap(x_of(min(columns)) - reach), snap(x_of(max(columns)) + reach)
+    slots = [slot for strip in parts["nmos"] + parts["pmos"] for slot in strip]
+    return snap(xs[min(slots)] - DIFFUSION_REACH), snap(xs[max(slots)] + DIFFUSION_REACH)
 
 
-def rings(width):
+def rings(xs, width):
     """A guard ring around each copy, with each tap column centred in the gap beside it.
 
     The rail strips of the two rings meet on a site edge in the middle of the C-element, so that they run
     along the whole cell as in the kit's cells, whose strips an abutting row would otherwise face end on.
     """
-    copy0 = strip_span(COPY, COPY_FIRST[0], False)
-    copy1 = strip_span(COPY, COPY_FIRST[1], True)
-    middle = strip_span(celem.PLAN, CELEM_FIRST, False)
-    split = x_of(CELEM_FIRST + 6)
+    copy0 = strip_span(COPY, xs, COPY_FIRST[0], False)
+    copy1 = strip_span(COPY, xs, COPY_FIRST[1], True)
+    middle = strip_span(celem.PLAN, xs, CELEM_FIRST, False)
+    split = snap((CELEM_FIRST + 6) * template.SITE_WIDTH)
 
     def column(a, b):
         centre = snap((a + b) / 2)
@@ -66,8 +64,9 @@ def plan():
         placed(celem.PLAN, CELEM_FIRST, False, {"A": "N2", "B": "N3", **{net: f"XC/{net}" for net in ("YB", "N1", "P1", "N2", "P2")}}),
         placed(COPY, COPY_FIRST[1], True, copy_nets(1, "B", "A")),
     ]
-    return Plan(name="adv_dmv_1", sites=SITES, pins=dict(PINS), negotiated=True, metal2_rows=range(1, PIN_ROW + 1),
-                rings=rings(template.cell_width(SITES)), **joined(parts))
+    layout = Plan(name="adv_dmv_1", sites=SITES, pins=dict(PINS), anchors=on_sites(range(1, SITES)), **joined(parts))
+    xs, sites = positions(layout)
+    return replace(layout, rings=rings(xs, template.cell_width(sites)))
 
 
 def distance(a, b):

@@ -1,6 +1,6 @@
 # XOR-MUX majority voter
 
-from advota.cells.columns import Plan, build
+from advota.cells.columns import Plan, build, on_sites
 
 # The select S = A xor B comes from an inverter on A (AN), a transmission gate that passes B while
 # A is low and an inverter on B whose sources are A and AN. The multiplexer passes C while S is high
@@ -28,7 +28,8 @@ PLAN = Plan(
         12: ("SN", "S"),
         14: ("S", "SN"),
     },
-    pins={"A": 7, "B": 11, "Y": 13, "C": 15},
+    pins={"A": (7, 7), "B": (11, 7), "Y": (13, 7), "C": (15, 7)},
+    anchors=on_sites(range(1, 16)),
 )
 
 
