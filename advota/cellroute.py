@@ -17,6 +17,7 @@ STEP_COST = 1
 VIA_COST = 3
 ORDER_TRIES = 720
 TOLERANCE = 1e-6
+EMPTY = frozenset()
 
 # spacing, wire half width, least area and via pad of each routing layer
 SPACE = {METAL1: RULES["M1.b"], METAL2: RULES["M2.b"]}
@@ -77,10 +78,12 @@ class Grid:
         self._index()
 
     def _index(self):
-        """Neighbour columns along each layer, and the columns near enough to interact."""
+        """Neighbour columns along each layer, the columns near enough to interact, and row heights."""
         self.along = {}
         self.near = {}
-        reach = 2 * max(max(VIA_PAD[layer]) for layer in (METAL1, METAL2)) + max(SPACE.values()) + 0.3
+        self.row_y = {j: template.snap(j * template.TRACK_PITCH_Y) for j in range(template.TRACKS + 1)}
+        self.nearby = {}
+        reach = 2 * max(max(VIA_PAD[layer]) for layer in (METAL1, METAL2)) + max(SPACE.values())
         for layer, columns in ((METAL1, self.columns), (METAL2, self.metal2_columns)):
             for index, k in enumerate(columns):
                 before = columns[index - 1] if index else None
@@ -102,7 +105,7 @@ class Grid:
 
     def xy(self, node):
         _, k, j = node
-        return self.xs[k], template.snap(j * template.TRACK_PITCH_Y)
+        return self.xs[k], self.row_y[j]
 
     def footprint(self, node, via=False):
         """Half width and half height of the metal that the node holds."""
@@ -126,26 +129,33 @@ class Grid:
 
     def around(self, node):
         """Nodes on the same layer whose footprints could come within spacing of this one."""
-        layer, k, j = node
-        for row in (j - 1, j, j + 1):
-            if row != j and self.exists((layer, k, row)):
-                yield (layer, k, row)
-            for other in self.near.get((layer, k), ()):
-                if self.exists((layer, other, row)):
-                    yield (layer, other, row)
+        found = self.nearby.get(node)
+        if found is None:
+            layer, k, j = node
+            found = []
+            for row in (j - 1, j, j + 1):
+                if row != j and self.exists((layer, k, row)):
+                    found.append((layer, k, row))
+                found += [(layer, other, row) for other in self.near.get((layer, k), ())
+                          if self.exists((layer, other, row))]
+            self.nearby[node] = found
+        return found
 
     def clash(self, node, net, via=False, holders=None, via_holders=None):
         """Nets other than net whose metal would come within spacing of this node."""
-        holders = holders or (lambda other: {self.owner[other]} if other in self.owner else set())
-        via_holders = via_holders or (lambda place: {self.vias[place]} if place in self.vias else set())
         found = set()
         for other in self.around(node):
-            nets = holders(other) - {net}
+            if holders is None:
+                held = self.owner.get(other)
+                nets = () if held in (None, net) else (held,)
+            else:
+                nets = holders(other) - {net}
             if not nets:
                 continue
-            other_via = bool(via_holders((other[1], other[2])))
+            place = (other[1], other[2])
+            other_via = place in self.vias if via_holders is None else bool(via_holders(place))
             if not self.apart(node, other, via, other_via):
-                found |= nets
+                found.update(nets)
         return found
 
     def claim(self, node, net):
@@ -402,12 +412,26 @@ def polish(grid, nets, routes):
 
 
 class _Usage:
-    """Which nets use each node and each via place in the current round of negotiation."""
+    """Which nets use each node and each via place in the current round of negotiation.
+
+    pressure counts, for each node, the nets whose metal comes within spacing of a wire there, and of a
+    via there, so that pricing a step needs no search of the node's neighbourhood.
+    """
 
     def __init__(self, grid):
         self.grid = grid
         self.nodes = {}
         self.vias = {}
+        self.pressure = ({}, {})
+        for node, name in grid.owner.items():
+            self._press(node, name, (node[1], node[2]) in grid.vias, 1)
+
+    def _press(self, node, name, via, sign):
+        for other in self.grid.around(node):
+            for index, other_via in enumerate((False, True)):
+                if not self.grid.apart(node, other, via, other_via):
+                    counts = self.pressure[index].setdefault(other, {})
+                    counts[name] = counts.get(name, 0) + sign
 
     def change(self, name, route, sign):
         tree, _, vias = route
@@ -418,18 +442,24 @@ class _Usage:
                     held.add(name)
                 else:
                     held.discard(name)
+        places = set(vias)
+        for node in tree:
+            self._press(node, name, (node[1], node[2]) in places, sign)
 
     def holders(self, node):
-        return self.nodes.get(node, set()) | ({self.grid.owner[node]} if node in self.grid.owner else set())
+        held = self.nodes.get(node, EMPTY)
+        owner = self.grid.owner.get(node)
+        return held if owner is None else held | {owner}
 
     def via_holders(self, place):
-        return self.vias.get(place, set()) | ({self.grid.vias[place]} if place in self.grid.vias else set())
+        held = self.vias.get(place, EMPTY)
+        owner = self.grid.vias.get(place)
+        return held if owner is None else held | {owner}
 
     def others(self, node, name, via=False):
         """Count of other nets that share the node or come within spacing of it."""
-        sharing = self.holders(node) - {name}
-        near = self.grid.clash(node, name, via, self.holders, self.via_holders)
-        return len(sharing | near)
+        near = {net for net, count in self.pressure[via].get(node, {}).items() if count > 0}
+        return len((self.holders(node) | near) - {name})
 
     def crowded(self):
         """Nodes that two nets share, or whose metal comes within spacing of another net's."""
