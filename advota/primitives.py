@@ -148,7 +148,7 @@ def rails(cell):
 
 
 def wells(cell, gaps=()):
-    """NWell and pSD of the template's PMOS band.
+    """NWell and pSD of the template's PMOS band, and the pSD strip along VSS.
 
     gaps lists x intervals that the pSD band must leave open, such as the ntap columns of a guard ring.
     With gaps, a piece of the band that covers no pMOS Activ is left out.
@@ -156,6 +156,11 @@ def wells(cell, gaps=()):
     side = template.NWELL_SIDE_OVERHANG
     cell.rect("NWell", -side, template.NWELL_BOTTOM, cell.width + side, template.nwell_top())
     side = template.PSD_SIDE_OVERHANG
+
+    # Draw the pSD of a ptap along VSS in every cell, as the kit's cells do, because a one-site kit cell
+    # such as sg13g2_fill_1 holds too little pSD there (pSD.k) unless its neighbours continue it.
+    reach = template.TAP_PSD_REACH
+    cell.rect("pSD", -side, template.VSS_RAIL_Y - reach, cell.width + side, template.VSS_RAIL_Y + reach)
     if not gaps:
         cell.rect("pSD", -side, template.PSD_BOTTOM, cell.width + side, template.PSD_TOP)
         return

@@ -1,6 +1,8 @@
 # Cell layout tests
 
 import json
+import math
+import os
 import re
 from pathlib import Path
 
@@ -12,12 +14,19 @@ from advota.layers import LAYERS
 from advota.rules import RULES
 
 REPOSITORY = Path(__file__).resolve().parent.parent
-SITES = {"adv_xmv_1": 16, "adv_tap_1": 2, "adv_celem_1": 14, "adv_dmv_1": 58, "adv_dfrq_1": 38}
+SITES = {"adv_xmv_1": 16, "adv_tap_1": 2, "adv_celem_1": 8, "adv_dmv_1": 58, "adv_dfrq_1": 38}
 PINS = {"adv_xmv_1": {"A", "B", "C", "Y", "VDD", "VSS"}, "adv_tap_1": {"VDD", "VSS"},
         "adv_celem_1": {"A", "B", "Y", "VDD", "VSS"}, "adv_dmv_1": {"A", "B", "C", "Y", "VDD", "VSS"},
         "adv_dfrq_1": {"CLK", "D", "RESET_B", "Q", "VDD", "VSS"}}
 TRANSISTORS = {"adv_xmv_1": 12, "adv_celem_1": 12, "adv_dmv_1": 40, "adv_dfrq_1": 30}
 SUPPLIES = {"VDD", "VSS"}
+
+# Width targets in sites; adv_dfrq_1 must be smaller than the kit's flip-flop of the same function.
+TARGET_SITES = {"adv_xmv_1": 12, "adv_celem_1": 10, "adv_dmv_1": 44}
+KIT_FLOP = {"adv_dfrq_1": "sg13g2_dfrbpq_1"}
+SELF_TAPPED = {"adv_dmv_1"}
+PENDING = REPOSITORY / "signoff" / "pending"
+KIT_GDS = Path("ihp-sg13g2") / "libs.ref" / "sg13g2_stdcell" / "gds" / "sg13g2_stdcell.gds"
 NMOS_WIDTH = 0.56
 PMOS_WIDTH = 0.92
 PRECISION = 1e-4
@@ -267,3 +276,73 @@ def test_schematic_matches_drawn_widths(folder, name):
         side = "n" if model == "sg13_lv_nmos" else "p"
         assert {round(micrometres(parameters["w"]), 4)} == drawn_widths[side], line
         assert {round(micrometres(parameters["l"]), 4)} == drawn_lengths, line
+
+
+def pending_rows(path=PENDING):
+    """The rows of the pending list as {key: reason}."""
+    rows = {}
+    for line in path.read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            key, _, reason = line.partition(" ")
+            rows[key] = reason.strip()
+    return rows
+
+
+def kit_sites(name):
+    """Width of a kit cell in sites, from the prBoundary of the kit's GDS."""
+    root = os.environ.get("PDK_ROOT")
+    assert root, "PDK_ROOT is not set, so the kit's cells cannot be read"
+    library = gdstk.read_gds(str(Path(root) / KIT_GDS), unit=1e-6)
+    cell = next((cell for cell in library.cells if cell.name == name), None)
+    assert cell is not None, f"{name} is not in the kit's GDS"
+    layer, datatype = LAYERS["prBoundary"]
+    (x0, _), (x1, _) = cell.get_polygons(layer=layer, datatype=datatype)[0].bounding_box()
+    return (x1 - x0) / template.SITE_WIDTH
+
+
+def target(name):
+    if name in KIT_FLOP:
+        return math.ceil(kit_sites(KIT_FLOP[name]) - TOLERANCE) - 1
+    return TARGET_SITES[name]
+
+
+@pytest.mark.parametrize("name", [*TARGET_SITES, *KIT_FLOP])
+def test_width_meets_its_target(folder, name):
+    sites = Drawn(folder, name).sidecar["sites"]
+    most = target(name)
+    row = pending_rows().get(f"target:sites:{name}")
+    print(f"{name}: {sites} sites, target at most {most}, pending row: {row or 'none'}")
+
+    # Hold the cell to its target, or to a pending row that names the sites reached
+    if sites <= most:
+        assert row is None, f"{name} meets its target, so its pending row must come off"
+    else:
+        assert row is not None, f"{name} is {sites} sites against a target of {most} and has no pending row"
+        assert re.search(rf"\b{sites} sites\b", row), f"the pending row of {name} does not name {sites} sites"
+
+    # Keep a cell without taps between two tap cells
+    if name not in SELF_TAPPED:
+        assert sites <= template.TAPLESS_MAX_SITES
+
+
+def test_pending_rows_are_read(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("# heading\n\ntarget:sites:adv_x_1   13 sites against 12: a reason\n")
+    assert pending_rows(path) == {"target:sites:adv_x_1": "13 sites against 12: a reason"}
+
+
+def test_kit_flop_target_is_below_the_kit():
+    sites = kit_sites(KIT_FLOP["adv_dfrq_1"])
+    print(f"{KIT_FLOP['adv_dfrq_1']}: {sites} sites, {sites * template.SITE_WIDTH * template.ROW_HEIGHT:.2f} um2")
+    assert target("adv_dfrq_1") < sites
+    assert target("adv_dfrq_1") * template.SITE_WIDTH * template.ROW_HEIGHT < 48.99
+
+
+@pytest.mark.parametrize("name", list(SITES))
+def test_vss_strip_of_psd(folder, name):
+    drawn = Drawn(folder, name)
+    side, reach = template.PSD_SIDE_OVERHANG, template.TAP_PSD_REACH
+    strip = box((-side, template.VSS_RAIL_Y - reach, drawn.sidecar["width"] + side, template.VSS_RAIL_Y + reach))
+    bare = outside([strip], drawn.shapes("pSD"))
+    print(f"{name}: {bare:.6f} um2 of the VSS pSD strip uncovered")
+    assert bare < TOLERANCE

@@ -146,8 +146,8 @@ def test_band_keeps_pmos_covered():
     cell = Cell("adv_band", 12)
     primitives.mos(cell, "pmos", 2.0, 3.5, 2.32, 3.24, [(2.75, "A")], ["Y", "VDD"])
     primitives.wells(cell, [(0.8, 1.2), (4.4, 4.8)])
-    psd = shapes(cell, "pSD")
-    print(f"band: {len(psd)} pSD pieces")
+    psd = [piece for piece in shapes(cell, "pSD") if piece.bounding_box()[0][1] >= template.PSD_BOTTOM]
+    print(f"band: {len(psd)} pSD pieces over the pMOS band")
 
     # Expect one piece, the one over the pMOS, between the gaps
     assert len(psd) == 1

@@ -1,12 +1,14 @@
 # C-element inverter with keeper
 
-from advota.cells.columns import Plan, build, on_sites
+from advota.cells.columns import Plan, build
 
 # The YB inverter shares its VSS and VDD contacts with the C-element stack, so one strip on each side
 # holds all six devices of that side. N1 and P1 lie between two series gates and carry no contact.
+# The keeper takes B before A, so that the A wire (row 5) runs outside the B wire (row 4) and YB keeps
+# row 3. Y crosses over the pMOS on row 6, so the supply contacts keep only their top row, and its nMOS
+# and pMOS meet through the Y pin. N2 leaves both its contacts on row 3 and runs under the keeper's pads.
 PLAN = Plan(
     name="adv_celem_1",
-    sites=14,
     nmos=[(1, 13)],
     pmos=[(1, 13)],
     contacts={
@@ -23,11 +25,14 @@ PLAN = Plan(
         4: ("A", "A"),
         6: ("B", "B"),
         8: ("YB", "YB"),
-        10: ("A", "A"),
-        12: ("B", "B"),
+        10: ("B", "B"),
+        12: ("A", "A"),
     },
-    pins={"A": (4, 7), "B": (12, 7), "Y": (7, 7)},
-    anchors=on_sites(range(1, 14)),
+    pad_rows={(2, "n"): 5, (4, "n"): 5, (6, "n"): 4, (8, "n"): 3, (10, "n"): 4, (12, "n"): 5},
+    pmos_rows={3: (7,), 11: (7,)},
+    straps=(1,),
+    exits={(9, "n"): 3, (13, "n"): 3},
+    pins={"Y": (6, 2), "B": (8, 4), "A": (12, 5)},
 )
 
 

@@ -54,6 +54,10 @@ SPACING = {
     ("Metal1", "Metal1"): "M1.b",
 }
 EDGE_SPACING = {"Activ": "Act.b", "GatPoly": "Gat.b", "DiffCont": "Cnt.b", "PolyCont": "Cnt.b", "Metal1": "M1.b"}
+
+# A neighbour may leave its pSD band open at the shared edge, as the DMV does over a tap column, so pMOS
+# Activ keeps its pSD enclosure from this cell's own band alone.
+PMOS_EDGE = RULES["pSD.c"] - template.PSD_SIDE_OVERHANG
 TOLERANCE = 1e-6
 
 
@@ -66,7 +70,8 @@ class Plan:
     node between two series devices. nmos and pmos list the Activ strips as (first slot, last slot).
     Every slot sits at the least x that the rule table allows after the slots before it.
 
-    straps lists contact slots whose nMOS and pMOS contacts are joined straight across on Metal1, and
+    straps lists contact slots whose nMOS and pMOS contacts are joined straight across on Metal1, exits
+    maps (slot, side) to a row that a contact reaches on Metal1 in its own column before it turns, and
     pmos_rows gives the contact rows of a pMOS contact where they are not both of PMOS_CONTACT_ROWS.
     pins maps a pin to (slot, row): the pin takes the free track nearest the slot and runs from the row
     to the top of the cell. pad_rows moves a gate pad, space adds room before a slot, and anchors puts a slot
@@ -87,6 +92,7 @@ class Plan:
     pad_rows: dict = field(default_factory=dict)
     bare: dict = field(default_factory=dict)
     straps: tuple = ()
+    exits: dict = field(default_factory=dict)
     pmos_rows: dict = field(default_factory=dict)
     space: dict = field(default_factory=dict)
     anchors: dict = field(default_factory=dict)
@@ -133,6 +139,7 @@ def placed(plan, first, mirrored=False, nets=None):
         "nmos": [tuple(sorted((slot(a), slot(b)))) for a, b in plan.nmos],
         "pmos": [tuple(sorted((slot(a), slot(b)))) for a, b in plan.pmos],
         "straps": tuple(slot(local) for local in plan.straps),
+        "exits": {(slot(local), side): row for (local, side), row in plan.exits.items()},
         "pmos_rows": {slot(local): rows for local, rows in plan.pmos_rows.items()},
         "space": {slot(local) + 1 if mirrored else slot(local): value for local, value in plan.space.items()},
     }
@@ -141,9 +148,9 @@ def placed(plan, first, mirrored=False, nets=None):
 def joined(parts):
     """Merge the placed parts of several plans, and refuse two parts on one slot."""
     whole = {"contacts": {}, "gates": {}, "bare": {}, "pad_rows": {}, "nmos": [], "pmos": [], "straps": (),
-             "pmos_rows": {}, "space": {}}
+             "exits": {}, "pmos_rows": {}, "space": {}}
     for part in parts:
-        for key in ("contacts", "gates", "bare", "pad_rows", "pmos_rows"):
+        for key in ("contacts", "gates", "bare", "pad_rows", "exits", "pmos_rows"):
             clash = set(whole[key]) & set(part[key])
             if clash:
                 raise ValueError(f"placed plans share {key} at {sorted(clash)}")
@@ -189,6 +196,19 @@ CONTACT_METAL = (CUT_HALF + RULES["M1.c"], CUT_HALF + RULES["M1.c1"])
 
 def pmos_rows(plan, slot):
     return tuple(plan.pmos_rows.get(slot, PMOS_CONTACT_ROWS))
+
+
+def exit_rows(plan, slot, side):
+    """Rows that a contact's Metal1 holds in its own column, from its contact row to its exit row."""
+    if (slot, side) not in plan.exits:
+        return []
+    net = plan.contacts.get(slot, (None, None))[0 if side == "n" else 1]
+    row = plan.exits[(slot, side)]
+    if net is None or row not in (NMOS_PAD_ROW, SHARED_PAD_ROW, PMOS_PAD_ROW):
+        raise ValueError(f"{plan.name}: the {side} exit of slot {slot} needs a contact and a row from "
+                         f"{NMOS_PAD_ROW} to {PMOS_PAD_ROW}")
+    start = NMOS_CONTACT_ROW if side == "n" else min(pmos_rows(plan, slot))
+    return list(range(min(start, row), max(start, row) + 1))
 
 
 def strips(plan):
@@ -253,6 +273,11 @@ def slot_shapes(plan, slot, belongs):
     if slot in plan.straps:
         shapes.append(Shape("Metal1", -METAL1_HALF, y_of(NMOS_CONTACT_ROW), METAL1_HALF,
                             y_of(min(pmos_rows(plan, slot))), nmos_net))
+    for side, net in (("n", nmos_net), ("p", pmos_net)):
+        rows = exit_rows(plan, slot, side)
+        if rows:
+            shapes.append(Shape("Metal1", -METAL1_HALF, y_of(min(rows)) - METAL1_HALF, METAL1_HALF,
+                                y_of(max(rows)) + METAL1_HALF, net))
 
     # diffusion of each strip through the slot
     for side in ("n", "p"):
@@ -295,6 +320,14 @@ def needed(left, right, gate_strips):
     return least
 
 
+def edge_margin(shape):
+    """Least distance from a shape to a side edge of the cell."""
+    margin = RULES[EDGE_SPACING[shape.layer]] / 2
+    if shape.layer == "Activ" and shape.owner[0] == "p":
+        margin = max(margin, PMOS_EDGE)
+    return margin
+
+
 def ceil_grid(value):
     return snap(math.ceil(value / template.GRID - TOLERANCE) * template.GRID)
 
@@ -315,7 +348,7 @@ def positions(plan):
     # place the slots from the left edge
     xs = {}
     for slot in slots:
-        x = max([RULES[EDGE_SPACING[shape.layer]] / 2 - shape.x0 for shape in shapes[slot]] + [0.0])
+        x = max([edge_margin(shape) - shape.x0 for shape in shapes[slot]] + [0.0])
         for other, at in xs.items():
             x = max(x, at + needed(shapes[other], shapes[slot], gate_strips))
         x = ceil_grid(x + plan.space.get(slot, 0.0))
@@ -332,7 +365,7 @@ def positions(plan):
             xs[slot] = snap((xs[slots[index - 1]] + xs[slots[index + 1]]) / 2)
 
     # size the cell
-    right = max(xs[slot] + shape.x1 + RULES[EDGE_SPACING[shape.layer]] / 2 for slot in slots for shape in shapes[slot])
+    right = max(xs[slot] + shape.x1 + edge_margin(shape) for slot in slots for shape in shapes[slot])
     sites = math.ceil(right / template.SITE_WIDTH - TOLERANCE)
     if plan.sites is not None:
         if plan.sites < sites:
@@ -402,39 +435,42 @@ def draw_gates(cell, plan, xs, columns, grid, terminals):
 def draw_contacts(cell, plan, xs, columns, grid, terminals):
     """Strap supply contacts to their rails and straps across, and list the other contacts as terminals."""
     half = METAL1_HALF
-    for slot, (nmos_net, pmos_net) in sorted(plan.contacts.items()):
+    for slot, nets in sorted(plan.contacts.items()):
         x, column = xs[slot], columns.slot[slot]
-        groups = []
-        if nmos_net is not None:
-            node = (METAL1, column, NMOS_CONTACT_ROW)
-            grid.claim(node, nmos_net)
-            grid.pads[node] = CONTACT_METAL
-            grid.uncut.add(node)
-            if nmos_net == "VSS":
-                cell.rect("Metal1", x - half, template.VSS_RAIL_Y, x + half, y_of(NMOS_CONTACT_ROW))
-            groups.append((nmos_net, {node}))
-        if pmos_net is not None:
-            rows = pmos_rows(plan, slot)
-            nodes = [(METAL1, column, row) for row in rows]
-            for node in nodes:
-                grid.claim(node, pmos_net)
+        groups = {}
+        for side, net in zip(("n", "p"), nets):
+            if net is None:
+                continue
+
+            # claim the contact pads
+            rows = (NMOS_CONTACT_ROW,) if side == "n" else pmos_rows(plan, slot)
+            pads = [(METAL1, column, row) for row in rows]
+            for node in pads:
+                grid.claim(node, net)
                 grid.pads[node] = CONTACT_METAL
                 grid.uncut.add(node)
-            if pmos_net == "VDD":
+
+            # run on to the rail or to the exit row
+            nodes = list(pads)
+            if net == "VSS":
+                cell.rect("Metal1", x - half, template.VSS_RAIL_Y, x + half, y_of(NMOS_CONTACT_ROW))
+            if net == "VDD":
                 nodes += [(METAL1, column, row) for row in range(max(rows) + 1, max(cellroute.METAL1_ROWS) + 1)]
                 cell.rect("Metal1", x - half, y_of(max(rows)), x + half, template.VDD_RAIL_Y)
+            nodes = sorted(set(nodes) | {(METAL1, column, row) for row in exit_rows(plan, slot, side)})
             for a, b in zip(nodes, nodes[1:]):
-                grid.join(a, b, pmos_net)
-            groups.append((pmos_net, set(nodes)))
+                grid.join(a, b, net)
+            groups[side] = (net, set(nodes))
+
+        # join the two sides of a strap
         if slot in plan.straps:
-            if nmos_net != pmos_net or nmos_net is None:
-                raise ValueError(f"{plan.name}: slot {slot} is strapped across nets {nmos_net} and {pmos_net}")
-            rows = range(NMOS_CONTACT_ROW, min(pmos_rows(plan, slot)) + 1)
-            nodes = [(METAL1, column, row) for row in rows]
+            if nets[0] != nets[1] or nets[0] is None:
+                raise ValueError(f"{plan.name}: slot {slot} is strapped across nets {nets[0]} and {nets[1]}")
+            nodes = [(METAL1, column, row) for row in range(NMOS_CONTACT_ROW, min(pmos_rows(plan, slot)) + 1)]
             for a, b in zip(nodes, nodes[1:]):
-                grid.join(a, b, nmos_net)
-            groups = [(nmos_net, set(nodes).union(*(group for _, group in groups)))]
-        for net, group in groups:
+                grid.join(a, b, nets[0])
+            groups = {"n": (nets[0], set(nodes) | groups["n"][1] | groups["p"][1])}
+        for net, group in groups.values():
             if net not in cellroute.SUPPLIES:
                 terminals.setdefault(net, []).append(group)
 
