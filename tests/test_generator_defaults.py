@@ -33,6 +33,7 @@ GENERATORS = (
 # Commands that write nothing, or need a module the project's Python lacks and have no default output
 OTHERS = {
     "advota/checks/access.py": "reads the LEF and the GDS only",
+    "advota/checks/metal2_tracks.py": "reads the GDS only",
     "flow/block/block_png.py": "needs KLayout's Python, and --out is required",
 }
 
