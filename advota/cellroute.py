@@ -73,7 +73,7 @@ class Grid:
         self.vias = {}
         self.blocked = set()
         self.pads = {}
-        self.uncut = set()
+        self.grown = {}
         self.tall = set()
         self._index()
 
@@ -111,14 +111,23 @@ class Grid:
         """Half width and half height of the metal that the node holds."""
         layer = node[0]
         hx = hy = WIRE_HALF[layer]
-        if node in self.pads:
-            hx, hy = max(hx, self.pads[node][0]), max(hy, self.pads[node][1])
+        for table in (self.pads, self.grown):
+            if node in table:
+                hx, hy = max(hx, table[node][0]), max(hy, table[node][1])
         if via or (node[1], node[2]) in self.vias:
             pad_x, pad_y = VIA_PAD[layer]
-            if layer == METAL2 and (node[1], node[2]) in self.tall:
+            if self.upright(node):
                 pad_x, pad_y = pad_y, pad_x
             hx, hy = max(hx, pad_x), max(hy, pad_y)
         return hx, hy
+
+    def upright(self, node):
+        """True when a via pad at the node has its endcap along y: inside a pin on Metal2, or on a fixed
+        Metal1 pad that is taller than wide, such as a contact's."""
+        if node[0] == METAL2:
+            return (node[1], node[2]) in self.tall
+        pad = self.pads.get(node)
+        return pad is not None and pad[1] > pad[0]
 
     def apart(self, a, b, via_a=False, via_b=False):
         """True when the footprints of two nodes on one layer keep the layer's spacing."""
@@ -176,8 +185,6 @@ class Grid:
             return False
         if self.owner.get(node) not in (None, net):
             return False
-        if via and node in self.uncut:
-            return False
         return not self.clash(node, net, via)
 
     def neighbours(self, node):
@@ -200,6 +207,7 @@ class Grid:
         other.edges = set(self.edges)
         other.vias = dict(self.vias)
         other.blocked = set(self.blocked)
+        other.grown = dict(self.grown)
         return other
 
     def shapes(self, net=None):
@@ -332,7 +340,8 @@ def pieces(grid, layer):
 
 
 def add_stubs(grid, fed=(), extra=None):
-    """Lengthen every piece of Metal1 and Metal2 that is smaller than the layer's least area.
+    """Lengthen every piece of Metal1 and Metal2 that is smaller than the layer's least area, by a stub
+    or, where no stub fits, by a taller pad.
 
     fed lists nets whose contacts are already strapped to a rail, so that they need no stub, and
     extra(layer, nodes) gives area that the compiler draws on a piece outside the grid.
@@ -344,12 +353,28 @@ def add_stubs(grid, fed=(), extra=None):
             while piece_area(grid, layer, group) + (extra(layer, group) if extra else 0) < MIN_AREA[layer] - TOLERANCE:
                 choices = [(node, step) for node in sorted(group) for step, _ in grid.neighbours(node)
                            if step[0] == layer and step not in grid.owner and grid.free_for(step, net)]
-                if not choices:
+                if choices:
+                    node, step = choices[0]
+                    grid.join(node, step, net)
+                    group.add(step)
+                elif not grow_pad(grid, layer, net, group, extra):
                     node = min(group)
                     raise StubError(f"no room for a minimum-area stub of {net} at {node}", node)
-                node, step = choices[0]
-                grid.join(node, step, net)
-                group.add(step)
+
+
+def grow_pad(grid, layer, net, group, extra=None):
+    """Stretch a pad of the piece along y, one grid step at a time, until the piece reaches the least
+    area, where no stub fits; the pad must keep its spacing to every other net."""
+    for node in sorted(group):
+        hx, hy = grid.footprint(node)
+        for steps in range(1, int(round(template.TRACK_PITCH_Y / 2 / template.GRID))):
+            grid.grown[node] = (hx, round(hy + steps * template.GRID, 4))
+            if grid.clash(node, net):
+                break
+            if piece_area(grid, layer, group) + (extra(layer, group) if extra else 0) >= MIN_AREA[layer] - TOLERANCE:
+                return True
+        grid.grown.pop(node, None)
+    return False
 
 
 def route(grid, nets, tries=ORDER_TRIES, fed=(), extra=None):
@@ -504,8 +529,6 @@ class _Open(Grid):
         if not self.exists(node) or node in self.blocked:
             return False
         if self.owner.get(node) not in (None, net):
-            return False
-        if via and node in self.uncut:
             return False
         return True
 

@@ -9,7 +9,7 @@ import gdstk
 import networkx
 import pytest
 
-from advota import cellroute
+from advota import cellroute, template
 from advota.cellroute import METAL1, METAL2, Grid, RouteError
 from advota.cells import columns
 from advota.cells.base import Cell
@@ -108,12 +108,27 @@ def test_lonely_terminal_gets_a_stub(blocked, direction):
 def test_stub_without_room_fails_by_name():
     grid = Grid(SITES)
     terminal = (METAL1, 2, 4)
-    grid.blocked.update(step for step, _ in grid.neighbours(terminal) if step[0] == METAL1)
+    grid.blocked.update({(METAL1, 1, 4), (METAL1, 3, 4)})
+    grid.owner.update({(METAL1, 2, 3): "VSS", (METAL1, 2, 5): "VSS"})
 
-    # Expect the net and node to be named
+    # Expect the net and node to be named, with no room to stub or to grow the pad
     with pytest.raises(RouteError, match="stub of A") as failure:
-        cellroute.route(grid, {"A": [{terminal}]})
+        cellroute.route(grid, {"A": [{terminal}]}, fed=("VSS",))
     print(failure.value)
+    assert grid.grown == {}
+
+
+def test_pad_grows_where_no_stub_fits():
+    grid = Grid(SITES)
+    terminal = (METAL1, 2, 4)
+    grid.blocked.update(step for step, _ in grid.neighbours(terminal) if step[0] == METAL1)
+    routed, _ = cellroute.route(grid, {"A": [{terminal}]})
+
+    # Expect a taller pad of the least area and no stub
+    area = cellroute.piece_area(routed, METAL1, {terminal})
+    print(f"grown pad {routed.grown}, {area:.4f} um2")
+    assert terminal in routed.grown and not routed.edges
+    assert RULES["M1.d"] <= area < RULES["M1.d"] + 2 * template.GRID * RULES["M1.a"] + 1e-6
 
 
 def test_route_is_repeatable():

@@ -251,3 +251,51 @@ def test_missing_kit_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(kitdrc.DrcError, match="deck is missing"):
         kitdrc.deck_folder()
+
+
+# a multiplexer whose S and SN change sides: S is bridged in poly from the pMOS gate of slot 2 to the
+# nMOS gate of slot 4, and SN crosses the bridge on Metal1
+BRIDGED = Plan(name="adv_bridge_1", nmos=[(1, 5)], pmos=[(1, 5)],
+               contacts={1: ("B", "B"), 3: ("Y", "Y"), 5: ("C", "C")}, gates={2: ("SN", "S"), 4: ("S", "SN")},
+               bridges={(4, "n"): (2, "p")}, pmos_rows={1: (7,), 3: (7,), 5: (7,)},
+               anchors={1: "track", 3: "track", 5: "track"},
+               pins={"B": (1, 2), "Y": (3, 2), "C": (5, 2), "S": (2, 6), "SN": (4, 6)})
+
+
+def test_poly_bridge(tmp_path):
+    cell, found = judged(BRIDGED, tmp_path)
+    assert found == {}
+
+    # Check the bridge lies on row 4 between the two gates, and the bridged gate has no pad
+    layer, datatype = LAYERS["GatPoly"]
+    y = columns.y_of(columns.BRIDGE_ROW)
+    bridges = [polygon for polygon in cell.gds.polygons if (polygon.layer, polygon.datatype) == (layer, datatype)
+               and abs(polygon.bounding_box()[0][1] - (y - columns.GATE_HALF)) < 1e-6
+               and polygon.bounding_box()[1][0] - polygon.bounding_box()[0][0] > 0.3]
+    print(f"bridges: {[polygon.bounding_box() for polygon in bridges]}")
+    assert len(bridges) == 1
+    (x0, _), (x1, _) = bridges[0].bounding_box()
+    assert (x0, x1) == pytest.approx((cell.slots[2] - columns.GATE_HALF, cell.slots[4] + columns.GATE_HALF))
+    pads = {node for node in cell.grid.pads if node[1] == columns.Columns(cell.slots, cell.sites).slot[4]}
+    assert {node[2] for node in pads} == {columns.PMOS_PAD_ROW}
+
+
+def test_pad_on_the_bridge_row_fails():
+    plan = Plan(**{**BRIDGED.__dict__, "pad_rows": {(2, "n"): columns.BRIDGE_ROW}})
+    with pytest.raises(ValueError, match="closer than Gat.b"):
+        positions(plan)
+
+
+@pytest.mark.parametrize("bridges, message", [
+    ({(4, "n"): (2, "n")}, "do not qualify"),
+    ({(4, "n"): (4, "p")}, "do not qualify"),
+])
+def test_bad_bridge_fails(bridges, message):
+    with pytest.raises(ValueError, match=message):
+        positions(Plan(**{**BRIDGED.__dict__, "bridges": bridges}))
+
+
+def test_bridge_over_a_gate_fails():
+    plan = Plan(**{**BRIDGED.__dict__, "gates": {2: ("SN", "S"), 3: ("Y", "Y"), 4: ("S", "SN")}, "contacts": {1: ("B", "B"), 5: ("C", "C")}})
+    with pytest.raises(ValueError, match="do not qualify"):
+        positions(plan)

@@ -75,7 +75,9 @@ class Plan:
     pmos_rows gives the contact rows of a pMOS contact where they are not both of PMOS_CONTACT_ROWS.
     pins maps a pin to (slot, row): the pin takes the free track nearest the slot and runs from the row
     to the top of the cell. pad_rows moves a gate pad, space adds room before a slot, and anchors puts a slot
-    on a track ("track") or at least at an x.
+    on a track ("track") or at least at an x. bridges maps (slot, side) to (slot, side) of a gate of the
+    same net in another slot, with only diffusion slots between: the first gate has no pad, and a poly
+    bridge on row 4 joins the two, so that Metal1 can cross it.
 
     A row too crowded for the router's fixed net orders is routed by negotiation. rings lists guard rings
     as (left, right, strip left, strip right) in micrometres. sites, when given, is the cell's width.
@@ -96,6 +98,7 @@ class Plan:
     pmos_rows: dict = field(default_factory=dict)
     space: dict = field(default_factory=dict)
     anchors: dict = field(default_factory=dict)
+    bridges: dict = field(default_factory=dict)
     negotiated: bool = True
     metal2_rows: range = METAL2_ROWS
     metal2_price: float = METAL2_PRICE
@@ -140,6 +143,7 @@ def placed(plan, first, mirrored=False, nets=None):
         "pmos": [tuple(sorted((slot(a), slot(b)))) for a, b in plan.pmos],
         "straps": tuple(slot(local) for local in plan.straps),
         "exits": {(slot(local), side): row for (local, side), row in plan.exits.items()},
+        "bridges": {(slot(a), side): (slot(b), other) for (a, side), (b, other) in plan.bridges.items()},
         "pmos_rows": {slot(local): rows for local, rows in plan.pmos_rows.items()},
         "space": {slot(local) + 1 if mirrored else slot(local): value for local, value in plan.space.items()},
     }
@@ -148,9 +152,9 @@ def placed(plan, first, mirrored=False, nets=None):
 def joined(parts):
     """Merge the placed parts of several plans, and refuse two parts on one slot."""
     whole = {"contacts": {}, "gates": {}, "bare": {}, "pad_rows": {}, "nmos": [], "pmos": [], "straps": (),
-             "exits": {}, "pmos_rows": {}, "space": {}}
+             "exits": {}, "bridges": {}, "pmos_rows": {}, "space": {}}
     for part in parts:
-        for key in ("contacts", "gates", "bare", "pad_rows", "exits", "pmos_rows"):
+        for key in ("contacts", "gates", "bare", "pad_rows", "exits", "bridges", "pmos_rows"):
             clash = set(whole[key]) & set(part[key])
             if clash:
                 raise ValueError(f"placed plans share {key} at {sorted(clash)}")
@@ -223,19 +227,50 @@ def strips(plan):
     return found
 
 
+BRIDGE_ROW = SHARED_PAD_ROW
+
+
+def bridge_ends(plan):
+    """Every gate that a poly bridge reaches, as {(slot, side): net}, after checking each bridge."""
+    ends = {}
+    for (slot, side), (other, other_side) in sorted(plan.bridges.items()):
+        nets = [plan.gates.get(at, (None, None))[0 if end == "n" else 1] for at, end in ((slot, side), (other, other_side))]
+        between = [at for at in plan.gates if min(slot, other) < at < max(slot, other)]
+        if None in nets or nets[0] != nets[1] or between or slot == other:
+            raise ValueError(f"{plan.name}: a poly bridge joins gates of one net in two slots with no gate "
+                             f"between; slots {slot} and {other} do not qualify")
+        ends[(slot, side)] = ends[(other, other_side)] = nets[0]
+    return ends
+
+
 def gate_pieces(plan, slot):
-    """The GatPoly line and pad of each side of a gate slot, as (side, net, line y0, line y1, pad row)."""
+    """The GatPoly line and pad of each side of a gate slot, as (side, net, line y0, line y1, pad row).
+
+    A gate that a poly bridge starts from has no pad (row None), and every gate that a bridge reaches
+    runs on to the bridge row.
+    """
     nmos_gate, pmos_gate = plan.gates.get(slot, (None, None))
     if nmos_gate is not None and nmos_gate == pmos_gate:
         row = pad_row(plan, slot, "n")
         return [("n", nmos_gate, NMOS_BOTTOM - RULES["Gat.c"], PMOS_TOP + RULES["Gat.c"], row)]
+    ends = bridge_ends(plan)
+    low, high = y_of(BRIDGE_ROW) - GATE_HALF, y_of(BRIDGE_ROW) + GATE_HALF
     pieces = []
     if nmos_gate is not None:
-        row = pad_row(plan, slot, "n")
-        pieces.append(("n", nmos_gate, NMOS_BOTTOM - RULES["Gat.c"], y_of(row) + POLY_PAD_HALF, row))
+        row = None if (slot, "n") in plan.bridges else pad_row(plan, slot, "n")
+        top = high if row is None else y_of(row) + POLY_PAD_HALF
+        if (slot, "n") in ends:
+            top = max(top, high)
+        pieces.append(("n", nmos_gate, NMOS_BOTTOM - RULES["Gat.c"], top, row))
     if pmos_gate is not None:
-        row = pad_row(plan, slot, "p")
-        pieces.append(("p", pmos_gate, y_of(row) - POLY_PAD_HALF, PMOS_TOP + RULES["Gat.c"], row))
+        row = None if (slot, "p") in plan.bridges else pad_row(plan, slot, "p")
+        bottom = low if row is None else y_of(row) - POLY_PAD_HALF
+        if (slot, "p") in ends:
+            bottom = min(bottom, low)
+        pieces.append(("p", pmos_gate, bottom, PMOS_TOP + RULES["Gat.c"], row))
+    if len(pieces) == 2 and pieces[1][2] - pieces[0][3] < RULES["Gat.b"] - TOLERANCE:
+        raise ValueError(f"{plan.name}: the two gates of slot {slot} have pads or bridges on rows "
+                         f"{pieces[0][4]} and {pieces[1][4]}, closer than Gat.b")
     return pieces
 
 
@@ -246,10 +281,12 @@ def slot_shapes(plan, slot, belongs):
 
     # gates with their pads
     for side, net, y0, y1, row in gate_pieces(plan, slot):
+        shapes.append(Shape("GatPoly", -GATE_HALF, y0, GATE_HALF, y1, slot))
+        if row is None:
+            continue
         y = y_of(row)
         hx, hy = pad_metal(row)
-        shapes += [Shape("GatPoly", -GATE_HALF, y0, GATE_HALF, y1, slot),
-                   Shape("GatPoly", -POLY_PAD_HALF, y - POLY_PAD_HALF, POLY_PAD_HALF, y + POLY_PAD_HALF, slot),
+        shapes += [Shape("GatPoly", -POLY_PAD_HALF, y - POLY_PAD_HALF, POLY_PAD_HALF, y + POLY_PAD_HALF, slot),
                    Shape("PolyCont", -CUT_HALF, y - CUT_HALF, CUT_HALF, y + CUT_HALF, net),
                    Shape("Metal1", -hx, y - hy, hx, y + hy, net)]
     gated = plan.gates.get(slot, (None, None))
@@ -425,11 +462,18 @@ def draw_gates(cell, plan, xs, columns, grid, terminals):
         x = xs[slot]
         for side, net, y0, y1, row in gate_pieces(plan, slot):
             primitives.gate(cell, x, y0, y1)
+            if row is None:
+                continue
             primitives.poly_contact(cell, x, y_of(row), endcap=pad_endcap(row))
             node = (METAL1, columns.slot[slot], row)
             grid.pads[node] = pad_metal(row)
-            grid.uncut.add(node)
             terminals.setdefault(net, []).append({node})
+
+    # draw the poly bridges
+    y = y_of(BRIDGE_ROW)
+    for (slot, _), (other, _) in sorted(plan.bridges.items()):
+        left, right = sorted((xs[slot], xs[other]))
+        cell.rect("GatPoly", left - GATE_HALF, y - GATE_HALF, right + GATE_HALF, y + GATE_HALF)
 
 
 def draw_contacts(cell, plan, xs, columns, grid, terminals):
@@ -448,7 +492,6 @@ def draw_contacts(cell, plan, xs, columns, grid, terminals):
             for node in pads:
                 grid.claim(node, net)
                 grid.pads[node] = CONTACT_METAL
-                grid.uncut.add(node)
 
             # run on to the rail or to the exit row
             nodes = list(pads)
@@ -513,14 +556,20 @@ def draw_pins(cell, plan, xs, columns, grid, terminals):
 
 
 def draw_routes(cell, grid):
-    """Draw the routed wires and vias, with a tall Metal2 pad where a via lies inside a pin."""
+    """Draw the routed wires, the pads that the router grew and the vias, with a tall Metal2 pad where
+    a via lies inside a pin."""
     widths = {METAL1: RULES["M1.a"], METAL2: RULES["M2.a"]}
     names = {METAL1: "Metal1", METAL2: "Metal2"}
     for a, b in sorted(grid.edges):
         primitives.wire(cell, names[a[0]], [grid.xy(a), grid.xy(b)], width=widths[a[0]])
+    for node, (hx, hy) in sorted(grid.grown.items()):
+        x, y = grid.xy(node)
+        cell.rect(names[node[0]], x - hx, y - hy, x + hx, y + hy)
     for (column, row), _ in sorted(grid.vias.items()):
         x, y = grid.xy((METAL1, column, row))
-        primitives.via1(cell, x, y, below="x", above="y" if (column, row) in grid.tall else "x")
+        below = "y" if grid.upright((METAL1, column, row)) else "x"
+        above = "y" if grid.upright((METAL2, column, row)) else "x"
+        primitives.via1(cell, x, y, below=below, above=above)
 
 
 def close_notches(cell, grid):
