@@ -20,12 +20,12 @@ PIN_A = (0.38, 0.275, 0.58, 1.405)
 PIN_Y = (0.86, 1.955, 1.06, 3.305)
 SUPPLY_USES = ("POWER", "GROUND")
 
-# Hand figures of adv_xmv_1 from its CDL and its drawn columns. A drives the gates of MN0 (W 0.56 um),
-# MP0 and MP1 (W 0.92 um each), all at L 0.13 um. The diffusion of Y lies between the gates of columns 12
-# and 14, whose centres are two sites (0.96 um) apart, so it is 0.96 - 0.13 = 0.83 um wide over the NMOS
-# band (0.48 to 1.04 um) and the PMOS band (2.32 to 3.24 um).
+# Hand figures of adv_xmv_1 from its CDL and its drawn slots. A drives the gates of MN0 (W 0.56 um),
+# MP0 and MP1 (W 0.92 um each), all at L 0.13 um. The diffusion of Y lies between the gates of slots 10
+# and 12, whose centres stand twice the contacted pitch (0.065 + 0.11 + 0.08 = 0.255 um) apart, so it is
+# 0.51 - 0.13 = 0.38 um wide over the NMOS band (0.48 to 1.04 um) and the PMOS band (2.32 to 3.24 um).
 VOTER_A_GATE = 0.13 * (0.56 + 0.92 + 0.92)
-VOTER_Y_DIFFUSION = (0.96 - 0.13) * ((1.04 - 0.48) + (3.24 - 2.32))
+VOTER_Y_DIFFUSION = (0.51 - 0.13) * ((1.04 - 0.48) + (3.24 - 2.32))
 
 
 def pin_figures(text, cell, pin):

@@ -4,7 +4,7 @@ from dataclasses import replace
 
 from advota import template
 from advota.primitives import RING_COLUMN_WIDTH
-from advota.cells import celem, xmv
+from advota.cells import celem
 from advota.cells.columns import DIFFUSION_REACH, Plan, build, joined, on_sites, placed, positions
 
 snap = template.snap
@@ -14,14 +14,25 @@ COPY_FIRST = (2, 38)
 CELEM_FIRST = 23
 PINS = {"A": (8, 7), "B": (12, 7), "C": (16, 7), "Y": (29, 7)}
 
+# The voter in the columns of its previous layout, which this cell keeps until it is laid out again
+VOTER = Plan(
+    name="adv_xmv_1",
+    nmos=[(1, 15)],
+    pmos=[(1, 5), (7, 15)],
+    contacts={1: ("SN", "SN"), 3: ("VSS", "VDD"), 5: ("AN", "AN"), 7: (None, "A"), 9: ("S", "S"), 11: ("B", "B"),
+              13: ("Y", "Y"), 15: ("C", "C")},
+    gates={2: ("S", "S"), 4: ("A", "A"), 8: ("B", "B"), 10: ("AN", "A"), 12: ("SN", "S"), 14: ("S", "SN")},
+    pins={},
+)
+
 # One voter copy with its own output inverter (Y -> YN) beside the C input, on the side that faces the
 # C-element, so that N2 and N3 stay short.
 COPY = Plan(
     name="adv_xmv_1",
-    nmos=xmv.PLAN.nmos + [(17, 19)],
-    pmos=xmv.PLAN.pmos + [(17, 19)],
-    contacts={**xmv.PLAN.contacts, 17: ("VSS", "VDD"), 19: ("YN", "YN")},
-    gates={**xmv.PLAN.gates, 18: ("Y", "Y")},
+    nmos=VOTER.nmos + [(17, 19)],
+    pmos=VOTER.pmos + [(17, 19)],
+    contacts={**VOTER.contacts, 17: ("VSS", "VDD"), 19: ("YN", "YN")},
+    gates={**VOTER.gates, 18: ("Y", "Y")},
     pins={},
 )
 
