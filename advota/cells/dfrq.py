@@ -1,9 +1,15 @@
 # Reset flip-flop
 
-from advota.cells.columns import Plan, build, on_sites
+from advota import template
+from advota.cells.columns import Plan, build
 
 # Output stage fingers, sized so that the DMV holds 100 fC with its inputs driven from Q
 OUTPUT_FINGERS = 3
+
+# The clock nets CN and CP reach both transmission gates and both clocked feedback stages. One track
+# of room before each transmission gate and before the master's NAND gives the router the columns that
+# CN, CP, M and MB need to pass each other, where the slots at the least distance do not route.
+ROUTING_ROOM = {7: template.SITE_WIDTH, 12: template.SITE_WIDTH, 19: template.SITE_WIDTH}
 
 
 def output_stage(first, fingers):
@@ -22,7 +28,6 @@ def plan(fingers=OUTPUT_FINGERS):
     stage_contacts, stage_gates, last = output_stage(29, fingers)
     return Plan(
         name="adv_dfrq_1",
-        sites=last + 1,
         nmos=[(1, 5), (7, 17), (19, 27), (29, last)],
         pmos=[(1, 5), (7, 17), (19, 27), (29, last)],
         contacts={
@@ -61,7 +66,7 @@ def plan(fingers=OUTPUT_FINGERS):
         },
         pins={"CLK": (2, 7), "D": (7, 7), "RESET_B": (14, 7), "Q": (last - 1 if fingers % 2 == 0 else last, 7)},
         outputs=("Q",),
-        anchors=on_sites(range(1, last + 1)),
+        space=dict(ROUTING_ROOM),
     )
 
 
