@@ -61,13 +61,15 @@ class Grid:
     the pin row too, where each pin holds its own column.
     """
 
-    def __init__(self, sites, metal2_rows=METAL2_ROWS, xs=None, metal2_columns=None, metal2_price=1.0):
+    def __init__(self, sites, metal2_rows=METAL2_ROWS, xs=None, metal2_columns=None, metal2_price=1.0,
+                 upright_pads=False):
         self.sites = sites
         self.xs = dict(xs) if xs is not None else uniform_columns(sites)
         self.columns = sorted(self.xs)
         self.metal2_rows = metal2_rows
         self.metal2_columns = sorted(self.columns if metal2_columns is None else metal2_columns)
         self.metal2_price = metal2_price
+        self.upright_pads = upright_pads
         self.owner = {}
         self.edges = set()
         self.vias = {}
@@ -123,11 +125,11 @@ class Grid:
 
     def upright(self, node):
         """True when a via pad at the node has its endcap along y: inside a pin on Metal2, or on a fixed
-        Metal1 pad that is taller than wide, such as a contact's."""
+        Metal1 pad that is taller than wide, such as a contact's, or on any fixed pad with upright_pads."""
         if node[0] == METAL2:
             return (node[1], node[2]) in self.tall
         pad = self.pads.get(node)
-        return pad is not None and pad[1] > pad[0]
+        return pad is not None and (pad[1] > pad[0] or self.upright_pads)
 
     def apart(self, a, b, via_a=False, via_b=False):
         """True when the footprints of two nodes on one layer keep the layer's spacing."""

@@ -299,3 +299,112 @@ def test_bridge_over_a_gate_fails():
     plan = Plan(**{**BRIDGED.__dict__, "gates": {2: ("SN", "S"), 3: ("Y", "Y"), 4: ("S", "SN")}, "contacts": {1: ("B", "B"), 5: ("C", "C")}})
     with pytest.raises(ValueError, match="do not qualify"):
         positions(plan)
+
+
+# fixed wires, pin tracks and Metal2 on slot columns: X of two inverters joined on Metal2 row 2 over the
+# shared VSS contact, and S of two split gates reached on Metal2 between the straps of X and Z
+METAL1, METAL2 = cellroute.METAL1, cellroute.METAL2
+WIRED = Plan(name="adv_wire_1", nmos=[(1, 5)], pmos=[(1, 5)],
+             contacts={1: ("X", "X"), 3: ("VSS", "VDD"), 5: ("X", "X")}, gates={2: ("A", "A"), 4: ("B", "B")},
+             straps=(1, 5), pmos_rows={1: (7,), 3: (7,), 5: (7,)},
+             wires={"X": [[(METAL1, 1, 2), (METAL2, 1, 2), (METAL2, 5, 2), (METAL1, 5, 2)]]},
+             pins={"A": (2, 4), "B": (4, 4)}, tracks={"A": 1, "B": 3}, metal2_anywhere=True, upright_vias=True)
+
+
+def test_fixed_wire_joins_its_net(tmp_path):
+    cell, found = judged(WIRED, tmp_path)
+    assert found == {}
+
+    # Check X is the fixed wire alone, on Metal2 between the two slot columns
+    grid = cell.grid
+    metal2 = sorted(node for node, owner in grid.owner.items() if owner == "X" and node[0] == METAL2)
+    vias = sorted(place for place, owner in grid.vias.items() if owner == "X")
+    print(f"X: Metal2 {metal2}, vias {vias}")
+    assert {node[2] for node in metal2} == {2}
+    assert [grid.xy(node)[0] for node in (metal2[0], metal2[-1])] == pytest.approx([cell.slots[1], cell.slots[5]])
+    assert len(vias) == 2
+
+
+def test_pins_take_their_given_tracks():
+    cell = build(WIRED)
+    centres = {pin["name"]: (pin["rect"][0] + pin["rect"][2]) / 2 for pin in cell.pins if pin["layer"] == "Metal2"}
+    print(f"pin centres {centres}")
+    assert centres == pytest.approx({"A": template.SITE_WIDTH, "B": 3 * template.SITE_WIDTH})
+
+
+@pytest.mark.parametrize("tracks", [{"A": 1, "B": 1}, {"A": 1, "B": 9}])
+def test_pin_on_a_taken_or_missing_track_fails(tracks):
+    with pytest.raises(ValueError, match="not a free track"):
+        build(Plan(**{**WIRED.__dict__, "tracks": tracks}))
+
+
+@pytest.mark.parametrize("path, message", [
+    ([(METAL1, 1, 2), (METAL2, 5, 2)], "moves"),
+    ([(METAL2, 1, 2), (METAL2, 5, 3)], "not straight"),
+    ([(METAL2, 1, 2), (METAL2, 7, 2)], "does not hold"),
+    ([(METAL2, 1, 2), (METAL2, 1, 9)], "leaves the grid"),
+])
+def test_garbled_wire_fails(path, message):
+    with pytest.raises(ValueError, match=message):
+        build(Plan(**{**WIRED.__dict__, "wires": {"X": [path]}}))
+
+
+def test_wire_over_another_net_fails():
+    plan = Plan(**{**WIRED.__dict__, "wires": {"X": [[(METAL1, 1, 2), (METAL1, 5, 2)]]}})
+    with pytest.raises(cellroute.RouteError, match="held by VSS"):
+        build(plan)
+
+
+def test_metal2_on_slot_columns_needs_the_option():
+    with pytest.raises(ValueError, match="leaves the grid"):
+        build(Plan(**{**WIRED.__dict__, "metal2_anywhere": False}))
+
+
+# X strapped in three slots between two split gates, with S on the nMOS pads (row 3) and T on the pMOS
+# pads (row 5), each joined on Metal2 over the middle strap, so that the slots stand at the pad's pitch
+# from the straps and a via on a pad fits only with its Metal1 endcap along y
+SPLIT = Plan(name="adv_split_1", nmos=[(1, 5)], pmos=[(1, 5)],
+             contacts={1: ("X", "X"), 3: ("X", "X"), 5: ("X", "X")}, gates={2: ("S", "T"), 4: ("S", "T")},
+             straps=(1, 3, 5), pmos_rows={1: (7,), 3: (7,), 5: (7,)},
+             pad_rows={(2, "n"): 3, (2, "p"): 5, (4, "n"): 3, (4, "p"): 5},
+             wires={"S": [[(METAL1, 2, 3), (METAL2, 2, 3), (METAL2, 4, 3), (METAL1, 4, 3)]],
+                    "T": [[(METAL1, 2, 5), (METAL2, 2, 5), (METAL2, 4, 5), (METAL1, 4, 5)]],
+                    "X": [[(METAL1, 1, 7), (METAL2, 1, 7), (METAL2, 5, 7), (METAL1, 5, 7)],
+                          [(METAL2, 3, 7), (METAL1, 3, 7)]]},
+             pins={}, metal2_anywhere=True, upright_vias=True)
+
+
+def test_upright_via_between_straps(tmp_path):
+    xs, _ = positions(SPLIT)
+    pitch = up(columns.pad_metal(columns.NMOS_PAD_ROW)[0] + RULES["M1.b"] + columns.METAL1_HALF)
+    print(f"split gate: straps {xs[2] - xs[1]:.3f} um from the gate, pad pitch {pitch}")
+    assert xs[2] - xs[1] == pytest.approx(pitch)
+    _, found = judged(SPLIT, tmp_path)
+    assert found == {}
+
+
+def test_via_along_x_between_straps_fails(tmp_path):
+    _, found = judged(Plan(**{**SPLIT.__dict__, "upright_vias": False}), tmp_path)
+    assert found.get("M1.b", 0) > 0
+
+
+def test_upright_pads_turn_the_via():
+    grid = cellroute.Grid(4)
+    node = (METAL1, 2, 3)
+    grid.pads[node] = columns.pad_metal(columns.NMOS_PAD_ROW)
+    along = grid.footprint(node, via=True)
+    grid.upright_pads = True
+    upright = grid.footprint(node, via=True)
+    print(f"via on a row-3 pad: {along} along x, {upright} along y")
+    assert upright[0] < along[0] and upright[1] > along[1]
+    assert upright[0] == pytest.approx(columns.pad_metal(columns.NMOS_PAD_ROW)[0])
+
+
+def test_bridged_shared_gate_has_no_pad():
+    plan = Plan(name="adv_chain_1", nmos=[(1, 5)], pmos=[(1, 5)],
+                contacts={1: ("VSS", "VDD"), 3: ("Y", "Y"), 5: ("VSS", "VDD")}, gates={2: ("A", "A"), 4: ("A", "A")},
+                bridges={(4, "n"): (2, "n")}, pins={"A": (2, 4), "Y": (3, 2)})
+    pieces = columns.gate_pieces(plan, 4)
+    print(f"bridged shared gate: {pieces}")
+    assert [row for *_, row in pieces] == [None]
+    assert [row for *_, row in columns.gate_pieces(plan, 2)] == [columns.SHARED_PAD_ROW]

@@ -73,11 +73,17 @@ class Plan:
     straps lists contact slots whose nMOS and pMOS contacts are joined straight across on Metal1, exits
     maps (slot, side) to a row that a contact reaches on Metal1 in its own column before it turns, and
     pmos_rows gives the contact rows of a pMOS contact where they are not both of PMOS_CONTACT_ROWS.
-    pins maps a pin to (slot, row): the pin takes the free track nearest the slot and runs from the row
-    to the top of the cell. pad_rows moves a gate pad, space adds room before a slot, and anchors puts a slot
-    on a track ("track") or at least at an x. bridges maps (slot, side) to (slot, side) of a gate of the
+    pins maps a pin to (slot, row): the pin takes the track that tracks names for it, or else the free
+    track nearest the slot, and runs from the row to the top of the cell. pad_rows moves a gate pad,
+    space adds room before a slot, and anchors puts a slot on a track ("track") or at least at an x. bridges maps (slot, side) to (slot, side) of a gate of the
     same net in another slot, with only diffusion slots between: the first gate has no pad, and a poly
     bridge on row 4 joins the two, so that Metal1 can cross it.
+
+    wires maps a net to fixed paths, each a list of grid points (layer, slot, row) that run straight
+    along a row or a slot's column, or change layer by a via in place. The router takes each path as a
+    terminal of its net and routes the rest around it. Metal2 on a slot's column needs metal2_anywhere,
+    and upright_vias turns the Metal1 pad of every via on a gate pad or a strap along y, where the
+    columns are closer than the rows.
 
     A row too crowded for the router's fixed net orders is routed by negotiation. rings lists guard rings
     as (left, right, strip left, strip right) in micrometres. sites, when given, is the cell's width.
@@ -99,9 +105,13 @@ class Plan:
     space: dict = field(default_factory=dict)
     anchors: dict = field(default_factory=dict)
     bridges: dict = field(default_factory=dict)
+    tracks: dict = field(default_factory=dict)
+    wires: dict = field(default_factory=dict)
     negotiated: bool = True
     metal2_rows: range = METAL2_ROWS
     metal2_price: float = METAL2_PRICE
+    metal2_anywhere: bool = False
+    upright_vias: bool = False
     rings: list = field(default_factory=list)
 
 
@@ -146,13 +156,15 @@ def placed(plan, first, mirrored=False, nets=None):
         "bridges": {(slot(a), side): (slot(b), other) for (a, side), (b, other) in plan.bridges.items()},
         "pmos_rows": {slot(local): rows for local, rows in plan.pmos_rows.items()},
         "space": {slot(local) + 1 if mirrored else slot(local): value for local, value in plan.space.items()},
+        "wires": {nets.get(net, net): [[(layer, slot(local), row) for layer, local, row in path] for path in paths]
+                  for net, paths in plan.wires.items()},
     }
 
 
 def joined(parts):
     """Merge the placed parts of several plans, and refuse two parts on one slot."""
     whole = {"contacts": {}, "gates": {}, "bare": {}, "pad_rows": {}, "nmos": [], "pmos": [], "straps": (),
-             "exits": {}, "bridges": {}, "pmos_rows": {}, "space": {}}
+             "exits": {}, "bridges": {}, "pmos_rows": {}, "space": {}, "wires": {}}
     for part in parts:
         for key in ("contacts", "gates", "bare", "pad_rows", "exits", "bridges", "pmos_rows"):
             clash = set(whole[key]) & set(part[key])
@@ -161,6 +173,8 @@ def joined(parts):
             whole[key].update(part[key])
         for key, value in part["space"].items():
             whole["space"][key] = whole["space"].get(key, 0) + value
+        for net, paths in part["wires"].items():
+            whole["wires"][net] = whole["wires"].get(net, []) + paths
         whole["nmos"] += part["nmos"]
         whole["pmos"] += part["pmos"]
         whole["straps"] += part["straps"]
@@ -251,7 +265,7 @@ def gate_pieces(plan, slot):
     """
     nmos_gate, pmos_gate = plan.gates.get(slot, (None, None))
     if nmos_gate is not None and nmos_gate == pmos_gate:
-        row = pad_row(plan, slot, "n")
+        row = None if (slot, "n") in plan.bridges else pad_row(plan, slot, "n")
         return [("n", nmos_gate, NMOS_BOTTOM - RULES["Gat.c"], PMOS_TOP + RULES["Gat.c"], row)]
     ends = bridge_ends(plan)
     low, high = y_of(BRIDGE_ROW) - GATE_HALF, y_of(BRIDGE_ROW) + GATE_HALF
@@ -512,6 +526,9 @@ def draw_contacts(cell, plan, xs, columns, grid, terminals):
             nodes = [(METAL1, column, row) for row in range(NMOS_CONTACT_ROW, min(pmos_rows(plan, slot)) + 1)]
             for a, b in zip(nodes, nodes[1:]):
                 grid.join(a, b, nets[0])
+            if plan.upright_vias:
+                for node in nodes:
+                    grid.pads.setdefault(node, (METAL1_HALF, METAL1_HALF))
             groups = {"n": (nets[0], set(nodes) | groups["n"][1] | groups["p"][1])}
         for net, group in groups.values():
             if net not in cellroute.SUPPLIES:
@@ -528,8 +545,11 @@ def draw_pins(cell, plan, xs, columns, grid, terminals):
     half = template.PIN_WIDTH / 2
     held, areas = {}, {}
     for name, (slot, lowest) in plan.pins.items():
+        k = plan.tracks.get(name)
+        if k is not None and (k not in columns.tracks or k in held):
+            raise ValueError(f"{plan.name}: pin {name} is given track {k}, which is not a free track of the cell")
         try:
-            k = columns.nearest_track(xs[slot], held)
+            k = columns.nearest_track(xs[slot], held) if k is None else k
         except ValueError as error:
             raise ValueError(f"{plan.name}: no track for pin {name}: {error}") from None
         held[k] = name
@@ -553,6 +573,44 @@ def draw_pins(cell, plan, xs, columns, grid, terminals):
         direction = "OUTPUT" if name in plan.outputs else "INPUT"
         cell.pin(name, direction, "Metal2", box)
     return held, areas
+
+
+def draw_wires(plan, columns, grid, terminals):
+    """Claim the plan's fixed wires on the grid, and list each path as a terminal of its net."""
+    for net, paths in sorted(plan.wires.items()):
+        for path in paths:
+            nodes = []
+            for start, end in zip(path, path[1:]):
+                (layer, slot, row), (other_layer, other_slot, other_row) = start, end
+                if slot not in columns.slot or other_slot not in columns.slot:
+                    raise ValueError(f"{plan.name}: a wire of {net} names a slot that the plan does not hold")
+                a = (layer, columns.slot[slot], row)
+                b = (other_layer, columns.slot[other_slot], other_row)
+                if not grid.exists(a) or not grid.exists(b):
+                    raise ValueError(f"{plan.name}: a wire of {net} leaves the grid at {start} or {end}")
+                if layer != other_layer:
+                    if a[1:] != b[1:]:
+                        raise ValueError(f"{plan.name}: a via of {net} from {start} to {end} moves")
+                    grid.claim(a, net)
+                    grid.claim(b, net)
+                    grid.vias[(a[1], a[2])] = net
+                    nodes += [a, b]
+                    continue
+                if a[1] != b[1] and a[2] != b[2]:
+                    raise ValueError(f"{plan.name}: a wire of {net} from {start} to {end} is not straight")
+                steps = [a]
+                while steps[-1] != b:
+                    _, k, j = steps[-1]
+                    if k != b[1]:
+                        before, after = grid.along[(layer, k)]
+                        k = after if b[1] > k else before
+                    else:
+                        j += 1 if b[2] > j else -1
+                    steps.append((layer, k, j))
+                for first, second in zip(steps, steps[1:]):
+                    grid.join(first, second, net)
+                nodes += steps
+            terminals.setdefault(net, []).append(set(nodes))
 
 
 def draw_routes(cell, grid):
@@ -614,8 +672,9 @@ def build(plan):
     xs, sites = positions(plan)
     cell = Cell(plan.name, sites)
     columns = Columns(xs, sites)
-    grid = cellroute.Grid(sites, plan.metal2_rows, xs=columns.xs, metal2_columns=columns.tracks.values(),
-                          metal2_price=plan.metal2_price)
+    metal2_columns = columns.xs if plan.metal2_anywhere else columns.tracks.values()
+    grid = cellroute.Grid(sites, plan.metal2_rows, xs=columns.xs, metal2_columns=metal2_columns,
+                          metal2_price=plan.metal2_price, upright_pads=plan.upright_vias)
     terminals = {}
 
     # draw devices
@@ -626,13 +685,18 @@ def build(plan):
     draw_gates(cell, plan, xs, columns, grid, terminals)
     draw_contacts(cell, plan, xs, columns, grid, terminals)
     pins, pin_areas = draw_pins(cell, plan, xs, columns, grid, terminals)
-    pin_columns = {columns.tracks[k] for k in pins}
+    devices = {net: len(groups) for net, groups in terminals.items()}
+    draw_wires(plan, columns, grid, terminals)
 
     # route the signal nets
     nets = {net: merge_terminals(groups) for net, groups in sorted(terminals.items())}
-    single = [net for net, groups in nets.items() if len(groups) < 2 and net not in plan.pins]
+    single = [net for net, groups in nets.items()
+              if len(groups) < 2 and net not in plan.pins and devices.get(net, 0) < 2]
     if single:
         raise cellroute.RouteError(f"{plan.name}: nets with one terminal: {', '.join(single)}")
+
+    # Leave out nets that the fixed wires join completely, which need no routing
+    nets = {net: groups for net, groups in nets.items() if len(groups) > 1 or net in plan.pins}
 
     def pin_area(layer, nodes):
         """Give a pin's Metal2 piece the area of its drawn pin, which the grid does not hold."""
