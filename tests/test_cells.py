@@ -14,7 +14,7 @@ from advota.layers import LAYERS
 from advota.rules import RULES
 
 REPOSITORY = Path(__file__).resolve().parent.parent
-SITES = {"adv_xmv_1": 10, "adv_tap_1": 2, "adv_celem_1": 8, "adv_dmv_1": 58, "adv_dfrq_1": 24}
+SITES = {"adv_xmv_1": 10, "adv_tap_1": 2, "adv_celem_1": 8, "adv_dmv_1": 44, "adv_dfrq_1": 24}
 PINS = {"adv_xmv_1": {"A", "B", "C", "Y", "VDD", "VSS"}, "adv_tap_1": {"VDD", "VSS"},
         "adv_celem_1": {"A", "B", "Y", "VDD", "VSS"}, "adv_dmv_1": {"A", "B", "C", "Y", "VDD", "VSS"},
         "adv_dfrq_1": {"CLK", "D", "RESET_B", "Q", "VDD", "VSS"}}

@@ -280,3 +280,22 @@ def test_negotiation_names_a_walled_net():
     with pytest.raises(RouteError, match="no path for SN") as failure:
         cellroute.negotiate(grid, {"SN": [{locked}, {(METAL1, 3, 7)}]})
     print(failure.value)
+
+
+def test_copies_keep_the_campaign_spacing(voter):
+    print(f"adv_dmv_1: copies {voter.figures['copy_spacing_um']} um apart, at least {dmv.COPY_SPACING} um asked")
+    assert voter.figures["copy_spacing_um"] >= dmv.COPY_SPACING - TOLERANCE
+
+
+def test_wider_spacing_takes_another_site():
+    sites = dmv.plan().sites
+    wider = dmv.plan(dmv.COPY_SPACING + template.GRID).sites
+    print(f"adv_dmv_1: {sites} sites at {dmv.COPY_SPACING} um, {wider} sites one grid step wider")
+    assert wider == sites + 1
+
+
+def test_ring_column_too_close_fails():
+    layout = dmv.plan()
+    xs, sites = dmv.positions(layout)
+    with pytest.raises(ValueError, match="ring column stands"):
+        dmv.rings(xs, template.cell_width(sites - 1))

@@ -13,7 +13,7 @@ The following cells are built so far. The voters and the C-element are marked `d
 | cell | function | transistors | pins | width | use |
 | --- | --- | --- | --- | --- | --- |
 | adv_xmv_1 | XOR-MUX majority voter | 12 | A B C Y | 10 sites | instantiated only |
-| adv_dmv_1 | dual-modular majority voter, self-tapped, copies 8.34 um apart | 40 | A B C Y | 58 sites | instantiated only |
+| adv_dmv_1 | dual-modular majority voter, self-tapped, copies 8.34 um apart | 40 | A B C Y | 44 sites | instantiated only |
 | adv_celem_1 | C-element inverter with keeper, Y = !A when A equals B, else Y holds | 12 | A B Y | 8 sites | instantiated only |
 | adv_dfrq_1 | D flip-flop with asynchronous active-low reset, Q only | 30 | CLK D RESET_B Q | 24 sites | synthesis or instantiation |
 | adv_tap_1 | well and substrate tap (LEF class CORE WELLTAP) | 0 | VDD VSS | 2 sites | tap insertion |
