@@ -47,7 +47,7 @@ Findings
    * - R5
      - Characterisation at one table point a run needs about 11,900 ngspice runs over two corners, about 59 minutes on 2 cores against a CI limit of 60 minutes in all.
      - high
-     - Built. Every slew row of an arc table goes into one deck with each load as its own copy of the cell, and the fastest row's measured settling sets the other rows' windows. Constraints use a secant search with a fixed count of steps on 4 by 4 tables, one run for each step of each table row, for ``adv_dfrq_1`` and ``sg13g2_dfrbp_1``.
+     - Built. A settling probe of each arc table measures every load's settling and output slew, and each slew row then runs one copy of the cell once for each load, in a window and with a largest step set by that load's measurements. Constraints use a secant search with a fixed count of steps on 4 by 4 tables, one run for each step of each table row, for ``adv_dfrq_1`` and ``sg13g2_dfrbp_1``.
      - ``.ci/run`` prints each stage's time, and the characteriser prints its count of ngspice runs and their time. The measured seconds per run and the projection of the finished library are in "Characterisation budget", and the gap stands as the pending row ``budget:projection``.
    * - R6
      - The deck's JSON keys do not map one to one onto rule names (NW_a1 is used by no rule, Metal2 to Metal5 and Via2 to Via4 sit under Mn_a and Vn_c, and parameters such as M1_e_cr are mixed in), so a rename never yields M2.a or V2.c.

@@ -180,3 +180,21 @@ def test_study_log_without_deck_is_not_a_run(logs, tmp_path):
     (folder / "extract.log").write_text("extraction\n")
     found = budget.gather_studies(logs[1])
     assert [run.cell for run in found] == ["r1_coupling"]
+
+
+def test_load_sweep_adds_up_its_transients(tmp_path):
+    folder = tmp_path / "runs" / "typ" / "cell_a" / "arc_row0"
+    folder.mkdir(parents=True)
+    netlist = tmp_path / "cell_a.spice"
+    netlist.write_text(NETLIST)
+
+    # one copy, three transients of 2, 3 and 5 ns in a control block: 2 transistors times 10 ns
+    (folder / "arc_row0.sp").write_text(f"* sweep\n.include {netlist}\n* copy 0\n.control\nalter cy_0 = 0.001p\n"
+                                        "tran 10p 2n 0 0.005n\nalter cy_0 = 0.01p\ntran 10p 3n 0 0.01n\n"
+                                        "tran 10p 5000p 0 0.02n\nrusage all\nquit\n.endc\n.end\n")
+    (folder / "arc_row0.log").write_text("Total elapsed time (seconds) = 1.5\n")
+    cache = {}
+    found = budget.read_run(folder / "arc_row0.log", "typ", "cell_a", "tables", cache)
+    print(f"sweep: {found.copies} copy, {found.stop_ns:g} ns, work {found.work:g}")
+    assert (found.copies, found.transistors) == (1, 2)
+    assert found.stop_ns == pytest.approx(10.0) and found.work == pytest.approx(20.0)

@@ -200,52 +200,92 @@ def test_voter_decks(tmp_path):
     names = sorted(deck.name for deck in planned)
     print(f"adv_xmv_1: {len(planned)} decks")
 
-    # Check one arc deck for each sensitising state, edge and slew row, then the pins and leakage decks
+    # Check one settling probe for each sensitising state and edge, then the pins and leakage decks
     expected = []
     for pin in VOTER.inputs:
         first, second = [name for name in VOTER.inputs if name != pin]
         for left, right in ((0, 1), (1, 0)):
             for edge in ("rise", "fall"):
-                expected.append(f"arc_Y_{pin}_{first}{left}{second}{right}_{edge}_row0")
-    assert names == sorted(expected + ["capacitance", "leakage", "pins"])
+                expected.append(f"arc_Y_{pin}_{first}{left}{second}{right}_{edge}_probe")
+    assert names == sorted(expected + ["capacitance", "leakage"] + [f"pins_row{i}" for i in range(len(SLEWS))])
     assert all(deck.rows is not None for deck in planned if deck.name.startswith("arc_"))
 
-    # Check that the pins deck measures every input with Y still
-    pins = next(deck for deck in planned if deck.name == "pins")
-    assert pins.group[1] == VOTER.inputs
+    # Check that the pins decks measure every input with Y still, one deck for each slew
+    pins = [deck for deck in planned if deck.table_name == "pins"]
+    assert all(deck.group == pins[0].group for deck in pins) and pins[0].group[1] == VOTER.inputs
 
 
 def test_arc_deck_copies(tmp_path):
     netlist = write_netlist(tmp_path, "sg13g2_inv_1", INVERTER_NETLIST)
     planned = plan.cell_decks("sg13g2_inv_1", CELLS["sg13g2_inv_1"], CORNER, netlist, grid=GRID)
-    first = next(deck for deck in planned if deck.table_name == "arc_Y_A_none_rise")
-    assert first.name == "arc_Y_A_none_rise_row0"
-    supplies = re.findall(r"^vvdd_(\w+) vdd_\1 0 ", first.text, re.MULTILINE)
-    print(f"{first.name}: {len(supplies)} copies")
+    probe = next(deck for deck in planned if deck.table_name == "arc_Y_A_none_rise")
+    assert probe.name == "arc_Y_A_none_rise_probe"
+    supplies = re.findall(r"^vvdd_(\w+) vdd_\1 0 ", probe.text, re.MULTILINE)
+    print(f"{probe.name}: {len(supplies)} copies")
     assert len(supplies) == len(set(supplies)) == len(LOADS)
 
     # Check the full swing of the fastest ramp against its 20 % to 80 % slew
-    ramp = re.search(r"^va_00 a_00 0 pwl\(0n 0 ([\d.]+)n 0 ([\d.]+)n ([\d.]+)\)", first.text, re.MULTILINE)
-    assert ramp, "copy 00 has no input ramp"
+    ramp = re.search(r"^va_p0 a_p0 0 pwl\(0n 0 ([\d.]+)n 0 ([\d.]+)n ([\d.]+)\)", probe.text, re.MULTILINE)
+    assert ramp, "copy p0 has no input ramp"
     assert float(ramp.group(2)) - float(ramp.group(1)) == pytest.approx(SLEWS[0] / 0.6, rel=1e-4)
     assert float(ramp.group(3)) == pytest.approx(CORNER.vdd)
 
-    # The first row runs as long as the slowest ramp with the full allowance, and measures each copy's settling.
-    assert run_stop(first) == pytest.approx(plan.EDGE_START + SLEWS[-1] / 0.6 + decks.TAIL_NS, rel=1e-6)
-    assert len(re.findall(r"^\.meas tran t0\d WHEN v\(y_0\d\)=0\.0012 CROSS=LAST", first.text, re.MULTILINE)) == len(LOADS)
-    assert not any(name.startswith("t") for name in first.measures)
+    # The probe runs as long as the slowest ramp with the full allowance, measures each copy's settling and slew,
+    # and gives no figure of the table
+    assert run_stop(probe) == pytest.approx(plan.EDGE_START + SLEWS[-1] / 0.6 + decks.TAIL_NS, rel=1e-6)
+    assert len(re.findall(r"^\.meas tran tp\d WHEN v\(y_p\d\)=0\.0012 CROSS=LAST", probe.text, re.MULTILINE)) == len(LOADS)
+    assert not any(name.startswith("t") for name in probe.measures)
+    assert not any(re.fullmatch(r"[dse]\d\d", name) for name in probe.measures)
 
-    # Settling of 0.8 ns at the slowest copy sets each other row's window after its own ramp.
-    values = {f"t0{j}": (plan.EDGE_START + 0.2 + 0.1 * j) * 1e-9 for j in range(len(LOADS))}
-    values.update({f"f0{j}": 0.0 for j in range(len(LOADS))})
-    settle = plan.EDGE_START + 0.2 + 0.1 * (len(LOADS) - 1) - plan.EDGE_START
-    rest = first.rows.rest(first, values)
-    assert [deck.name for deck in rest] == [f"arc_Y_A_none_rise_row{row}" for row in range(1, len(SLEWS))]
-    for row, deck in enumerate(rest, start=1):
-        expected = plan.EDGE_START + SLEWS[row] / 0.6 + plan.SETTLE_MARGIN * settle
-        assert run_stop(deck) == pytest.approx(expected, rel=1e-6), deck.name
-        assert deck.group == first.group and deck.group[-1][row] == pytest.approx(expected)
-    print(f"rows 1 to {len(SLEWS) - 1}: windows from a settling of {settle:.2f} ns")
+    # Settling of 0.2 to 0.8 ns and slews of 0.04 to 1.6 ns set each load's window after each row's ramp, and its step
+    settles = [0.2 + 0.1 * j for j in range(len(LOADS))]
+    slews = [0.04 * 2 ** j for j in range(len(LOADS))]
+    values = {f"tp{j}": (plan.EDGE_START + settles[j]) * 1e-9 for j in range(len(LOADS))}
+    values.update({f"fp{j}": 0.0 for j in range(len(LOADS))})
+    values.update({f"sp{j}": slews[j] * 1e-9 for j in range(len(LOADS))})
+    rows = probe.rows.rest(probe, values)
+    assert [deck.name for deck in rows] == [f"arc_Y_A_none_rise_row{row}" for row in range(len(SLEWS))]
+    for row, deck in enumerate(rows):
+        assert deck.group == probe.group and deck.rows is None
+        runs = re.findall(r"^alter cy_(\w+) = ([\d.e-]+)p\ntran \S+ ([\d.]+)n 0 ([\d.e-]+)n", deck.text, re.MULTILINE)
+        assert len(runs) == len(LOADS), deck.name
+        assert len(re.findall(r"^x_", deck.text, re.MULTILINE)) == 1, f"{deck.name} holds more than one copy"
+        for j, (_, load, stop, step) in enumerate(runs):
+            expected = plan.EDGE_START + SLEWS[row] / 0.6 + plan.SETTLE_MARGIN * settles[j]
+            assert float(load) == pytest.approx(LOADS[j])
+            assert float(stop) == pytest.approx(expected, rel=1e-5), deck.name
+            assert deck.group[-1][row][j] == pytest.approx(expected)
+            bound = min(plan.SWEEP_LARGEST_STEP, max(plan.SWEEP_FINEST_STEP, slews[j] / plan.EDGE_STEPS))
+            assert float(step) == pytest.approx(bound, rel=1e-5), f"{deck.name} load {j}"
+        assert re.search(r"^rusage all\nquit\n\.endc\n\.end$", deck.text, re.MULTILINE)
+    print(f"rows 0 to {len(SLEWS) - 1}: one copy, {len(LOADS)} runs each, windows from settling of "
+          f"{settles[0]:.1f} to {settles[-1]:.1f} ns")
+
+
+def test_step_of_each_load_stays_within_its_bounds(tmp_path):
+    probe = first_row(tmp_path)
+    values = {f"sp{j}": 1e-9 for j in range(len(LOADS))}
+
+    # just inside and past each bound, and one slew in between
+    fine = plan.SWEEP_FINEST_STEP * plan.EDGE_STEPS
+    coarse = plan.SWEEP_LARGEST_STEP * plan.EDGE_STEPS
+    cases = [(fine * 0.99, plan.SWEEP_FINEST_STEP), (fine * 1.01, fine * 1.01 / plan.EDGE_STEPS),
+             (coarse * 0.99, coarse * 0.99 / plan.EDGE_STEPS), (coarse * 1.01, plan.SWEEP_LARGEST_STEP)]
+    for j, (slew, _) in enumerate(cases):
+        values[f"sp{j}"] = slew * 1e-9
+    steps = probe.rows.steps(values)
+    for j, (slew, expected) in enumerate(cases):
+        print(f"slew {slew:.4g} ns: step {steps[j] * 1000:.3g} ps")
+        assert steps[j] == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("slew", [0.0, -1e-11])
+def test_probe_slew_that_is_no_edge_fails(tmp_path, slew):
+    probe = first_row(tmp_path)
+    values = {f"sp{j}": 1e-10 for j in range(len(LOADS))}
+    values["sp2"] = slew
+    with pytest.raises(plan.FigureError, match="arc_Y_A_none_fall_probe: the output slew at load"):
+        probe.rows.steps(values)
 
 
 def run_stop(deck):
@@ -354,7 +394,7 @@ def garbling_ngspice(tmp_path, monkeypatch):
     folder = tmp_path / "bin"
     folder.mkdir()
     program = folder / "ngspice"
-    program.write_text("#!/bin/sh\necho 'd00                 =  1.2.0e-11'\nexit 0\n")
+    program.write_text("#!/bin/sh\necho 'sp0                 =  1.2.0e-11'\nexit 0\n")
     program.chmod(0o755)
     monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ.get('PATH', '')}")
     return program
@@ -376,7 +416,7 @@ def test_characteriser_names_garbled_deck(garbling_ngspice, inputs, tmp_path):
         characterise(["sg13g2_inv_1"], CORNER, netlists, [lef], tmp_path / "runs", workers=2, grid=GRID)
     message = str(caught.value)
     print(message)
-    assert re.search(r"arc_Y_A_none_rise_row0\.sp: cannot read the result line", message)
+    assert re.search(r"arc_Y_A_none_rise_probe\.sp: cannot read the result line", message)
     assert re.search(r"leakage\.sp: no result for measurement i0", message)
 
 
@@ -388,7 +428,7 @@ def test_command_with_garbled_output_writes_nothing(garbling_ngspice, inputs, tm
     error = capsys.readouterr().err
     print(error)
     assert status != 0
-    assert "arc_Y_A_none_fall_row0.sp" in error
+    assert "arc_Y_A_none_fall_probe.sp" in error
     assert not out.exists() and not out.with_name(out.name + ".part").exists()
 
 
@@ -416,31 +456,36 @@ def test_command_with_missing_netlist(tmp_path):
 # slew rows
 
 def row_stops():
-    return tuple(plan.EDGE_START + slew / 0.6 + 2.0 for slew in SLEWS)
+    return tuple(tuple(plan.EDGE_START + slew / 0.6 + 2.0 + 0.1 * j for j in range(len(LOADS))) for slew in SLEWS)
+
+
+# capacitance (F) of a load sweep's charge meter
+METER = decks.METER_CAPACITANCE / plan.PICO
 
 
 def row_values(stops, edge_time, current=-2e-9, level=None):
     """Results of a table whose copies draw only a steady leakage and end at the rail."""
     values = {}
-    for i, stop in enumerate(stops):
-        start, end = plan.window(edge_time, stop)
-        for j in range(len(LOADS)):
+    for i, row in enumerate(stops):
+        for j, stop in enumerate(row):
+            start, end = plan.window(edge_time, stop)
             key = f"{i}{j}"
             values.update({f"d{key}": 1e-10, f"s{key}": 5e-11, f"la{key}": current, f"lb{key}": current,
-                           f"e{key}": current * (end - start) / plan.NANO, f"f{key}": CORNER.vdd if level is None else level})
+                           f"ma{key}": 0.5, f"mb{key}": 0.5 + current * (end - start) / plan.NANO / METER,
+                           f"f{key}": CORNER.vdd if level is None else level})
     return values
 
 
-def test_energy_leakage_over_each_rows_window():
+def test_energy_leakage_over_each_points_window():
     stops = row_stops()
     found = plan.arc_figures(GRID, row_values(stops, plan.EDGE_START, level=0.0), CORNER.vdd, plan.EDGE_START, stops, False)
     worst = max(abs(value) for row in found["energy"] for value in row)
     print(f"leakage-only copies: largest internal energy {worst:.3g} pJ")
     assert worst < 1e-9
 
-    # the same results read with the slowest row's window everywhere leave a leakage error in the fast rows
+    # the same results read with the slowest point's window everywhere leave a leakage error in the others
     wrong = plan.arc_figures(GRID, row_values(stops, plan.EDGE_START, level=0.0), CORNER.vdd, plan.EDGE_START,
-                             (stops[-1],) * len(stops), False)
+                             ((stops[-1][-1],) * len(LOADS),) * len(stops), False)
     assert abs(wrong["energy"][0][0]) > 1e-6
 
 
@@ -466,7 +511,7 @@ def test_missing_row_result_fails():
         plan.arc_figures(GRID, values, CORNER.vdd, plan.EDGE_START, stops, False)
 
 
-# settling of the first row
+# settling probe
 
 def first_row(tmp_path):
     netlist = write_netlist(tmp_path, "sg13g2_inv_1", INVERTER_NETLIST)
@@ -474,24 +519,48 @@ def first_row(tmp_path):
     return next(deck for deck in planned if deck.table_name == "arc_Y_A_none_fall")
 
 
-def test_unsettled_first_row_asks_for_a_longer_window(tmp_path):
+def test_unsettled_probe_asks_for_a_longer_window(tmp_path):
     first = first_row(tmp_path)
-    values = {f"f0{j}": CORNER.vdd for j in range(len(LOADS))}
-    values.update({f"t0{j}": (plan.EDGE_START + 1.0) * 1e-9 for j in range(len(LOADS))})
+    values = {f"fp{j}": CORNER.vdd for j in range(len(LOADS))}
+    values.update({f"tp{j}": (plan.EDGE_START + 1.0) * 1e-9 for j in range(len(LOADS))})
+    values.update({f"sp{j}": 1e-10 for j in range(len(LOADS))})
 
     # a copy that never crossed into the band, and one that ends just outside it
-    for name, value in (("t03", None), ("f03", CORNER.vdd * (1 - 0.00101))):
+    for name, value in (("tp3", None), ("fp3", CORNER.vdd * (1 - 0.00101))):
         broken = dict(values, **{name: value})
-        with pytest.raises(plan.Unsettled, match="arc_Y_A_none_fall_row0: a copy has not settled") as caught:
+        with pytest.raises(plan.Unsettled, match="arc_Y_A_none_fall_probe: a copy has not settled") as caught:
             first.rows.rest(first, broken)
         print(caught.value)
-    first.rows.rest(first, dict(values, f03=CORNER.vdd * (1 - 0.00099)))
+    first.rows.rest(first, dict(values, fp3=CORNER.vdd * (1 - 0.00099)))
 
     # the allowance doubles a fixed count of times, then the table gives up
     table, windows = first.rows, []
     while table is not None:
-        windows.append(table.first_stop() - table.edge_time)
+        windows.append(table.probe_stop() - table.edge_time)
         table = table.longer()
-    print(f"first-row windows {windows} ns")
+    print(f"probe windows {windows} ns")
     assert len(windows) == plan.EXTENSIONS + 1
     assert windows[1] - windows[0] == pytest.approx(decks.TAIL_NS) and windows[2] - windows[1] == pytest.approx(2 * decks.TAIL_NS)
+
+
+def test_meter_reads_the_charge_that_the_supply_delivered():
+    # the meter falls by 0.1 V on 1 pF while the supply delivers 0.1 pC
+    values = {"ma00": 0.5, "mb00": 0.4}
+    print(f"metered {plan.metered(values, '00'):.3g} C")
+    assert plan.metered(values, "00") == pytest.approx(0.1 * METER)
+    assert plan.metered({"ma00": 0.4, "mb00": 0.5}, "00") == pytest.approx(-0.1 * METER)
+    with pytest.raises(KeyError):
+        plan.metered({"ma00": 0.5}, "00")
+
+
+def test_sweep_meters_its_own_supply(tmp_path):
+    probe = first_row(tmp_path)
+    values = {f"tp{j}": (plan.EDGE_START + 0.5) * 1e-9 for j in range(len(LOADS))}
+    values.update({f"fp{j}": CORNER.vdd for j in range(len(LOADS))})
+    values.update({f"sp{j}": 1e-10 for j in range(len(LOADS))})
+    deck = probe.rows.rest(probe, values)[0]
+    print(deck.text.split(".control")[0].splitlines()[-3:])
+    assert re.search(r"^fmeter_0 0 meter_0 vvdd_0 1$", deck.text, re.MULTILINE)
+    assert re.search(rf"^cmeter_0 meter_0 0 {decks.METER_CAPACITANCE:g}p$", deck.text, re.MULTILINE)
+    assert re.search(r"^\.ic v\(meter_0\)=0$", deck.text, re.MULTILINE)
+    assert len(re.findall(r"^meas tran m[ab]0\d FIND v\(meter_0\) AT=", deck.text, re.MULTILINE)) == 2 * len(LOADS)

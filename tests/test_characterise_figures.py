@@ -47,7 +47,7 @@ def fake_values(deck, charges=None):
 
 
 def fake_results(cell, spec, folder, charges=None):
-    """Results by table, with the slew rows of each arc table run after its first row, as the characteriser does."""
+    """Results by table, with the slew rows of each arc table run after its settling probe, as the characteriser does."""
     found = {}
     for deck in plan.cell_decks(cell, spec, CORNER, ports_netlist(folder, cell, spec), GRID):
         values = fake_values(deck, charges if deck.name == "capacitance" else None)
@@ -56,7 +56,8 @@ def fake_results(cell, spec, folder, charges=None):
             values = settled(table, values)
             for row in table.rest(deck, values):
                 values.update(settled(table, fake_values(row)))
-        found[deck.table_name] = {"deck": deck.table_name, "group": deck.group, "values": values}
+        entry = found.setdefault(deck.table_name, {"deck": deck.table_name, "group": deck.group, "values": {}})
+        entry["values"].update(values)
     return found
 
 
@@ -66,7 +67,7 @@ def settled(table, values):
     for name in values:
         if name.startswith("f"):
             values[name] = rail
-    if "f00" in values:
+    if "fp0" in values:
         values.update({name: (table.edge_time + 1.0) * 1e-9 for name in table.settle_names()})
     return values
 
@@ -124,10 +125,11 @@ def test_capacitance_copies_cover_every_side_state_unloaded(tmp_path):
                 assert not re.search(rf"^c\w+_{key} ", deck.text, re.MULTILINE), f"copy {key} has a load"
     print(f"adv_xmv_1: {sum(len(labels) for labels in sides.values()) * 2} capacitance copies, none loaded")
 
-    # Check that the energy copies keep a deck of their own
-    energy = next(deck for deck in planned if deck.name == "pins")
-    assert not any(name.startswith("q") for name in energy.measures)
-    assert len(energy.measures) == len(VOTER.inputs) * 2 * len(GRID.slews) * 3
+    # Check that the energy copies keep decks of their own, one for each slew
+    energy = [deck for deck in planned if deck.table_name == "pins"]
+    assert len(energy) == len(GRID.slews)
+    assert not any(name.startswith("q") for deck in energy for name in deck.measures)
+    assert sum(len(deck.measures) for deck in energy) == len(VOTER.inputs) * 2 * len(GRID.slews) * 3
 
 
 def test_gate_of_c_conducts_in_some_side_state():

@@ -10,7 +10,7 @@ from pathlib import Path
 ELAPSED = re.compile(r"Total elapsed time \(seconds\)\s*=\s*([0-9.]+)")
 COPY = re.compile(r"^\* copy ", re.MULTILINE)
 INCLUDE = re.compile(r"^\.include\s+(\S+)", re.MULTILINE | re.IGNORECASE)
-TRAN = re.compile(r"^\.tran\s+\S+\s+([0-9.eE+-]+)(n|p|u)?", re.MULTILINE | re.IGNORECASE)
+TRAN = re.compile(r"^\.?tran\s+\S+\s+([0-9.eE+-]+)(n|p|u)?", re.MULTILINE | re.IGNORECASE)
 DEVICE = re.compile(r"^[XM]\S*\s.*\bsg13_(lv|hv)_(n|p)mos\b", re.IGNORECASE)
 UNITS = {"n": 1.0, "p": 1e-3, "u": 1e3, None: 1e9}
 TWO_CORES = 2
@@ -69,12 +69,14 @@ def read_run(log, corner, cell, part, cache):
     if not match or not deck.is_file():
         raise BudgetError(f"{log} has no elapsed time or no deck beside it")
     text = deck.read_text(errors="replace")
-    tran = TRAN.search(text)
-    if not tran:
+
+    # add up the transients of a load sweep, which runs one after another in its control block
+    trans = TRAN.findall(text)
+    if not trans:
         raise BudgetError(f"{deck} has no .tran line")
+    stop = sum(float(value) * UNITS[unit.lower() or None] for value, unit in trans)
     devices = sum(transistors(path, cache) for path in INCLUDE.findall(text))
-    return Run(corner, cell, part, log.stem, max(1, len(COPY.findall(text))), devices,
-               float(tran.group(1)) * UNITS[(tran.group(2) or None) and tran.group(2).lower()], float(match.group(1)))
+    return Run(corner, cell, part, log.stem, max(1, len(COPY.findall(text))), devices, stop, float(match.group(1)))
 
 
 def gather(runs):
@@ -202,10 +204,11 @@ def report(runs, studies, plans, ci_seconds, ci_cores, run):
         "",
         "# Characterisation budget",
         "",
-        "The characteriser writes one ngspice deck for each slew row of a table, with every load of the row as its",
-        "own copy of the cell. A flip-flop's constraints are found by a secant search in which every step of every",
-        "table row is one run, with one copy for each table point and side state of the row. The table gives the",
-        "runs of one build, their copies and the seconds that ngspice reported for each run.",
+        "The characteriser runs a settling probe for each arc table, with every load as its own copy of the cell,",
+        "and then one ngspice deck for each slew row, in which one copy of the cell runs once for each load in a",
+        "window and with a step of that load's own. A flip-flop's constraints are found by a secant search in which",
+        "every step of every table row is one run, with one copy for each table point and side state of the row. The",
+        "table gives the runs of one build, their copies and the seconds that ngspice reported for each run.",
         "",
         "| corner | cell | part | ngspice runs | copies | seconds in all | seconds per run | longest run (s) |",
         "| --- | --- | --- | --- | --- | --- | --- | --- |",

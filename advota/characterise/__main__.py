@@ -42,7 +42,7 @@ def areas(lef_files):
 
 
 def run_one(job):
-    """Run one deck; a first row also reports its settling times, each None where the output never settled."""
+    """Run one deck; a settling probe also reports its settling times, each None where the output never settled."""
     cell, deck, folder = job
     values = spice.simulate(folder, deck.name, deck.text, deck.measures)
     if deck.rows is not None:
@@ -77,8 +77,8 @@ def characterise(names, corner, netlists, lef_files, runs, workers, grid, report
             raise CharacteriseError(f"{cell}: {error}") from None
         jobs += [(cell, deck, Path(runs) / corner.name / cell / deck.name) for deck in decks]
 
-    # Run every deck, one ngspice thread each. The fastest row of a table sets the windows of its other rows, so
-    # those are queued as it finishes.
+    # Run every deck, one ngspice thread each. A table's settling probe sets the windows of its rows, so those are
+    # queued as it finishes.
     start = time.monotonic()
     report(f"characterise: {corner.name}: {len(jobs)} first ngspice runs on {workers} workers")
     finished, failures = [], []
@@ -99,14 +99,14 @@ def characterise(names, corner, netlists, lef_files, runs, workers, grid, report
                 try:
                     following = deck.rows.rest(deck, values)
                 except plan.Unsettled as error:
-                    # run the first row again with a longer window, a fixed count of times
+                    # run the probe again with a longer window, a fixed count of times
                     longer = deck.rows.longer()
                     if longer is None:
                         failures.append(f"{cell}: {error}")
                         continue
                     finished.pop()
-                    retry = longer.first()
-                    report(f"characterise: {error}; running it again with {longer.first_stop() - longer.edge_time:g} ns")
+                    retry = longer.probe()
+                    report(f"characterise: {error}; running it again with {longer.probe_stop() - longer.edge_time:g} ns")
                     job = (cell, retry, folder.parent / f"{retry.name}_long{longer.extension}")
                     pending[pool.submit(run_one, job)] = job
                     continue

@@ -5,6 +5,10 @@ from pathlib import Path
 
 from advota import spice
 
+# node and capacitance (pF) of a load sweep's charge meter, whose voltage falls by the supply's charge over it
+METER = "meter"
+METER_CAPACITANCE = 1.0
+
 # output step and largest internal step (ps), and the settling time after the last edge (ns)
 TIME_STEP_PS = 10
 MAX_STEP_PS = 20
@@ -169,6 +173,32 @@ def render(title, cell, netlist, corner, copies, stop, max_step=None, options=OP
     largest = f"{max_step:g}n" if max_step else f"{MAX_STEP_PS}p"
     lines.append(f".tran {TIME_STEP_PS}p {stop:g}n 0 {largest}")
     lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def render_sweep(title, cell, netlist, corner, copy, runs, options=OPTIONS):
+    """The text of one deck that runs one copy once for each load, each run with its own window and largest step.
+
+    runs are (loads, stop, max_step, measures). The loads are altered between the runs of a control block, so
+    the netlist is read once and no run's time steps follow another run's edges."""
+    head = render(title, cell, netlist, corner, [Copy(copy.key, copy.drives, runs[0][0], [])], runs[0][1],
+                  options=options)
+    lines = head.splitlines()[:-2]
+
+    # Meter the supply's charge on a capacitor that the solver integrates with the circuit, because the
+    # trapezoidal sum of the sampled current that INTEG takes erred by twice as much at 20 ps steps.
+    meter = node(METER, copy.key)
+    lines += [f"f{meter} 0 {meter} vvdd_{copy.key} 1", f"c{meter} {meter} 0 {METER_CAPACITANCE:g}p", f".ic v({meter})=0"]
+    lines.append(".control")
+    for loads, stop, max_step, measures in runs:
+        for pin, load in loads.items():
+            lines.append(f"alter c{node(pin, copy.key)} = {load:g}p")
+        lines.append(f"tran {TIME_STEP_PS}p {stop:g}n 0 {max_step:g}n")
+        lines += [line[1:] for line in measure_lines(Copy(copy.key, copy.drives, loads, measures), corner.vdd)]
+        lines.append("destroy all")
+
+    # print ngspice's time, which batch mode leaves out after a control block
+    lines += ["rusage all", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

@@ -112,13 +112,13 @@ def pin_figures(results, vdd, spec, grid):
 
 def input_energy(results, vdd, pin, grid):
     """Energy (pJ) of each edge of an input over the slew index, with the outputs still."""
-    _, _, edge_time, stop = results["group"]
-    start, end = window(edge_time, stop)
+    _, _, edge_time, stops = results["group"]
     values = results["values"]
     figures = {}
     for input_edge in ("rise", "fall"):
         energies = []
         for i in range(len(grid.slews)):
+            start, end = window(edge_time, stops[i])
             key = f"{pin.lower()}{input_edge[0]}{i}"
             supplied = -values[f"e{key}"] * vdd * PICO
             leakage = -(values[f"la{key}"] + values[f"lb{key}"]) / 2 * vdd * (end - start) / NANO * PICO

@@ -3,7 +3,7 @@
 from dataclasses import dataclass, replace
 
 from advota.characterise import boolean
-from advota.characterise.decks import Copy, Drive, ramp, render, names, TAIL_NS
+from advota.characterise.decks import METER, METER_CAPACITANCE, Copy, Drive, ramp, render, render_sweep, names, TAIL_NS
 from advota.characterise.library import (CAPACITANCE_SLEW_INDEX, ENERGY_LOAD, SET_UP_SLEW, SET_UP_STEP,
                                          CElement, Combinational, FlipFlop)
 
@@ -48,49 +48,56 @@ class Unsettled(FigureError):
     pass
 
 
-# An output has settled once it stays within this share of VDD of its rail. The other rows of a table get the
-# settling time of the fastest row's slowest copy, times the margin, after their own input ramp.
+# An output has settled once it stays within this share of VDD of its rail. Each load's window runs its settling
+# time in the probe, times the margin, past the end of the row's input ramp. The leakage sample at the window's end
+# must lie past the output's tail, and a margin of 1.2 left enough of the tail there to lower the internal energy of
+# the largest load by 3 % against a window twice as long.
 SETTLED = 0.001
-SETTLE_MARGIN = 1.2
+SETTLE_MARGIN = 1.5
 
-# Largest time step of a row deck (ns). A deck of one fast slew row has no other copies' ramps to break its steps
-# near a fast output edge, and at the 20 ps of a whole-table deck its delays moved by up to 3 % against a 2 ps
-# run, so rows below FAST_SLEW take half the step.
-ROW_MAX_STEP = 0.02
-FAST_ROW_MAX_STEP = 0.01
-FAST_SLEW = 0.3
+# Largest time step of a load's run (ns): the output slew that the probe measured at that load over EDGE_STEPS,
+# within SWEEP_FINEST_STEP and SWEEP_LARGEST_STEP. A slower input only slows the output edge, so the probe's slew is
+# the fastest edge that the load sees. Against runs at 2 ps, an 80 ps output edge read its slew 4.6 % long at 20 ps
+# steps and 0.3 % at 5 ps, and metered internal energies at 40 ps lay within 1.1 %, and within 0.5 % for output
+# slews above 0.9 ns. The probe only times the settling and the edges, for which a coarser step will do.
+EDGE_STEPS = 16
+SWEEP_FINEST_STEP = 0.005
+SWEEP_LARGEST_STEP = 0.04
+PROBE_MAX_STEP = 0.1
 
-# A first row whose copies have not settled runs again with its allowance doubled, at most this many times.
+# A probe whose copies have not settled runs again with its allowance doubled, at most this many times.
 EXTENSIONS = 2
 
 
-def table_copies(grid, row, pin, start, edge_time, stop, side, output, output_edge, input_edge, sequence=None):
-    """The copies of one slew row of an arc table, one for each load."""
-    slew = grid.slews[row]
-    copies = []
-    for j, load in enumerate(grid.loads):
-        key = f"{row}{j}"
-        drives = dict(side)
-        edges = list(sequence or []) + [(edge_time, slew, 1 - start)]
-        drives[pin] = Drive(start, edges)
-        measures = [
-            (f"d{key}", "delay", (pin, input_edge, output, output_edge, edge_time - 0.001)),
-            (f"s{key}", "slew", (output, output_edge, edge_time - 0.001)),
-            (f"e{key}", "integral", ("vvdd", *window(edge_time, stop))),
-            (f"la{key}", "current", ("vvdd", edge_time - 0.002)),
-            (f"lb{key}", "current", ("vvdd", window(edge_time, stop)[1])),
-            (f"f{key}", "level", (output, window(edge_time, stop)[1])),
-        ]
-        if row == 0:
-            measures.append((f"t{key}", "settle", (output, SETTLED, output_edge == "rise", edge_time)))
-        copies.append(Copy(key, drives, {output: load}, measures))
-    return copies
+def row_measures(key, pin, edge_time, stop, output, output_edge, input_edge):
+    """Delay, slew, energy, leakage and final level of one table point."""
+    start, end = window(edge_time, stop)
+    measures = [
+        (f"d{key}", "delay", (pin, input_edge, output, output_edge, edge_time - 0.001)),
+        (f"s{key}", "slew", (output, output_edge, edge_time - 0.001)),
+        (f"ma{key}", "level", (METER, start)),
+        (f"mb{key}", "level", (METER, end)),
+        (f"la{key}", "current", ("vvdd", edge_time - 0.002)),
+        (f"lb{key}", "current", ("vvdd", end)),
+        (f"f{key}", "level", (output, end)),
+    ]
+    return measures
+
+
+def row_drives(grid, row, pin, start, edge_time, side, sequence=None):
+    drives = dict(side)
+    edges = list(sequence or []) + [(edge_time, grid.slews[row], 1 - start)]
+    drives[pin] = Drive(start, edges)
+    return drives
 
 
 @dataclass
 class Table:
-    """An arc table in one deck for each slew row. The fastest row runs first, with the window of the slowest ramp
-    and the full settling allowance, and the settling that it measures sets the windows of the other rows."""
+    """An arc table as a settling probe and one load sweep for each slew row.
+
+    The probe holds every load as its own copy at the fastest slew, in the window of the slowest ramp and the
+    settling allowance, and measures how long each load takes to settle. Each slew row then runs one copy once
+    for each load, in a window of its own ramp and that load's settling time with margin."""
     cell: str
     corner: object
     netlist: object
@@ -108,61 +115,95 @@ class Table:
 
     extension: int = 0
 
-    def deck(self, row, stop, group):
-        copies = table_copies(self.grid, row, self.pin, self.start, self.edge_time, stop, self.side, self.output,
-                              self.output_edge, self.input_edge, self.sequence)
-        name = f"{self.name}_row{row}"
-        step = FAST_ROW_MAX_STEP if self.grid.slews[row] < FAST_SLEW else ROW_MAX_STEP
-        text = render(f"{self.cell} {self.corner.name} {name}", self.cell, self.netlist, self.corner, copies, stop,
-                      max_step=step)
-        measured = [name for name in names(copies) if not name.startswith("t")]
-        return Deck(name, text, measured, group, table=self.name, rows=self if row == 0 else None)
-
-    def first_stop(self):
+    def probe_stop(self):
         return self.edge_time + ramp(self.grid.slews[-1]) + TAIL_NS * 2 ** self.extension
 
-    def first(self):
-        return self.deck(0, self.first_stop(), self.group)
+    def probe(self):
+        """The settling probe, whose copies give no figure of the table."""
+        stop = self.probe_stop()
+        copies = []
+        for j, load in enumerate(self.grid.loads):
+            key = f"p{j}"
+            measures = [(f"t{key}", "settle", (self.output, SETTLED, self.output_edge == "rise", self.edge_time)),
+                        (f"s{key}", "slew", (self.output, self.output_edge, self.edge_time - 0.001)),
+                        (f"f{key}", "level", (self.output, window(self.edge_time, stop)[1]))]
+            copies.append(Copy(key, row_drives(self.grid, 0, self.pin, self.start, self.edge_time, self.side,
+                                               self.sequence), {self.output: load}, measures))
+        name = f"{self.name}_probe"
+        text = render(f"{self.cell} {self.corner.name} {name}", self.cell, self.netlist, self.corner, copies, stop,
+                      max_step=PROBE_MAX_STEP)
+        measured = [name for name in names(copies) if not name.startswith("t")]
+        return Deck(name, text, measured, self.group, table=self.name, rows=self)
+
+    def steps(self, values):
+        """The largest step (ns) of each load's runs, from the probe's output slew at that load."""
+        found = []
+        for j, load in enumerate(self.grid.loads):
+            slew = values[f"sp{j}"] * NANO
+            if not slew > 0:
+                raise FigureError(f"deck {self.name}_probe: the output slew at load {load:g} pF is {slew:g} ns")
+            found.append(max(SWEEP_FINEST_STEP, min(SWEEP_LARGEST_STEP, slew / EDGE_STEPS)))
+        return tuple(found)
+
+    def sweep(self, row, stops, steps, group):
+        """One slew row as one copy that runs once for each load, each in its own window and with its own step."""
+        copy = Copy(f"{row}", row_drives(self.grid, row, self.pin, self.start, self.edge_time, self.side,
+                                         self.sequence), {}, [])
+        runs = []
+        for j, load in enumerate(self.grid.loads):
+            measures = row_measures(f"{row}{j}", self.pin, self.edge_time, stops[j], self.output, self.output_edge,
+                                    self.input_edge)
+            runs.append(({self.output: load}, stops[j], steps[j], measures))
+        name = f"{self.name}_row{row}"
+        text = render_sweep(f"{self.cell} {self.corner.name} {name}", self.cell, self.netlist, self.corner, copy, runs)
+        measured = [measure for run in runs for measure, _, _ in run[3]]
+        return Deck(name, text, measured, group, table=self.name)
 
     def settle_names(self):
-        return [f"t0{j}" for j in range(len(self.grid.loads))]
+        return [f"tp{j}" for j in range(len(self.grid.loads))]
 
     def longer(self):
-        """The same table with the first row's settling allowance doubled, or None past the last extension."""
+        """The same table with the probe's settling allowance doubled, or None past the last extension."""
         if self.extension >= EXTENSIONS:
             return None
         return replace(self, extension=self.extension + 1)
 
     def settling(self, values):
-        """The longest settling time (ns) of the fastest row's copies from its edge, or None if one has not settled."""
+        """The settling time (ns) of each of the probe's copies from its edge, or None if one has not settled."""
         rail = self.corner.vdd if self.output_edge == "rise" else 0.0
         times = []
         for j in range(len(self.grid.loads)):
-            crossing = values.get(f"t0{j}")
-            if crossing is None or abs(values[f"f0{j}"] - rail) > SETTLED * self.corner.vdd:
+            crossing = values.get(f"tp{j}")
+            if crossing is None or abs(values[f"fp{j}"] - rail) > SETTLED * self.corner.vdd:
                 return None
             times.append(crossing * NANO - self.edge_time)
-        return max(times)
+        return times
 
-    def rest(self, first, values):
-        """The other rows' decks; the first row's deck and every row get the group with each row's stop time."""
+    def rest(self, probe, values):
+        """The rows' decks; the probe and every row get the group with each point's stop time."""
         settle = self.settling(values)
         if settle is None:
-            raise Unsettled(f"deck {first.name}: a copy has not settled within {SETTLED:.1%} of VDD of its rail by the end "
-                            f"of its {self.first_stop() - self.edge_time:g} ns window")
-        stops = (self.first_stop(),)
-        stops += tuple(self.edge_time + ramp(slew) + SETTLE_MARGIN * settle for slew in self.grid.slews[1:])
+            raise Unsettled(f"deck {probe.name}: a copy has not settled within {SETTLED:.1%} of VDD of its rail by the end "
+                            f"of its {self.probe_stop() - self.edge_time:g} ns window")
+        stops = tuple(tuple(self.edge_time + ramp(slew) + SETTLE_MARGIN * time for time in settle)
+                      for slew in self.grid.slews)
         group = self.group + (stops,)
-        first.group = group
-        return [self.deck(row, stops[row], group) for row in range(1, len(self.grid.slews))]
+        probe.group = group
+        steps = self.steps(values)
+        return [self.sweep(row, stops[row], steps, group) for row in range(len(self.grid.slews))]
 
 
 def table_decks(cell, corner, netlist, grid, name, group, pin, start, edge_time, side, output, output_edge, input_edge,
                 sequence=None):
-    """The first slew row's deck of an arc table; the other rows follow from its results (Deck.rows)."""
+    """The settling probe of an arc table; the rows follow from its results (Deck.rows)."""
     table = Table(cell, corner, netlist, grid, name, group, pin, start, edge_time, side, output, output_edge,
                   input_edge, sequence)
-    return [table.first()]
+    return [table.probe()]
+
+
+def metered(values, key):
+    """The charge (C) that the supply delivered over a point's window, from its meter."""
+    return -(values[f"mb{key}"] - values[f"ma{key}"]) * METER_CAPACITANCE / PICO
 
 
 def arc_figures(grid, values, vdd, edge_time, stops, output_rises, table="arc"):
@@ -170,7 +211,6 @@ def arc_figures(grid, values, vdd, edge_time, stops, output_rises, table="arc"):
     delay, slew, energy = [], [], []
     rail = vdd if output_rises else 0.0
     for i in range(len(grid.slews)):
-        start, stop = window(edge_time, stops[i])
         for j in range(len(grid.loads)):
             level = values[f"f{i}{j}"]
             if abs(level - rail) > SETTLED * vdd:
@@ -180,7 +220,8 @@ def arc_figures(grid, values, vdd, edge_time, stops, output_rises, table="arc"):
         slew.append([values[f"s{i}{j}"] * NANO for j in range(len(grid.loads))])
         row = []
         for j, load in enumerate(grid.loads):
-            supplied = -values[f"e{i}{j}"] * vdd * PICO
+            start, stop = window(edge_time, stops[i][j])
+            supplied = metered(values, f"{i}{j}") * vdd * PICO
             leakage = -(values[f"la{i}{j}"] + values[f"lb{i}{j}"]) / 2 * vdd * (stop - start) / NANO * PICO
             row.append(supplied - leakage - (load * vdd * vdd if output_rises else 0.0))
         energy.append(row)
@@ -236,22 +277,20 @@ def pin_decks(cell, spec, corner, netlist, grid, set_ups=None):
     set_ups maps (pin, edge) to (start level, the pin's own set-up edges, drives of the other inputs). The
     capacitance copies have a deck of their own, so that they leave the time steps of the energy copies alone."""
     edge_time = SEQUENCE_START if set_ups else EDGE_START
-    stop = edge_time + ramp(grid.slews[-1]) + TAIL_NS
+    stops = tuple(edge_time + ramp(slew) + TAIL_NS for slew in grid.slews)
     decks = []
 
-    # energy copies of the inputs that can switch with the outputs still
-    copies, quiet_pins = [], []
-    for pin in spec.inputs:
-        side = None if set_ups else quiet(spec, pin)
-        if not set_ups and side is None:
-            continue
-        quiet_pins.append(pin)
-        for input_edge in ("rise", "fall"):
-            if set_ups:
-                start, own, others = set_ups[(pin, input_edge)]
-            else:
-                start, own, others = (0 if input_edge == "rise" else 1), [], side
-            for i in range(len(grid.slews)):
+    # energy copies of the inputs that can switch with the outputs still, in one deck for each slew
+    quiet_pins = [pin for pin in spec.inputs if set_ups or quiet(spec, pin) is not None]
+    rows = []
+    for i, stop in enumerate(stops):
+        copies = []
+        for pin in quiet_pins:
+            for input_edge in ("rise", "fall"):
+                if set_ups:
+                    start, own, others = set_ups[(pin, input_edge)]
+                else:
+                    start, own, others = (0 if input_edge == "rise" else 1), [], quiet(spec, pin)
                 key = f"{pin.lower()}{input_edge[0]}{i}"
                 drives = dict(others)
                 drives[pin] = Drive(start, list(own) + [(edge_time, grid.slews[i], 1 if input_edge == "rise" else 0)])
@@ -261,11 +300,15 @@ def pin_decks(cell, spec, corner, netlist, grid, set_ups=None):
                     (f"lb{key}", "current", ("vvdd", window(edge_time, stop)[1])),
                 ]
                 copies.append(Copy(key, drives, {output: ENERGY_LOAD for output in spec.outputs}, measures))
-    if copies:
-        text = render(f"{cell} {corner.name} pins", cell, netlist, corner, copies, stop)
-        decks.append(Deck("pins", text, names(copies), ("pins", tuple(quiet_pins), edge_time, stop)))
+        rows.append(copies)
+    if quiet_pins:
+        group = ("pins", tuple(quiet_pins), edge_time, stops)
+        for i, copies in enumerate(rows):
+            text = render(f"{cell} {corner.name} pins_row{i}", cell, netlist, corner, copies, stops[i])
+            decks.append(Deck(f"pins_row{i}", text, names(copies), group, table="pins"))
 
-    # capacitance copies, one for each side state and edge
+    # capacitance copies, one for each side state and edge, at the capacitance slew
+    stop = edge_time + ramp(grid.slews[CAPACITANCE_SLEW_INDEX]) + TAIL_NS
     copies, sides = [], []
     for pin in spec.inputs:
         states = side_states(spec, pin)

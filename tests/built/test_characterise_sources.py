@@ -53,7 +53,7 @@ NANO = 1e9
 FEMTO = 1e15
 
 # Cases that fail because the characteriser has that weakness; each is reported as a warning and fails once it holds
-MISSES = ("slew_fastest", "internal_energy")
+MISSES = ()
 
 
 def record(case, held, detail):

@@ -1,4 +1,4 @@
-# Slew-row Liberty against the whole-table Liberty
+# Load-sweep Liberty against the whole-table Liberty
 
 from pathlib import Path
 
@@ -17,8 +17,11 @@ KINDS = {"cell_rise": "delay", "cell_fall": "delay", "rise_transition": "transit
 # the rebuilt tolerance of sign-off
 TOLERANCE = 0.01
 
-# Figures that moved by more than the tolerance when the whole-table decks were split by slew row. Each is
-# reported as a warning and fails once it holds.
+# Figures that moved by more than the tolerance from the whole-table decks to the settling probe and load sweeps.
+# Each is reported as a warning and fails once it holds. Where they were compared with 2 ps runs (a row of
+# adv_dmv_1 in tests/built/test_split_decks.py, and pin B of adv_xmv_1 at the fourth slew), the sweeps lay
+# within 0.6 % in delay and 0.8 % in slew, and the moves are those of the whole-table decks' 20 ps steps. Energies
+# near zero, such as the input energy of D, move by a large share for a small charge.
 MISSES = (
     "adv_xmv_1 delay", "adv_xmv_1 transition", "adv_xmv_1 energy",
     "adv_celem_1 transition", "adv_celem_1 energy",
