@@ -15,8 +15,8 @@ module adv_celem_1 (A, B, Y);
   assign Y = IQ;
 
   specify
-    (A -=> Y) = (0.629773, 0.541438);
-    (B -=> Y) = (0.643053, 0.550973);
+    (A -=> Y) = (0.629944, 0.541538);
+    (B -=> Y) = (0.642882, 0.550641);
   endspecify
 endmodule
 `endcelldefine

@@ -16,15 +16,15 @@ module adv_dfrq_1 (CLK, D, RESET_B, Q);
   assign Q = IQ;
 
   specify
-    (posedge CLK => (Q +: D)) = (0.483698, 0.427034);
-    (negedge RESET_B => (Q +: 1'b0)) = (0.411522, 0.411522);
+    (posedge CLK => (Q +: D)) = (0.483644, 0.427414);
+    (negedge RESET_B => (Q +: 1'b0)) = (0.411705, 0.411705);
 
-    $setuphold(posedge CLK, posedge D, 0.0606077, 0.212914);
-    $setuphold(posedge CLK, negedge D, 0.18771, 0.069216);
-    $recrem(posedge RESET_B, posedge CLK, 0.0117125, 0.0754705);
-    $width(posedge CLK, 1.30389);
-    $width(negedge CLK, 1.08735);
-    $width(negedge RESET_B, 1.33302);
+    $setuphold(posedge CLK, posedge D, 0.0605938, 0.212907);
+    $setuphold(posedge CLK, negedge D, 0.186931, 0.0691966);
+    $recrem(posedge RESET_B, posedge CLK, 0.0117267, 0.0754538);
+    $width(posedge CLK, 1.30388);
+    $width(negedge CLK, 1.08221);
+    $width(negedge RESET_B, 1.3284);
   endspecify
 endmodule
 `endcelldefine
