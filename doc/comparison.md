@@ -16,11 +16,11 @@ unconditional arcs, without the load's own energy. Leakage is the mean over the 
 
 | cell | area (um2) | delay (ps) | slowest arc | internal energy (fJ) | leakage (pW) |
 | --- | --- | --- | --- | --- | --- |
-| adv_dmv_1 | 105.23 | 503.6 | A to Y, rise | 32.47 | 390.7 |
-| adv_xmv_1 | 29.03 | 240.0 | A to Y, rise | -12.80 | 86.4 |
-| sg13g2_xor2_1 | 14.52 | 232.2 | A to X, rise | 5.72 | 132.4 |
-| sg13g2_mux2_1 | 18.14 | 236.7 | S to X, fall | 9.89 | 186.0 |
-| adv_celem_1 | 25.40 | 267.5 | B to Y, rise | 11.43 | 133.3 |
+| adv_dmv_1 | 105.23 | 503.4 | A to Y, rise | 32.57 | 390.7 |
+| adv_xmv_1 | 29.03 | 240.2 | A to Y, rise | -12.79 | 86.4 |
+| sg13g2_xor2_1 | 14.52 | 232.0 | A to X, rise | 5.70 | 132.4 |
+| sg13g2_mux2_1 | 18.14 | 237.0 | S to X, fall | 9.87 | 186.0 |
+| adv_celem_1 | 25.40 | 267.4 | B to Y, rise | 11.48 | 133.3 |
 
 The internal energy of adv_xmv_1 is negative. Its output is charged through a transmission gate from
 input B or C, so the load's energy comes from the driver of that input and not from the cell's own
@@ -47,14 +47,14 @@ with adv_dfrq_1 directly.
 
 | cell | figures from | area (um2) | clock to Q (ps) | setup (ps) | hold (ps) | Q transition (fJ) | clock, Q holds (fJ) | leakage (pW) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| adv_dfrq_1 | advota.characterise | 68.95 | 329.8 | 25.6 | 57.7 | 33.51 | 31.23 | 435.5 |
-| sg13g2_dfrbp_1 | advota.characterise | 52.62 | 258.1 | 166.4 | -15.3 | 26.31 | 22.18 | 474.7 |
+| adv_dfrq_1 | advota.characterise | 68.95 | 329.5 | 25.4 | 57.6 | 33.41 | 31.00 | 435.5 |
+| sg13g2_dfrbp_1 | advota.characterise | 52.62 | 258.5 | 166.6 | -15.4 | 26.41 | 22.00 | 474.7 |
 | sg13g2_dfrbp_1 | kit Liberty | 52.62 | 286.6 | 114.9 | -31.8 | 46.95 | 31.02 | 567.0 |
 | sg13g2_dfrbpq_1 | kit Liberty | 48.99 | 259.6 | 112.5 | -34.2 | 25.62 | 30.99 | 510.5 |
 
 ## Run
 
-The figures come from the Liberty files of a build of the work tree that split the characteriser's decks by slew row (make views-update kit-liberty on a machine with 8 cores, 2026-12-23), the same files that are committed under lib/.
+The figures come from the Liberty files of commit 65fc06f, written by taskset -c 2-5 make views-update kitref on 2026-12-23 with the settling probe and load sweeps, the same files that are committed under lib/.
 
 The page is written by these commands, run from the repository root:
 
