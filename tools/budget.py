@@ -183,15 +183,10 @@ PLANNED = (
     Planned("adv_tmr_1", "the tables and constraint searches of adv_dfrq_1, 124 transistors against 30", "adv_dfrq_1",
             124 / 30, remedy="search the constraints of adv_tmr_1 with the brackets of adv_dfrq_1's tables as their "
             "starting ends, which takes about half of the secant steps"),
-    Planned("SET campaign on adv_xmv_1 (set stage)", "the measured campaign", "set:adv_xmv_1", 1.0),
-    Planned("SET campaign on adv_dmv_1 (set stage)", "the measured campaign", "set:adv_dmv_1", 1.0),
     Planned("SET campaign on adv_nmv_1", "the measured campaign of adv_xmv_1, copies of 36 transistors against 30 "
             "and 6 targets against 3", "set:adv_xmv_1", 36 / 30 * 6 / 3, remedy=CAMPAIGN_REMEDY),
     Planned("SET campaign on adv_tmr_1", "the measured campaign of adv_dmv_1, copies of 142 transistors against 58 "
             "and 45 targets against 15", "set:adv_dmv_1", 142 / 58 * 45 / 15, remedy=CAMPAIGN_REMEDY),
-    Planned("SET campaign of adv_dmv_1 in sign-off's bench and its fault", "the measured campaign of adv_dmv_1, run "
-            "again by the bench set_dmv and by the patched copy of the fault celem_one_copy", "set:adv_dmv_1", 2.0,
-            remedy="build the DMV report of the set stage from the campaign that sign-off's bench runs, so that the set stage strikes only the unhardened voters"),
     Planned("rings of adv_xmv_1, adv_nmv_1 and adv_dmv_1", "one transient of 20 ns at each corner, 11 stages of 12, 18 "
             "and 40 transistors", work=ring_work(11, 12) + ring_work(11, 18) + ring_work(11, 40)),
     Planned("shift chain", "no ngspice run, because the chain is timed by OpenSTA on its extraction", work=0.0),
