@@ -10,7 +10,7 @@ from pathlib import Path
 ELAPSED = re.compile(r"Total elapsed time \(seconds\)\s*=\s*([0-9.]+)")
 COPY = re.compile(r"^\* copy ", re.MULTILINE)
 INCLUDE = re.compile(r"^\.include\s+(\S+)", re.MULTILINE | re.IGNORECASE)
-TRAN = re.compile(r"^\.tran\s+\S+\s+([0-9.eE+-]+)(n|p|u)?", re.MULTILINE | re.IGNORECASE)
+TRAN = re.compile(r"^\.?tran\s+\S+\s+([0-9.eE+-]+)(n|p|u)?", re.MULTILINE | re.IGNORECASE)
 DEVICE = re.compile(r"^[XM]\S*\s.*\bsg13_(lv|hv)_(n|p)mos\b", re.IGNORECASE)
 UNITS = {"n": 1.0, "p": 1e-3, "u": 1e3, None: 1e9}
 TWO_CORES = 2
@@ -69,12 +69,14 @@ def read_run(log, corner, cell, part, cache):
     if not match or not deck.is_file():
         raise BudgetError(f"{log} has no elapsed time or no deck beside it")
     text = deck.read_text(errors="replace")
-    tran = TRAN.search(text)
-    if not tran:
+
+    # add up the transients of a load sweep, which runs one after another in its control block
+    trans = TRAN.findall(text)
+    if not trans:
         raise BudgetError(f"{deck} has no .tran line")
+    stop = sum(float(value) * UNITS[unit.lower() or None] for value, unit in trans)
     devices = sum(transistors(path, cache) for path in INCLUDE.findall(text))
-    return Run(corner, cell, part, log.stem, max(1, len(COPY.findall(text))), devices,
-               float(tran.group(1)) * UNITS[(tran.group(2) or None) and tran.group(2).lower()], float(match.group(1)))
+    return Run(corner, cell, part, log.stem, max(1, len(COPY.findall(text))), devices, stop, float(match.group(1)))
 
 
 def gather(runs):
@@ -181,15 +183,10 @@ PLANNED = (
     Planned("adv_tmr_1", "the tables and constraint searches of adv_dfrq_1, 124 transistors against 30", "adv_dfrq_1",
             124 / 30, remedy="search the constraints of adv_tmr_1 with the brackets of adv_dfrq_1's tables as their "
             "starting ends, which takes about half of the secant steps"),
-    Planned("SET campaign on adv_xmv_1 (set stage)", "the measured campaign", "set:adv_xmv_1", 1.0),
-    Planned("SET campaign on adv_dmv_1 (set stage)", "the measured campaign", "set:adv_dmv_1", 1.0),
     Planned("SET campaign on adv_nmv_1", "the measured campaign of adv_xmv_1, copies of 36 transistors against 30 "
             "and 6 targets against 3", "set:adv_xmv_1", 36 / 30 * 6 / 3, remedy=CAMPAIGN_REMEDY),
     Planned("SET campaign on adv_tmr_1", "the measured campaign of adv_dmv_1, copies of 142 transistors against 58 "
             "and 45 targets against 15", "set:adv_dmv_1", 142 / 58 * 45 / 15, remedy=CAMPAIGN_REMEDY),
-    Planned("SET campaign of adv_dmv_1 in sign-off's bench and its fault", "the measured campaign of adv_dmv_1, run "
-            "again by the bench set_dmv and by the patched copy of the fault celem_one_copy", "set:adv_dmv_1", 2.0,
-            remedy="build the DMV report of the set stage from the campaign that sign-off's bench runs, so that the set stage strikes only the unhardened voters"),
     Planned("rings of adv_xmv_1, adv_nmv_1 and adv_dmv_1", "one transient of 20 ns at each corner, 11 stages of 12, 18 "
             "and 40 transistors", work=ring_work(11, 12) + ring_work(11, 18) + ring_work(11, 40)),
     Planned("shift chain", "no ngspice run, because the chain is timed by OpenSTA on its extraction", work=0.0),
@@ -202,10 +199,11 @@ def report(runs, studies, plans, ci_seconds, ci_cores, run):
         "",
         "# Characterisation budget",
         "",
-        "The characteriser writes one ngspice deck for each slew row of a table, with every load of the row as its",
-        "own copy of the cell. A flip-flop's constraints are found by a secant search in which every step of every",
-        "table row is one run, with one copy for each table point and side state of the row. The table gives the",
-        "runs of one build, their copies and the seconds that ngspice reported for each run.",
+        "The characteriser runs a settling probe for each arc table, with every load as its own copy of the cell,",
+        "and then one ngspice deck for each slew row, in which one copy of the cell runs once for each load in a",
+        "window and with a step of that load's own. A flip-flop's constraints are found by a secant search in which",
+        "every step of every table row is one run, with one copy for each table point and side state of the row. The",
+        "table gives the runs of one build, their copies and the seconds that ngspice reported for each run.",
         "",
         "| corner | cell | part | ngspice runs | copies | seconds in all | seconds per run | longest run (s) |",
         "| --- | --- | --- | --- | --- | --- | --- | --- |",
