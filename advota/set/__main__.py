@@ -10,7 +10,7 @@ from pathlib import Path
 from advota import spice
 from advota.characterise.library import CORNERS
 from advota.set import campaign, report
-from advota.set.campaign import DRIVER, VOTERS, CampaignError, Setting
+from advota.set.campaign import DRIVER, VOTERS, CampaignError, Origin, Setting
 
 COMMAND = "python -m advota.set"
 OUT = campaign.REPO / "build" / "set"
@@ -36,13 +36,43 @@ def commit():
 
 def command_line(arguments):
     words = [COMMAND]
-    if arguments.cells != list(VOTERS):
+    if arguments.tables or arguments.cells != list(VOTERS):
         words += arguments.cells
-    if arguments.corner != list(CORNERS):
+    if arguments.cells and arguments.corner != list(CORNERS):
         words += [f"--corner {name}" for name in arguments.corner]
+    words += [f"--from {relative(path)}" for path in arguments.tables]
     if arguments.report != str(relative(OUT / "set_campaign.md")):
         words.append(f"--report {arguments.report}")
     return " ".join(words)
+
+
+def bench_workers():
+    """ngspice runs for one corner of the bench."""
+    # Share the affinity among the corners, because signoff starts the command of every corner at once and counts
+    # each command as one core; more runs would oversubscribe a machine of 2 cores.
+    return max(1, spice.cores() // len(CORNERS))
+
+
+class Voters:
+    """Each voter prepared once, from the netlists, layouts and schematics that the command names."""
+
+    def __init__(self, arguments):
+        self.arguments, self.prepared = arguments, {}
+
+    def __call__(self, cell):
+        if cell not in self.prepared:
+            netlists = Path(self.arguments.netlists)
+            paths = [netlists / f"{cell}.spice", netlists / f"{DRIVER}.spice"]
+            self.prepared[cell] = campaign.prepare(VOTERS[cell], paths, self.arguments.gds, self.arguments.schematics)
+        return self.prepared[cell]
+
+
+def read_table(path, voters):
+    """A campaign table that another run wrote, checked against the targets of its cell."""
+    cell = report.read_csv(path)[0]["cell"]
+    if cell not in VOTERS:
+        raise CampaignError(f"{path}: {cell} is not a voter of the campaign")
+    return report.read_table(path, voters(cell))
 
 
 def bench(arguments):
@@ -57,12 +87,18 @@ def bench(arguments):
         vdd = float(os.environ["SIGNOFF_VDD"])
     except ValueError:
         raise CampaignError(f"SIGNOFF_VDD is {os.environ['SIGNOFF_VDD']!r}, not a number") from None
-    print(f"set: {arguments.bench} at {corner} ({vdd:g} V, {temperature} C) on {os.environ['SIGNOFF_NETLIST']}")
+    workers = arguments.workers or bench_workers()
+    print(f"set: {arguments.bench} at {corner} ({vdd:g} V, {temperature} C) on {os.environ['SIGNOFF_NETLIST']}, "
+          f"{workers} ngspice {'run' if workers == 1 else 'runs'} side by side")
+    started = time.monotonic()
     voter = VOTERS[arguments.bench]
     setting = Setting(corner, vdd, (f".include {os.environ['SIGNOFF_HEADER']}",))
     prepared = campaign.prepare(voter, [os.environ["SIGNOFF_NETLIST"]], arguments.gds, arguments.schematics)
-    result, = campaign.run([(prepared, setting)], folder / "runs", arguments.workers)
-    (folder / f"{result.cell}_{corner}.csv").write_text(report.csv_text(result, f"{COMMAND} --bench {result.cell}"))
+    result, = campaign.run([(prepared, setting)], folder / "runs", workers)
+    result.origin = Origin(f"{COMMAND} --bench {result.cell}", commit(), workers, time.monotonic() - started)
+    path = folder / f"{result.cell}_{corner}.csv"
+    path.write_text(report.csv_text(result))
+    print(f"set: wrote {path}")
     worst = result.worst
     print(f"set: least critical charge {report.describe(worst)} at {report.case_text(worst)}")
     for name, value in report.figures(result).items():
@@ -71,54 +107,71 @@ def bench(arguments):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=COMMAND, description="Strike every inner node of the extracted voters.")
-    parser.add_argument("cells", nargs="*", default=list(VOTERS), help=f"voters (default {' '.join(VOTERS)})")
-    parser.add_argument("--corner", action="append", choices=list(CORNERS), help="corner (default both)")
+    parser.add_argument("cells", nargs="*", help=f"voters to run (default {' '.join(VOTERS)}, or none with --from)")
+    parser.add_argument("--corner", action="append", choices=list(CORNERS), help="corner of the runs (default both)")
+    parser.add_argument("--from", dest="tables", action="append", default=[], metavar="CSV",
+                        help="campaign table NAME_CORNER.csv of another run to report with the rest (repeat for more)")
     parser.add_argument("--netlists", default=str(relative(campaign.EXTRACTED)), help="folder of extracted netlists")
     parser.add_argument("--gds", default=str(relative(campaign.GDS)), help="folder of the GDS and sidecars")
     parser.add_argument("--schematics", default=str(relative(campaign.SCHEMATICS)), help="folder of the CDL")
     parser.add_argument("--out", default=str(relative(OUT)), help="folder of the tables, pictures and run folders")
     parser.add_argument("--report", default=str(relative(OUT / "set_campaign.md")), help="Markdown page to write")
-    parser.add_argument("--workers", type=int, default=None, help="parallel ngspice runs (default: the CPU affinity)")
+    parser.add_argument("--workers", type=int, default=None,
+                        help="parallel ngspice runs (default: the CPU affinity, shared among the corners with --bench)")
     parser.add_argument("--bench", choices=list(VOTERS), help="run one voter as a signoff bench command")
     arguments = parser.parse_args(argv)
     arguments.corner = arguments.corner or list(CORNERS)
+    arguments.cells = arguments.cells or ([] if arguments.tables else list(VOTERS))
     unknown = [cell for cell in arguments.cells if cell not in VOTERS]
     if unknown:
         parser.error(f"no campaign for {', '.join(unknown)}; the voters are {', '.join(VOTERS)}")
+    if arguments.bench and arguments.tables:
+        parser.error("--bench runs one voter under signoff and reads no table")
 
     try:
-        spice.check_kit()
         if arguments.bench:
+            spice.check_kit()
             bench(arguments)
             return 0
 
-        # Prepare each voter once, then run every corner on one pool
-        started = time.monotonic()
-        netlists = Path(arguments.netlists)
-        prepared = [campaign.prepare(VOTERS[cell], [netlists / f"{cell}.spice", netlists / f"{DRIVER}.spice"],
-                                     arguments.gds, arguments.schematics) for cell in arguments.cells]
-        jobs = [(ready, campaign.standalone_setting(CORNERS[name])) for name in arguments.corner for ready in prepared]
-        workers = arguments.workers or spice.cores()
-        results = campaign.run(jobs, Path(arguments.out) / "runs", workers)
-        wall = time.monotonic() - started
+        # Read the tables of other runs first, so that a bad one stops the command before any run
+        voters = Voters(arguments)
+        results = [read_table(path, voters) for path in arguments.tables]
+        given = [(result.cell, result.corner) for result in results]
+        for cell, corner in given:
+            if given.count((cell, corner)) > 1 or (cell in arguments.cells and corner in arguments.corner):
+                raise CampaignError(f"{cell} at {corner} is given twice, by the tables or by the runs")
+
+        # Run every voter at every corner on one pool
+        command = command_line(arguments)
+        jobs = [(voters(cell), campaign.standalone_setting(CORNERS[name]))
+                for name in arguments.corner for cell in arguments.cells]
+        if jobs:
+            spice.check_kit()
+            started = time.monotonic()
+            workers = arguments.workers or spice.cores()
+            ran = campaign.run(jobs, Path(arguments.out) / "runs", workers)
+            origin = Origin(command, commit(), workers, time.monotonic() - started)
+            for result in ran:
+                result.origin = origin
+            results += ran
     except (CampaignError, spice.SpiceError) as error:
         print(f"set: error: {error}", file=sys.stderr)
         return 1
 
     # Write the tables, pictures and page
-    command = command_line(arguments)
-    for path in report.write_tables(results, arguments.out, command):
+    corners, cells = list(CORNERS), list(VOTERS)
+    results.sort(key=lambda result: (corners.index(result.corner), cells.index(result.cell)))
+    for path in report.write_tables(results, arguments.out):
         print(f"set: wrote {path}")
     for result in results:
         worst = result.worst
         print(f"set: {result.cell} {result.corner}: least critical charge {report.describe(worst)} at "
               f"{report.case_text(worst)}, {len(result.upsets)} upsets at or below {campaign.fc(campaign.LIMIT)}, "
-              f"{result.runs} runs, {result.seconds:.1f} s of ngspice time")
-    note = (f"The figures come from `{command}` on {commit()}, with {workers} ngspice runs side by side, "
-            f"in {wall:.0f} s of wall time.")
+              f"{result.runs} runs, {result.seconds:.1f} s of ngspice time, from `{result.origin.command}`")
     page = Path(arguments.report)
     page.parent.mkdir(parents=True, exist_ok=True)
-    page.write_text(report.markdown(results, command, note))
+    page.write_text(report.markdown(results, command, report.run_note(results)))
     print(f"set: wrote {page}")
     return 0
 

@@ -128,12 +128,22 @@ class DeckResult:
     seconds: float = 0.0
 
 
+@dataclass(frozen=True)
+class Origin:
+    """The run that made a result: its command, the tree it ran on, its pool and its wall time."""
+    command: str
+    source: str
+    workers: int
+    wall: float
+
+
 @dataclass
 class Result:
     cell: str
     corner: str
     prepared: Prepared
     decks: list = field(default_factory=list)
+    origin: Origin = None
 
     @property
     def cases(self):
