@@ -150,8 +150,8 @@ def parse_measures(output, deck, names):
     return values
 
 
-def run_deck(deck, folder, names, report=None):
-    """Run a deck with ngspice -b in a run folder and return its measurements by name."""
+def run_deck(deck, folder, names, report=None, raw=None):
+    """Run a deck with ngspice -b in a run folder and return its measurements by name; raw names a waveform file."""
     deck, folder = Path(deck).resolve(), Path(folder)
     if not deck.is_file():
         raise SpiceError(f"deck {deck} is missing")
@@ -162,8 +162,9 @@ def run_deck(deck, folder, names, report=None):
     # Run in batch mode
     if report:
         report(f"spice: running {deck.name} in {folder}")
+    argv = ["ngspice", "-b", *(["-r", str(raw)] if raw else []), str(deck)]
     try:
-        finished = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=environment,
+        finished = subprocess.run(argv, cwd=folder, env=environment,
                                   stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                                   text=True, errors="replace")
     except FileNotFoundError:
@@ -180,13 +181,13 @@ def run_deck(deck, folder, names, report=None):
     return parse_measures(finished.stdout, deck, names)
 
 
-def simulate(folder, name, text, names, report=None):
+def simulate(folder, name, text, names, report=None, raw=None):
     """Write a deck into the run folder, run it and return its measurements."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     deck.write_text(text)
-    return run_deck(deck, folder, names, report=report)
+    return run_deck(deck, folder, names, report=report, raw=raw)
 
 
 def cores():

@@ -22,6 +22,7 @@ GENERATORS = (
     "advota.views.library",
     "advota.characterise.__main__",
     "advota.set.__main__",
+    "advota.set.settling",
     "advota.studies.comparison",
     "advota.studies.dfrq_drive",
     "advota.studies.r1_coupling",
