@@ -4,6 +4,8 @@ SHELL := /bin/bash
 CELLS := adv_xmv_1 adv_tap_1 adv_celem_1 adv_dmv_1 adv_dfrq_1 adv_fill_1 adv_fill_2
 KIT_CELLS := sg13g2_inv_1 sg13g2_xor2_1 sg13g2_mux2_1 sg13g2_dfrbp_1
 CORNERS := typ_1p20V_25C slow_1p08V_125C
+SET_REFERENCES := adv_xmv_1
+SET_BENCH := build/signoff/advota/spec/set_dmv
 CONFIG := signoff/advota.toml
 KIT_CONFIG := signoff/kitref.toml
 KIT_LEF := $$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
@@ -21,10 +23,10 @@ define stage
 	echo "== $(1) done in $$((tenths / 10)).$$((tenths % 10)) s"
 endef
 
-.PHONY: all venv rules gds library lef access extract set liberty verilog block block-png built-tests signoff kit-extract kit-liberty kitref \
-	test unit-tests views-update clean
+.PHONY: all venv rules gds library lef access extract set liberty verilog block block-png signoff set-report built-tests \
+	kit-extract kit-liberty kitref test unit-tests views-update clean
 
-all: signoff kitref
+all: built-tests kitref
 
 venv: $(VENV)/.installed
 
@@ -51,9 +53,10 @@ access: lef
 extract: access
 	$(call stage,extract,command -v signoff >/dev/null || { echo "extract: the signoff command is not on PATH" >&2; exit 1; }; signoff extract $(CONFIG) $(CELLS))
 
-# strike every inner node of the extracted voters, with the extracted flip-flop driving each input
+# strike every inner node of the unhardened voters, with the extracted flip-flop driving each input;
+# sign-off's bench set_dmv runs the campaign of adv_dmv_1
 set: extract
-	$(call stage,set,$(PYTHON) -m advota.set --out build/set)
+	$(call stage,set,$(PYTHON) -m advota.set $(SET_REFERENCES) --out build/set)
 
 liberty: extract
 	$(call stage,liberty,for corner in $(CORNERS); do \
@@ -80,11 +83,18 @@ block: verilog
 block-png:
 	$(call stage,block-png,$(MAKE) --no-print-directory -f flow/block/Makefile png)
 
-built-tests: block kit-liberty set
-	$(call stage,built-tests,$(PYTHON) -m pytest -q tests/built)
-
-signoff: built-tests
+signoff: block kit-liberty set
 	$(call stage,signoff,signoff run $(CONFIG) | tee build/signoff.out; test $${PIPESTATUS[0]} -eq 0 && tail -n 1 build/signoff.out | grep -Eq '^SIGNOFF (PASS|OPEN)')
+
+# write the SET page, and the tables and pictures of adv_dmv_1, from the set stage's tables and those that
+# sign-off's bench set_dmv left for each corner; the next sign-off run empties the bench's folders
+set-report: signoff
+	$(call stage,set-report,$(PYTHON) -m advota.set --out build/set \
+		$(foreach corner,$(CORNERS),$(foreach cell,$(SET_REFERENCES),--from build/set/$(cell)_$(corner).csv) \
+		--from $(SET_BENCH)/$(corner)/adv_dmv_1_$(corner).csv))
+
+built-tests: set-report
+	$(call stage,built-tests,$(PYTHON) -m pytest -q tests/built)
 
 kit-extract: venv
 	$(call stage,kit-extract,signoff extract $(KIT_CONFIG) $(KIT_CELLS))

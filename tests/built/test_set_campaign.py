@@ -39,12 +39,17 @@ def least(rows):
 
 
 @pytest.fixture(scope="module")
-def targets():
+def prepared():
     found = {}
     for cell, voter in VOTERS.items():
         netlists = [campaign.EXTRACTED / f"{cell}.spice", campaign.EXTRACTED / f"{DRIVER}.spice"]
-        found[cell] = campaign.prepare(voter, netlists, report=print).targets
+        found[cell] = campaign.prepare(voter, netlists, report=print)
     return found
+
+
+@pytest.fixture(scope="module")
+def targets(prepared):
+    return {cell: ready.targets for cell, ready in prepared.items()}
 
 
 @pytest.mark.parametrize("corner", list(CORNERS))
@@ -59,6 +64,15 @@ def test_table_holds_every_case(targets, cell, corner):
     assert found == wanted
     spacings = {target.node: f"{target.spacing:g}" for target in targets[cell]}
     assert all(row["spacing_um"] == spacings[row["node"]] for row in rows)
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_dmv_table_comes_from_the_bench(prepared, corner):
+    result = report.read_table(SET / f"adv_dmv_1_{corner}.csv", prepared["adv_dmv_1"])
+    print(f"adv_dmv_1 {corner}: from `{result.origin.command}` on {result.origin.source}, {result.runs} runs, "
+          f"{result.seconds:.1f} s of ngspice time")
+    assert result.origin.command == "python -m advota.set --bench adv_dmv_1"
+    assert result.runs > 0 and result.seconds > 0
 
 
 @pytest.mark.parametrize("corner", list(CORNERS))

@@ -66,13 +66,14 @@ Run `make` to build the library and sign it off. The stages run in this order, a
 | lef | writes `build/lef/advota.lef` from the GDS |
 | access | runs the pin access check (`python -m advota.checks.access`) on that LEF |
 | extract | runs `signoff extract`, which writes `build/extracted/NAME.spice` |
-| set | runs the SET campaign (`python -m advota.set`) on the extracted voters into `build/set`: a table and a picture of the critical charge for each voter and corner (NAME_CORNER.csv and NAME_CORNER.png), and the run folders |
+| set | runs the SET campaign (`python -m advota.set`) on the extracted unhardened voters into `build/set`: a table and a picture of the critical charge for each voter and corner (NAME_CORNER.csv and NAME_CORNER.png), and the run folders |
 | liberty | characterises the extracted cells into `build/lib/advota_typ_1p20V_25C.lib` and `build/lib/advota_slow_1p08V_125C.lib` |
 | verilog | writes the Verilog models with their specify blocks into `build/verilog` from the committed typical Liberty |
 | block | places and routes `flow/block` with OpenROAD-flow-scripts on the committed views into `build/block`, and draws it into `build/block/advota_block.png` |
 | kit-extract, kit-liberty | extract sg13g2_inv_1, sg13g2_xor2_1, sg13g2_mux2_1 and sg13g2_dfrbp_1 and characterise them the same way into `build/kitref` |
-| built-tests | runs the tests in `tests/built`, which read the built and extracted cells |
-| signoff | runs `signoff run signoff/advota.toml` |
+| signoff | runs `signoff run signoff/advota.toml`, whose bench set_dmv runs the SET campaign of adv_dmv_1 at each corner, with its tables and run folders in `build/signoff/advota/spec/set_dmv/CORNER` |
+| set-report | copies the bench's tables of adv_dmv_1 into `build/set`, draws their pictures and writes `build/set/set_campaign.md` from every table |
+| built-tests | runs the tests in `tests/built`, which read the built and extracted cells and the SET tables |
 | kitref | runs `signoff run signoff/kitref.toml`, which holds the characteriser to the kit's own Liberty |
 
 The committed LEF, Liberty and Verilog (`lef/`, `lib/`, `verilog/`) are held equal to the rebuilt ones by sign-off, Liberty figures within 1 %. After you change a cell or the characteriser, run `make views-update` and commit the new views with the change.
