@@ -116,8 +116,9 @@ def measure(prepared, corner, folder, at, workers, report=print):
         name = f"abc{campaign.pattern_text(pattern)}"
         title = f"{voter.name} settling at {corner.name}, ABC={campaign.pattern_text(pattern)}, no strike"
         text = campaign.render(title, setting, prepared, pattern, campaign.N_PLUS, [(target, 0.0)])
+        # Read the levels from the waveform, because ngspice in batch mode measures nothing once it writes one
         try:
-            spice.simulate(folder, name, text, campaign.measure_names(voter, 1), raw=f"{name}.raw")
+            spice.simulate(folder, name, text, [], raw=f"{name}.raw")
         except spice.SpiceError as error:
             raise CampaignError(str(error)) from None
         names, values = read_raw(Path(folder) / f"{name}.raw")
