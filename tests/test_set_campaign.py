@@ -336,7 +336,9 @@ def test_deck_drives_every_input_from_its_own_flip_flop(tmp_path):
     assert "xb_0 clk 0 b_0 reset_b vdd_0 0 adv_dfrq_1" in text
     assert "cwc_0 c_0 0 5f" in text
     assert "x_0 a_0 b_0 c_0 y_0 vdd_0 0 adv_xmv_1" in text
-    assert ".meas tran y_extreme_0 min v(y_0) from=2n to=4n" in text
+    strike, end = campaign.STRIKE, campaign.STRIKE + campaign.WINDOW
+    assert f".meas tran y_extreme_0 min v(y_0) from={strike:g}n to={end:g}n" in text
+    assert f".tran 5p {end:g}n 0 10p" in text
     assert not re.search(r"^x\S* .*\bm=", text, re.M)
 
 

@@ -176,7 +176,7 @@ def voter_files(folder):
 
 def test_command_names_the_latest_node(tmp_path, fake_ngspice, capsys):
     options = voter_files(tmp_path)
-    status = settling.main(["adv_xmv_1", "--corner", "typ_1p20V_25C", "--out", str(tmp_path / "out"),
+    status = settling.main(["adv_xmv_1", "--corner", "typ_1p20V_25C", "--at", "2", "--out", str(tmp_path / "out"),
                             "--workers", "2", *options])
     output = capsys.readouterr().out
     print(output)

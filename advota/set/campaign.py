@@ -27,7 +27,11 @@ FALL = 150e-12
 RESET_RELEASE = 0.1
 CLOCK_EDGE = 0.3
 EDGE = 0.03
-STRIKE = 2.0
+
+# Strike at 1.8 ns, because every node of a copy, the flip-flops' own included, lies within 1 % of VDD of its
+# level at 2 ns from 1.71 ns on at both corners (python -m advota.set.settling --at 2), and every critical charge
+# of the campaign is the same as with the strike at 2 ns.
+STRIKE = 1.8
 WINDOW = 2.0
 SETTLE_READ = 0.01
 WIRE = 5e-15

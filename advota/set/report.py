@@ -6,7 +6,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from advota.set import campaign, picture
+from advota.set import campaign, picture, settling
 from advota.set.campaign import (CEILING, FALL, FLOOR, LIMIT, RISE, STEPS, STRIKE_PATHS, WINDOW, WIRE, CampaignError,
                                  Case, DeckResult, Origin, Result, pattern_text)
 from advota.studies.r1_coupling import fc
@@ -303,7 +303,10 @@ def markdown(results, command, run_note):
         f"once, through {WIRE * 1e15:g} fF of wire, and each copy of the voter in a deck has its own flip-flops "
         "and its own supply source. A double-exponential current "
         f"I(t) = Q / (tf - tr) (exp(-t/tf) - exp(-t/tr)) with tr = {RISE * 1e12:g} ps and tf = {FALL * 1e12:g} ps "
-        f"starts {campaign.STRIKE - campaign.CLOCK_EDGE:g} ns after the clock edge. Before the strike every input "
+        f"starts {campaign.STRIKE - campaign.CLOCK_EDGE:g} ns after the clock edge, at {campaign.STRIKE:g} ns, once "
+        f"every node of a copy, the flip-flops' own included, has settled within {settling.TOLERANCE * 100:g} % of "
+        "VDD of its level at the strike in every input pattern at both corners (`python -m advota.set.settling`). "
+        "Before the strike every input "
         f"and the output must lie within {campaign.SETTLED * 100:g} % of VDD of its rail, or the run fails. The output "
         f"is upset when it crosses VDD/2 within {WINDOW:g} ns of the strike.",
         "",
