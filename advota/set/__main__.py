@@ -90,12 +90,12 @@ def bench(arguments):
     workers = arguments.workers or bench_workers()
     print(f"set: {arguments.bench} at {corner} ({vdd:g} V, {temperature} C) on {os.environ['SIGNOFF_NETLIST']}, "
           f"{workers} ngspice {'run' if workers == 1 else 'runs'} side by side")
-    started = time.monotonic()
+    started, source = time.monotonic(), commit()
     voter = VOTERS[arguments.bench]
     setting = Setting(corner, vdd, (f".include {os.environ['SIGNOFF_HEADER']}",))
     prepared = campaign.prepare(voter, [os.environ["SIGNOFF_NETLIST"]], arguments.gds, arguments.schematics)
     result, = campaign.run([(prepared, setting)], folder / "runs", workers)
-    result.origin = Origin(f"{COMMAND} --bench {result.cell}", commit(), workers, time.monotonic() - started)
+    result.origin = Origin(f"{COMMAND} --bench {result.cell}", source, workers, round(time.monotonic() - started, 1))
     path = folder / f"{result.cell}_{corner}.csv"
     path.write_text(report.csv_text(result))
     print(f"set: wrote {path}")
@@ -148,10 +148,10 @@ def main(argv=None):
                 for name in arguments.corner for cell in arguments.cells]
         if jobs:
             spice.check_kit()
-            started = time.monotonic()
+            started, source = time.monotonic(), commit()
             workers = arguments.workers or spice.cores()
             ran = campaign.run(jobs, Path(arguments.out) / "runs", workers)
-            origin = Origin(command, commit(), workers, time.monotonic() - started)
+            origin = Origin(command, source, workers, round(time.monotonic() - started, 1))
             for result in ran:
                 result.origin = origin
             results += ran

@@ -352,11 +352,13 @@ def markdown(results, command, run_note):
         "## Command",
         "",
         "The set stage (`make set`) runs the unhardened voters into build/set after `make extract`, and sign-off's "
-        "bench set_dmv runs adv_dmv_1 at each corner on its own extraction, into "
-        "build/signoff/advota/spec/set_dmv/CORNER. After sign-off, `make set-report` runs the command below, which "
-        "checks each table against the targets of its cell, copies the bench's tables into build/set, draws every "
-        "picture and writes this page. Run it from the repository root, and name another page than "
-        "build/set/set_campaign.md with --report.",
+        "bench set_dmv runs adv_dmv_1 at each corner on its own extraction, with its table and run folders in "
+        "build/signoff/advota/spec/set_dmv/CORNER. After sign-off, `make set-report` checks each table against the "
+        "targets of its cell, copies the bench's tables into build/set, draws every picture and writes "
+        "build/set/set_campaign.md from the tables.",
+        "",
+        "This page was written by the command below, run from the repository root. The option --from reads a table "
+        "that another run wrote, and --report names another page than build/set/set_campaign.md.",
         "",
         "```",
         command,
