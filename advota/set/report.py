@@ -58,9 +58,9 @@ def run_line(result):
     origin = result.origin
     if origin is None:
         raise CampaignError(f"{result.cell} at {result.corner} names no run that made it")
-    return (f"# Run on {origin.source}, {origin.workers} ngspice {'run' if origin.workers == 1 else 'runs'} side by side, "
-            f"{origin.wall:.1f} s of wall time: {result.runs} ngspice {'run' if result.runs == 1 else 'runs'}, "
-            f"{result.seconds:.1f} s of ngspice time")
+    side = "run" if origin.workers == 1 else "runs"
+    return (f"# Run on {origin.source}, {origin.workers} ngspice {side} side by side, {origin.wall:.1f} s of wall time: "
+            f"{result.runs} ngspice {'run' if result.runs == 1 else 'runs'}, {result.seconds:.1f} s of ngspice time")
 
 
 def csv_text(result):
