@@ -94,7 +94,7 @@ set-report: signoff
 		--from $(SET_BENCH)/$(corner)/adv_dmv_1_$(corner).csv))
 
 built-tests: set-report
-	$(call stage,built-tests,$(PYTHON) -m pytest -q tests/built)
+	$(call stage,built-tests,$(PYTHON) -m pytest -q --durations=10 tests/built)
 
 kit-extract: venv
 	$(call stage,kit-extract,signoff extract $(KIT_CONFIG) $(KIT_CELLS))
