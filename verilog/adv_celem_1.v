@@ -15,8 +15,8 @@ module adv_celem_1 (A, B, Y);
   assign Y = IQ;
 
   specify
-    (A -=> Y) = (0.629944, 0.541538);
-    (B -=> Y) = (0.642882, 0.550641);
+    (A -=> Y) = (0.620025, 0.533649);
+    (B -=> Y) = (0.637677, 0.544172);
   endspecify
 endmodule
 `endcelldefine

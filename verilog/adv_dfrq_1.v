@@ -16,15 +16,15 @@ module adv_dfrq_1 (CLK, D, RESET_B, Q);
   assign Q = IQ;
 
   specify
-    (posedge CLK => (Q +: D)) = (0.483644, 0.427414);
-    (negedge RESET_B => (Q +: 1'b0)) = (0.411705, 0.411705);
+    (posedge CLK => (Q +: D)) = (0.444127, 0.403175);
+    (negedge RESET_B => (Q +: 1'b0)) = (0.38328, 0.38328);
 
-    $setuphold(posedge CLK, posedge D, 0.0605938, 0.212907);
-    $setuphold(posedge CLK, negedge D, 0.186931, 0.0691966);
-    $recrem(posedge RESET_B, posedge CLK, 0.0117267, 0.0754538);
-    $width(posedge CLK, 1.30388);
-    $width(negedge CLK, 1.08221);
-    $width(negedge RESET_B, 1.3284);
+    $setuphold(posedge CLK, posedge D, 0.0560544, 0.221101);
+    $setuphold(posedge CLK, negedge D, 0.195059, 0.0386501);
+    $recrem(posedge RESET_B, posedge CLK, 0.0216293, 0.0683459);
+    $width(posedge CLK, 1.29795);
+    $width(negedge CLK, 1.08494);
+    $width(negedge RESET_B, 1.30139);
   endspecify
 endmodule
 `endcelldefine
