@@ -6,6 +6,8 @@ import sys
 from pathlib import Path
 
 from advota import liberty
+from advota.checks import metal2_tracks
+from advota.views.lef import Layout, LayoutError, read_layout
 
 OWN = "lib/advota_typ_1p20V_25C.lib"
 KIT = "build/kitref/kitref_typ_1p20V_25C.lib"
@@ -13,6 +15,15 @@ STDCELL = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1
 ROWS = (("adv_dmv_1", OWN), ("adv_xmv_1", OWN), ("sg13g2_xor2_1", KIT), ("sg13g2_mux2_1", KIT), ("adv_celem_1", OWN))
 FLIP_FLOPS = (("adv_dfrq_1", OWN), ("sg13g2_dfrbp_1", KIT), ("sg13g2_dfrbp_1", STDCELL), ("sg13g2_dfrbpq_1", STDCELL))
 SOURCES = {OWN: "advota.characterise", KIT: "advota.characterise", STDCELL: "kit Liberty"}
+
+# layouts and netlists of the density table: the library's own, and the kit's
+OWN_GDS = "build/gds"
+OWN_CDL = "build/cdl/advota.cdl"
+KIT_GDS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
+KIT_CDL = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl"
+DENSITY = (("adv_xmv_1", OWN, True), ("sg13g2_xor2_1", KIT, False), ("sg13g2_mux2_1", KIT, False),
+           ("adv_celem_1", OWN, True), ("adv_dmv_1", OWN, True), ("adv_dfrq_1", OWN, True),
+           ("sg13g2_dfrbp_1", KIT, False), ("sg13g2_dfrbpq_1", STDCELL, False))
 SLEW = 0.0966
 LOAD = 0.0234
 CONSTRAINT_SLEW = 0.0186
@@ -121,7 +132,89 @@ def flip_flop_figures(library, name, source, slew=SLEW, load=LOAD):
             "clock": passive_energy(pins["CLK"], slew), "leakage": float(cell.get("cell_leakage_power"))}
 
 
-def report(rows, flip_flops, run):
+def subcircuits(path):
+    """The device and instance lines of every subcircuit in a CDL or SPICE file, by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise ComparisonError(f"netlist {path} is missing")
+    found, current = {}, None
+    for line in path.read_text(errors="replace").splitlines():
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            if len(fields) < 2:
+                raise ComparisonError(f"{path}: a .SUBCKT line without a name")
+            current = found.setdefault(fields[1], [])
+        elif keyword == ".ends":
+            current = None
+        elif current is not None:
+            current.append(fields)
+    return found
+
+
+def transistors(netlists, name, path="netlist"):
+    """MOS devices of a subcircuit, with those of the subcircuits it instantiates and each device's m."""
+    if name not in netlists:
+        raise ComparisonError(f"{path} has no subcircuit {name}")
+    count = 0
+    for fields in netlists[name]:
+        kind = fields[0][0].upper()
+        if kind == "M":
+            multiplier = [field.split("=", 1)[1] for field in fields if field.lower().startswith("m=")]
+            try:
+                count += int(multiplier[0]) if multiplier else 1
+            except ValueError:
+                raise ComparisonError(f"{path}: {name} device {fields[0]} has m={multiplier[0]}") from None
+        elif kind == "X":
+            cell = next((field for field in reversed(fields) if "=" not in field), None)
+            count += transistors(netlists, cell, path)
+    return count
+
+
+def kit_layout(path, name):
+    """One named cell of a GDS library that holds many."""
+    import gdstk
+
+    path = Path(path)
+    if not path.is_file():
+        raise ComparisonError(f"GDS {path} is missing")
+    cells = [cell for cell in gdstk.read_gds(str(path), unit=1e-6).cells if cell.name == name]
+    if not cells:
+        raise ComparisonError(f"{path} has no cell {name}")
+    return Layout(path, cells[0])
+
+
+def input_capacitance(library, name):
+    """The largest capacitance (pF) of a cell's input pins."""
+    values = [float(pin.get("capacitance")) for pin in liberty.pins(liberty.cell(library, name))
+              if pin.get("direction") == "input" and pin.get("capacitance") is not None]
+    if not values:
+        raise ComparisonError(f"{library.source}: cell {name} has no input capacitance")
+    return max(values)
+
+
+def density(libraries, paths, gds, cdl, kit_gds, kit_cdl):
+    """Sites, area, transistors, largest input capacitance and free Metal2 tracks of each cell."""
+    own, kit = subcircuits(cdl), subcircuits(kit_cdl)
+    rows = []
+    for name, source, drawn in DENSITY:
+        try:
+            layout = read_layout(Path(gds) / f"{name}.gds", name) if drawn else kit_layout(kit_gds, name)
+            tracks = metal2_tracks.free_tracks(layout)
+        except (LayoutError, ValueError) as error:
+            raise ComparisonError(str(error)) from None
+        library = libraries[paths[source]]
+        area = float(liberty.cell(library, name).get("area"))
+        count = transistors(own, name, cdl) if drawn else transistors(kit, name, kit_cdl)
+        rows.append({"cell": name, "sites": tracks.sites, "area": area, "transistors": count,
+                     "per_transistor": area / count, "capacitance": input_capacitance(library, name),
+                     "free": len(tracks.free), "tracks": tracks.total})
+    return rows
+
+
+def report(rows, flip_flops, run, dense=()):
     lines = [
         "<!-- Generated by python -m advota.studies.comparison from the typical-corner Liberty files. Do not edit. -->",
         "",
@@ -180,6 +273,22 @@ def report(rows, flip_flops, run):
                      f"{row['clock'] * 1000:.2f} | {row['leakage']:.1f} |")
     lines += [
         "",
+        "## Density",
+        "",
+        "Each cell's area is a whole number of sites of 0.48 um on the 3.78 um row. A free Metal2 track is a",
+        "vertical track x = k * 0.48 um from the cell's origin, edges included, that a minimum-width Metal2 wire",
+        "can cross at its spacing from every Metal2 shape of the cell, so that a router can pass over the cell",
+        "there. The input capacitance is the largest of the cell's input pins, from the same Liberty as above.",
+        "",
+        "| cell | sites | area (um2) | transistors | area per transistor (um2) | input capacitance (fF) | "
+        "free Metal2 tracks |",
+        "| --- | --- | --- | --- | --- | --- | --- |",
+    ]
+    for row in dense:
+        lines.append(f"| {row['cell']} | {row['sites']} | {row['area']:.2f} | {row['transistors']} | "
+                     f"{row['per_transistor']:.2f} | {row['capacitance'] * 1000:.2f} | {row['free']} of {row['tracks']} |")
+    lines += [
+        "",
         "## Run",
         "",
         run,
@@ -187,7 +296,7 @@ def report(rows, flip_flops, run):
         "The page is written by these commands, run from the repository root:",
         "",
         "```",
-        "make liberty kit-liberty",
+        "make library liberty kit-liberty",
         ".venv/bin/python -m advota.studies.comparison --run SENTENCE --out doc/comparison.md",
         "```",
         "",
@@ -201,6 +310,10 @@ def main(argv=None):
     parser.add_argument("--kit", default=KIT)
     parser.add_argument("--stdcell", default=STDCELL, help="the kit's own typical Liberty")
     parser.add_argument("--out", default="build/comparison.md")
+    parser.add_argument("--gds", default=OWN_GDS, help="folder of the library's GDS files")
+    parser.add_argument("--cdl", default=OWN_CDL, help="the library's CDL")
+    parser.add_argument("--kit-gds", default=KIT_GDS)
+    parser.add_argument("--kit-cdl", default=KIT_CDL)
     parser.add_argument("--run", required=True, help="sentence naming the build whose Liberty files are read")
     arguments = parser.parse_args(argv)
     sources = {OWN: arguments.own, KIT: arguments.kit, STDCELL: arguments.stdcell}
@@ -211,6 +324,10 @@ def main(argv=None):
         libraries = {path: liberty.read(path) for path in set(paths.values())}
         rows = [figures(libraries[paths[source]], name) for name, source in ROWS]
         flip_flops = [flip_flop_figures(libraries[paths[source]], name, source) for name, source in FLIP_FLOPS]
+        kit_paths = [os.path.expandvars(path) for path in (arguments.kit_gds, arguments.kit_cdl)]
+        if any("$" in path for path in kit_paths):
+            raise ComparisonError(f"cannot find the kit's layouts {kit_paths[0]}; is PDK_ROOT set?")
+        dense = density(libraries, paths, arguments.gds, arguments.cdl, *kit_paths)
     except (liberty.LibertyError, ComparisonError) as error:
         print(f"comparison: error: {error}", file=sys.stderr)
         return 1
@@ -222,7 +339,10 @@ def main(argv=None):
     out = Path(arguments.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     partial = out.with_name(out.name + ".part")
-    partial.write_text(report(rows, flip_flops, arguments.run))
+    for row in dense:
+        print(f"comparison: {row['cell']}: {row['transistors']} transistors, {row['per_transistor']:.2f} um2 each, "
+              f"{row['free']} of {row['tracks']} Metal2 tracks free")
+    partial.write_text(report(rows, flip_flops, arguments.run, dense))
     os.replace(partial, out)
     print(f"comparison: wrote {out}")
     return 0

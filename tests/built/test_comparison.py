@@ -15,6 +15,18 @@ FLIP_FLOPS = {("adv_dfrq_1", "advota.characterise"), ("sg13g2_dfrbp_1", "advota.
               ("sg13g2_dfrbp_1", "kit Liberty"), ("sg13g2_dfrbpq_1", "kit Liberty")}
 
 
+DENSITY_ROW = re.compile(r"^\| (\w+) \| (\d+) \| " + r" \| ".join([NUMBER] * 4) + r" \| (\d+) of (\d+) \|$")
+
+
+def density_rows(text):
+    found = {}
+    for line in text.splitlines():
+        match = DENSITY_ROW.match(line)
+        if match:
+            found[match.group(1)] = [float(value) for value in match.groups()[1:]]
+    return found
+
+
 def rows(text):
     found = {}
     for line in text.splitlines():
@@ -46,6 +58,14 @@ def test_committed_table_matches_a_fresh_run(tmp_path):
         for new, old in zip(values, committed[cell]):
             print(f"{cell}: fresh {new}, committed {old}")
             assert new == pytest.approx(old, rel=0.01, abs=0.11)
+
+    # hold the density table, whose figures a fresh run must give exactly
+    fresh, committed = density_rows(out.read_text()), density_rows((REPOSITORY / "doc" / "comparison.md").read_text())
+    assert len(fresh) == 8 and set(committed) == set(fresh)
+    for cell, values in fresh.items():
+        print(f"{cell}: density fresh {values}, committed {committed[cell]}")
+        assert values[:3] == committed[cell][:3] and values[5:] == committed[cell][5:]
+        assert values[4] == pytest.approx(committed[cell][4], rel=0.01, abs=0.011)
 
     # hold the flip-flop table too
     fresh, committed = flip_flop_rows(out.read_text()), flip_flop_rows((REPOSITORY / "doc" / "comparison.md").read_text())
