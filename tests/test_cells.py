@@ -14,11 +14,11 @@ from advota.layers import LAYERS
 from advota.rules import RULES
 
 REPOSITORY = Path(__file__).resolve().parent.parent
-SITES = {"adv_xmv_1": 10, "adv_tap_1": 2, "adv_celem_1": 8, "adv_dmv_1": 44, "adv_dfrq_1": 24}
+SITES = {"adv_xmv_1": 10, "adv_tap_1": 2, "adv_celem_1": 8, "adv_dmv_1": 44, "adv_dfrq_1": 25}
 PINS = {"adv_xmv_1": {"A", "B", "C", "Y", "VDD", "VSS"}, "adv_tap_1": {"VDD", "VSS"},
         "adv_celem_1": {"A", "B", "Y", "VDD", "VSS"}, "adv_dmv_1": {"A", "B", "C", "Y", "VDD", "VSS"},
         "adv_dfrq_1": {"CLK", "D", "RESET_B", "Q", "VDD", "VSS"}}
-TRANSISTORS = {"adv_xmv_1": 12, "adv_celem_1": 12, "adv_dmv_1": 40, "adv_dfrq_1": 30}
+TRANSISTORS = {"adv_xmv_1": 12, "adv_celem_1": 12, "adv_dmv_1": 40, "adv_dfrq_1": 32}
 SUPPLIES = {"VDD", "VSS"}
 
 # Width targets in sites; adv_dfrq_1 must be smaller than the kit's flip-flop of the same function.

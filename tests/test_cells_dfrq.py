@@ -17,7 +17,7 @@ def output_fingers(text):
     return len(dfrq_drive.FINGER.findall(text)) // 2
 
 
-@pytest.mark.parametrize("fingers", [1, 2, 3])
+@pytest.mark.parametrize("fingers", [1, 2, 3, 4])
 def test_tapless_width(fingers):
     cell = dfrq.generate(fingers)
     print(f"adv_dfrq_1 with {fingers} output fingers: {cell.sites} sites")
@@ -30,7 +30,7 @@ def test_schematic_has_the_drawn_output_stage():
     assert fingers == dfrq.OUTPUT_FINGERS
 
 
-@pytest.mark.parametrize("fingers", [1, 2, 4])
+@pytest.mark.parametrize("fingers", [1, 2, 3, 5])
 def test_variant_schematic(fingers):
     text = dfrq_drive.variant_schematic(SCHEMATIC.read_text(), fingers)
     devices = [line for line in text.splitlines() if re.match(r"^M[NP]\d+\s", line)]

@@ -3,8 +3,9 @@
 from advota import template
 from advota.cells.columns import Plan, build
 
-# Output stage fingers, sized so that the DMV holds 100 fC with its inputs driven from Q
-OUTPUT_FINGERS = 3
+# Output stage fingers. Four keep the dense DMV's least critical charge at least that of the earlier layouts,
+# where three held only 209 fC at the slow corner with its inputs driven from Q.
+OUTPUT_FINGERS = 4
 
 # The clock nets CN and CP reach both transmission gates and both clocked feedback stages. One track
 # of room before each transmission gate and before the master's NAND gives the router the columns that

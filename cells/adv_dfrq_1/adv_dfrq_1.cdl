@@ -37,11 +37,13 @@ MP10 SW RESET_B VDD VDD sg13_lv_pmos w=920.00n l=130.00n
 * slave inverter
 MN11 SB S VSS VSS sg13_lv_nmos w=560.00n l=130.00n
 MP11 SB S VDD VDD sg13_lv_pmos w=920.00n l=130.00n
-* output stage, three fingers
+* output stage, four fingers
 MN12 Q S VSS VSS sg13_lv_nmos w=560.00n l=130.00n
 MN13 Q S VSS VSS sg13_lv_nmos w=560.00n l=130.00n
 MP12 Q S VDD VDD sg13_lv_pmos w=920.00n l=130.00n
 MP13 Q S VDD VDD sg13_lv_pmos w=920.00n l=130.00n
 MN14 Q S VSS VSS sg13_lv_nmos w=560.00n l=130.00n
 MP14 Q S VDD VDD sg13_lv_pmos w=920.00n l=130.00n
+MN15 Q S VSS VSS sg13_lv_nmos w=560.00n l=130.00n
+MP15 Q S VDD VDD sg13_lv_pmos w=920.00n l=130.00n
 .ENDS

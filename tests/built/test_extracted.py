@@ -98,7 +98,7 @@ def test_dmv_has_forty_transistors():
     assert sum(counts.values()) == 40
 
 
-def test_dfrq_has_thirty_transistors():
+def test_dfrq_has_thirty_two_transistors():
     path = NETLIST.with_name("adv_dfrq_1.spice")
     if not path.is_file():
         pytest.fail(f"{path} is missing; run `signoff extract signoff/advota.toml adv_dfrq_1` to make it")
@@ -109,4 +109,4 @@ def test_dfrq_has_thirty_transistors():
     counts = {model: sum(multiplier for found, multiplier, _ in devices if found == model) for model in MODELS}
     print(f"{path.name}: ports {' '.join(ports)}, {len(devices)} MOS lines, {counts}")
     assert ports == ["CLK", "D", "Q", "RESET_B", "VDD", "VSS"]
-    assert counts == {"sg13_lv_nmos": 15, "sg13_lv_pmos": 15}
+    assert counts == {"sg13_lv_nmos": 16, "sg13_lv_pmos": 16}
