@@ -16,15 +16,15 @@ module adv_dfrq_1 (CLK, D, RESET_B, Q);
   assign Q = IQ;
 
   specify
-    (posedge CLK => (Q +: D)) = (0.444127, 0.403175);
-    (negedge RESET_B => (Q +: 1'b0)) = (0.38328, 0.38328);
+    (posedge CLK => (Q +: D)) = (0.442811, 0.407389);
+    (negedge RESET_B => (Q +: 1'b0)) = (0.383389, 0.383389);
 
-    $setuphold(posedge CLK, posedge D, 0.0560544, 0.221101);
-    $setuphold(posedge CLK, negedge D, 0.195059, 0.0386501);
-    $recrem(posedge RESET_B, posedge CLK, 0.0216293, 0.0683459);
-    $width(posedge CLK, 1.29795);
-    $width(negedge CLK, 1.08494);
-    $width(negedge RESET_B, 1.30139);
+    $setuphold(posedge CLK, posedge D, 0.0573148, 0.209696);
+    $setuphold(posedge CLK, negedge D, 0.184535, 0.0408688);
+    $recrem(posedge RESET_B, posedge CLK, 0.0285662, 0.0713091);
+    $width(posedge CLK, 1.29953);
+    $width(negedge CLK, 1.08427);
+    $width(negedge RESET_B, 1.32064);
   endspecify
 endmodule
 `endcelldefine
