@@ -23,7 +23,7 @@ VOTER_NETLIST = REPO / "build" / "extracted" / f"{VOTER}.spice"
 FOLDER = REPO / "build" / "studies" / "dfrq_drive"
 REPORT = FOLDER / "dfrq_drive.md"
 COMMAND = "python -m advota.studies.dfrq_drive"
-FINGERS = (1, 2, 3)
+FINGERS = (1, 2, 3, 4)
 LIMIT = 100e-15
 
 # One output finger of the schematic, and the device widths of a finger (um)
@@ -198,6 +198,8 @@ def holds(search, limit=LIMIT):
 
 def markdown(results, command=COMMAND):
     chosen = dfrq.OUTPUT_FINGERS
+    counts = sorted({result.fingers for result in results})
+    span = f"{counts[0]} to {counts[-1]}" if len(counts) > 1 else f"{counts[0]}"
     rows = []
     for result in sorted(results, key=lambda result: (result.fingers, result.corner.name)):
         widths = f"{result.fingers * NMOS_WIDTH:.2f} / {result.fingers * PMOS_WIDTH:.2f}"
@@ -214,8 +216,8 @@ def markdown(results, command=COMMAND):
         "The output stage of adv_dfrq_1 drives the inputs of adv_dmv_1 in a TMR register, and the DMV's "
         "copies are joined to those inputs through their transmission gates. A strike on a copy's output "
         "N0 therefore pulls on the net that drives it, and a weak driver lets the second copy follow. The "
-        "stage has one to three fingers of NMOS 0.56 um and PMOS 0.92 um at the 0.13 um length, and "
-        f"the library draws it with {chosen} fingers.",
+        f"study draws the stage with {span} fingers of NMOS 0.56 um and PMOS 0.92 um at the 0.13 um length, "
+        f"and the library draws it with {chosen} fingers.",
         "",
         f"The bench `{relative(BENCH)}` drives A, B and C of the extracted adv_dmv_1 from three extracted "
         "adv_dfrq_1, each loaded by 5 fF of wire, after one clock edge. A current "
@@ -231,8 +233,10 @@ def markdown(results, command=COMMAND):
         f"With {chosen} fingers the least charge over both corners and both cases is {least} "
         f"({corner}, {CASE_LABELS[case]}), against the {fc(LIMIT)} that the DMV must withstand. The least "
         "charge rises steeply with the stage, because the struck copy's gate can only pull B as far as the "
-        "driver lets it, so the drawn stage is the smallest one that keeps at least twice the 100 fC at both "
-        "corners. Each variant "
+        "driver lets it. The dense layouts of adv_dmv_1 and adv_dfrq_1 carry less capacitance on N0, on the "
+        f"inputs and on the copies' select nets than the earlier ones, and with {chosen - 1} fingers the SET "
+        "campaign's least critical charge of adv_dmv_1 fell below that of the earlier layouts at both corners, "
+        f"so the library draws {chosen}. Each variant "
         "was drawn by the cell generator and extracted by `signoff extract` with a schematic whose output "
         "stage has that count of fingers. The study covers N0 alone, so the SET campaign over every node "
         "and pattern still decides the DMV's figure.",
