@@ -249,7 +249,7 @@ def report(rows, flip_flops, run, dense=()):
         "## Flip-flops",
         "",
         "adv_dfrq_1 is a transmission-gate master-slave flip-flop with an active-low asynchronous reset and a",
-        "Q output of three fingers, sized to drive the inputs of adv_dmv_1. It is set beside the kit's",
+        "Q output of four fingers, sized to drive the inputs of adv_dmv_1. It is set beside the kit's",
         "sg13g2_dfrbp_1, characterised by the same characteriser, and beside the kit's Liberty figures of",
         "sg13g2_dfrbp_1 and of sg13g2_dfrbpq_1, its Q-only flip-flop, which this project does not characterise.",
         f"Clock to Q and its energy are read at a clock slew of {SLEW * 1000:g} ps and a load of {LOAD * 1000:g} fF,",

@@ -15,12 +15,12 @@ The following cells are built so far. The voters and the C-element are marked `d
 | adv_xmv_1 | XOR-MUX majority voter | 12 | A B C Y | 10 sites | instantiated only |
 | adv_dmv_1 | dual-modular majority voter, self-tapped, copies 8.34 um apart | 40 | A B C Y | 44 sites | instantiated only |
 | adv_celem_1 | C-element inverter with keeper, Y = !A when A equals B, else Y holds | 12 | A B Y | 8 sites | instantiated only |
-| adv_dfrq_1 | D flip-flop with asynchronous active-low reset, Q only | 30 | CLK D RESET_B Q | 24 sites | synthesis or instantiation |
+| adv_dfrq_1 | D flip-flop with asynchronous active-low reset, Q only | 32 | CLK D RESET_B Q | 25 sites | synthesis or instantiation |
 | adv_tap_1 | well and substrate tap (LEF class CORE WELLTAP) | 0 | VDD VSS | 2 sites | tap insertion |
 | adv_fill_1 | fill with rails, NWell and pSD (LEF class CORE SPACER) | 0 | VDD VSS | 1 site | filler insertion |
 | adv_fill_2 | fill with rails, NWell and pSD (LEF class CORE SPACER) | 0 | VDD VSS | 2 sites | filler insertion |
 
-The output stage of adv_dfrq_1 has three fingers, because it drives the inputs of adv_dmv_1 in a TMR register and the DMV's copies reach back into those nets through their transmission gates. With this stage the DMV holds at least 239 fC on N0 at both corners, where two fingers hold 107 fC at the slow corner ([doc/studies/dfrq_drive.md](doc/studies/dfrq_drive.md)).
+The output stage of adv_dfrq_1 has four fingers, because it drives the inputs of adv_dmv_1 in a TMR register and the DMV's copies reach back into those nets through their transmission gates. With this stage the DMV holds at least 578 fC on N0 at both corners, where three fingers hold 209 fC at the slow corner ([doc/studies/dfrq_drive.md](doc/studies/dfrq_drive.md)).
 
 Note that adv_xmv_1 drives Y through a transmission gate from input B or C, so it must be driven by a restoring gate and must not drive long wires. Its Liberty files hold Y to 14.4 fF (max_capacitance), the load at which an inverter of the size of sg13g2_inv_1 driving B or C keeps its net above 0.8 VDD at both corners, and such a driver adds 2.42 ps for each fF on Y at the typical corner and 3.81 ps at the slow corner ([doc/studies/xmv_output_load.md](doc/studies/xmv_output_load.md)). The limit does not apply inside adv_dmv_1 or in a ring stage, where B and C are tied to the rails.
 
@@ -32,7 +32,7 @@ adv_celem_1 is a C-element inverter: two series PMOS from VDD and two series NMO
 
 adv_dmv_1 holds two XOR-MUX copies that give N0 and N1, copy 1 with A and B exchanged, so that a change of one input never disturbs both copies at once. Two inverters give N2 = !N0 and N3 = !N1, and the C-element inverter with keeper gives Y = !N2 while N2 equals N3 and holds Y while a strike holds one copy wrong.
 
-adv_dfrq_1 is a transmission-gate master-slave flip-flop. The reset acts through the master's NAND of M and RESET_B and the slave's clocked feedback NAND of SB and RESET_B. Q is driven from the slave node S by an output inverter of three fingers.
+adv_dfrq_1 is a transmission-gate master-slave flip-flop. The reset acts through the master's NAND of M and RESET_B and the slave's clocked feedback NAND of SB and RESET_B. Q is driven from the slave node S by an output inverter of four fingers.
 
 adv_tap_1 holds no devices. Its ntap and ptap tie the NWell to VDD and the substrate to VSS.
 
