@@ -15,6 +15,8 @@ The following parts are not built yet, so the fixes that live in them are planne
 Findings
 --------
 
+A design review of the dense column compiler read the commits from main to 0fb0a82 on issue14-dense, with ``advota/cells/columns.py``, ``advota/cellroute.py``, ``advota/primitives.py``, the plans of ``adv_celem_1``, ``adv_xmv_1``, ``adv_dfrq_1`` and ``adv_dmv_1``, and their tests. It built small cells with the compiler and judged each one with the kit's KLayout DRC decks, as the compiler tests run them, and with the kit's KLayout LVS deck against a netlist written by hand. The cases were series stacks of three in nMOS and in pMOS, with bare series nodes and with a contacted series node, gates split between two columns and across two fingers, with and without a poly bridge, pins whose track falls between two columns, and guard rings around a small inverter and in ``adv_dmv_1``. The cases that hold are plain tests in ``tests/test_columns_review.py``, and the five that fail are D1 to D5, each a listed miss in the same file. The review did not cover the prices of the router's negotiation, the antenna figures of the LEF, or the re-laid cells in ``signoff run`` (abutment, LVS and extraction), and it did not try to lay out ``adv_dmv_1`` on fewer sites.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 30 8 32 25
@@ -84,3 +86,28 @@ Findings
      - high
      - Partly built. In ``adv_dmv_1`` each voter copy with its own N2 or N3 inverter sits inside its own guard ring of tap columns and rail tap strips, with the C-element between the rings. The generator reports the least diffusion distance between the copies and between N2 and N3, both 8.34 um (``python -m advota.build adv_dmv_1``, sidecar keys copy_spacing_um and n2_n3_spacing_um). The slice's flip-flop placement and the stated minimum come with ``adv_tmr_1``.
      - ``tests/test_cells_dmv.py``, ``unbuilt:cell:adv_tmr_1``
+   * - D1
+     - A plan may give a pMOS contact any rows in ``pmos_rows``, and the compiler does not check them. With row 5 (y = 2.10 um, below the pMOS Activ) the cell is built with a contact outside Activ, which the kit's deck reports as Cnt.g, and the kit's LVS deck finds that the pMOS drain is not on Y. With row 8, which is not a Metal1 routing row, the router stops with "no path for Y" and names no cause.
+     - medium
+     - Proposed. Refuse ``pmos_rows`` outside rows 6 and 7 with a message that names the slot, as the compiler already does for ``pad_rows`` and ``exits``.
+     - ``tests/test_columns_review.py::test_pmos_contact_rows_off_the_band``, listed misses ``pmos_contact_row_5`` and ``pmos_contact_row_8``
+   * - D2
+     - In a series pair of 5 sites, the node X between the two devices is contacted on both sides and joined by a strap, and reaches nothing else. The compiler counts the strapped contacts as one terminal and stops with "nets with one terminal: X", although the node is complete. In a trial run with that count passed over, the same plan was built, was clean in the kit's DRC decks and matched its netlist.
+     - medium
+     - Proposed. Count a strapped group that holds both the nMOS and the pMOS contact of a slot as a complete net, and keep the error for a net whose only group is a single contact.
+     - ``tests/test_columns_review.py::test_strap_alone_on_its_net``, listed miss ``strap_alone_on_its_net``
+   * - D3
+     - With X strapped at x = 0.855 um, the pin of A takes the track at x = 0.48 um beside A's gate. The router gives every Via1 on routed Metal1 a pad with its 0.05 um endcap along x (0.29 um wide), so any Via1 on that track comes 0.15 um from the strap, under M1.b, and negotiation ends after 200 rounds with A and X crowding. In a trial run with the Metal1 pads of the vias turned to their endcap along y (0.21 um wide, which V1.c and V1.c1 allow), the plan was built, was clean in the kit's DRC decks and matched its netlist.
+     - medium
+     - Proposed. Give each Via1 node both footprints, let the path search take the orientation that keeps the spacing, and draw the pad as chosen.
+     - ``tests/test_columns_review.py::test_via_beside_a_strap``, listed miss ``via_beside_a_strap``
+   * - D4
+     - Guard rings are drawn after the slots are placed, and neither the placement nor any check of the compiler measures them against the devices. An inverter of 5 sites in a ring whose tap columns are centred in the room on each side, as ``adv_dmv_1`` places its own, has its columns 0.205 um from the inverter's Activ, and it is built without complaint. The kit's deck reports Act.b twice, pSD.c and pSD.d. The rings of ``adv_dmv_1`` and the same inverter in 6 sites are clean.
+     - medium
+     - Proposed. Place the tap columns as slots of the compaction, with their Activ and pSD in the spacing table, or refuse a ring that comes closer to an Activ of the plan than Act.b, pSD.c and pSD.d allow.
+     - ``tests/test_columns_review.py::test_ring_beside_its_devices``, listed miss ``ring_beside_its_devices``. The holding cases are ``test_ring_with_room`` and ``test_dmv_rings_pass_the_kit_deck``.
+   * - D5
+     - On a gate that drives the nMOS and the pMOS of its slot alike, the compiler reads ``pad_rows`` for side n only, so an entry that asks for the pad on row 5 for side p is dropped and the pad stays on row 4. A poly bridge that starts from such a gate keeps that gate's pad, although the plan says that the first gate of a bridge has no pad. The bridged pair of fingers is clean in the kit's DRC decks and matches its netlist.
+     - low
+     - Proposed. Read or refuse a ``pad_rows`` entry for side p on a shared gate, and either leave out the pad of a shared gate that a bridge starts from or refuse such a bridge.
+     - ``tests/test_columns_review.py::test_shared_gate_pad_on_the_p_side`` and ``test_shared_gate_bridge_keeps_its_pad``, listed misses ``shared_gate_pad_on_the_p_side`` and ``shared_gate_bridge_keeps_its_pad``
