@@ -15,7 +15,7 @@ The following parts are not built yet, so the fixes that live in them are planne
 Findings
 --------
 
-A design review of the dense column compiler read the commits from main to 0fb0a82 on issue14-dense, with ``advota/cells/columns.py``, ``advota/cellroute.py``, ``advota/primitives.py``, the plans of ``adv_celem_1``, ``adv_xmv_1``, ``adv_dfrq_1`` and ``adv_dmv_1``, and their tests. It built small cells with the compiler and judged each one with the kit's KLayout DRC decks, as the compiler tests run them, and with the kit's KLayout LVS deck against a netlist written by hand. The cases were series stacks of three in nMOS and in pMOS, with bare series nodes and with a contacted series node, gates split between two columns and across two fingers, with and without a poly bridge, pins whose track falls between two columns, and guard rings around a small inverter and in ``adv_dmv_1``. The cases that hold are plain tests in ``tests/test_columns_review.py``, and the five that fail are D1 to D5, each a listed miss in the same file. The review did not cover the prices of the router's negotiation, the antenna figures of the LEF, or the re-laid cells in ``signoff run`` (abutment, LVS and extraction), and it did not try to lay out ``adv_dmv_1`` on fewer sites.
+A design review of the dense column compiler read the log of the commits from main to 0fb0a82 on issue14-dense and, as they stand at 0fb0a82, ``advota/cells/columns.py``, ``advota/cellroute.py``, ``advota/primitives.py``, the plans of ``adv_celem_1``, ``adv_xmv_1``, ``adv_dfrq_1`` and ``adv_dmv_1``, ``tests/test_columns.py`` and ``tests/kitdrc.py``. It built small cells with the compiler and judged each one with the kit's KLayout DRC decks, as the compiler tests run them, and with the kit's KLayout LVS deck against a netlist written by hand. The cases were series stacks of three in nMOS and in pMOS, with bare series nodes and with a contacted series node, gates split between two columns and across two fingers, with and without a poly bridge, pins whose track falls between two columns or 5 nm beside a gate, and guard rings around a small inverter and in ``adv_dmv_1``. The cases that hold are plain tests in ``tests/test_columns_review.py``, and the five that fail are D1 to D5, each a listed miss in the same file. The review did not cover the prices of the router's negotiation, the Metal2 track measure in ``advota/checks/metal2_tracks.py``, the antenna figures of the LEF, or the re-laid cells in ``signoff run`` (abutment, LVS and extraction). It read the cell tests in ``tests/test_cells*.py`` only in part, and it did not try to lay out ``adv_dmv_1`` on fewer sites.
 
 .. list-table::
    :header-rows: 1
@@ -102,7 +102,7 @@ A design review of the dense column compiler read the commits from main to 0fb0a
      - Proposed. Give each Via1 node both footprints, let the path search take the orientation that keeps the spacing, and draw the pad as chosen.
      - ``tests/test_columns_review.py::test_via_beside_a_strap``, listed miss ``via_beside_a_strap``
    * - D4
-     - Guard rings are drawn after the slots are placed, and neither the placement nor any check of the compiler measures them against the devices. An inverter of 5 sites in a ring whose tap columns are centred in the room on each side, as ``adv_dmv_1`` places its own, has its columns 0.205 um from the inverter's Activ, and it is built without complaint. The kit's deck reports Act.b twice, pSD.c and pSD.d. The rings of ``adv_dmv_1`` and the same inverter in 6 sites are clean.
+     - Guard rings are drawn after the slots are placed, and neither the placement nor any check of the compiler measures them against the devices. An inverter of 5 sites in a ring whose tap columns are centred in the room on each side, as ``adv_dmv_1`` places its own, has its left column 0.205 um from the inverter's Activ, and it is built without complaint. The kit's deck reports Act.b at the nMOS and the pMOS, pSD.c at the pMOS, where the pSD band stops 0.175 um short, and pSD.d at the nMOS, 0.175 um from the column's pSD. The rings of ``adv_dmv_1`` and the same inverter in 6 sites are clean.
      - medium
      - Proposed. Place the tap columns as slots of the compaction, with their Activ and pSD in the spacing table, or refuse a ring that comes closer to an Activ of the plan than Act.b, pSD.c and pSD.d allow.
      - ``tests/test_columns_review.py::test_ring_beside_its_devices``, listed miss ``ring_beside_its_devices``. The holding cases are ``test_ring_with_room`` and ``test_dmv_rings_pass_the_kit_deck``.

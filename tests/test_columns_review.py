@@ -228,6 +228,17 @@ def test_pin_between_gates(tmp_path):
     assert results and all(result.passed for result in results)
 
 
+@pytest.mark.parametrize("gate_x", [0.955, 0.965])
+def test_pin_track_a_grid_step_off_its_gate(gate_x, tmp_path):
+    # The track at x = 0.96 um and the gate become two router columns 5 nm apart
+    plan = Plan(name="adv_review_near", nmos=[(1, 3)], pmos=[(1, 3)], contacts={1: ("VSS", "VDD"), 3: ("Y", "Y")},
+                gates={2: ("A", "A")}, anchors={1: 0.7, 2: gate_x}, pins={"A": (2, 4), "Y": (3, 2)})
+    cell, found, matched = judged(plan, ("A", "Y", "VDD", "VSS"), inverter(), tmp_path)
+    assert cell.slots[2] == pytest.approx(gate_x)
+    assert found == {}
+    assert matched
+
+
 def test_via_beside_a_strap(tmp_path):
     # A's track lies 0.375 um from the X strap, where only a Via1 with its Metal1 endcap along y fits
     plan = Plan(name="adv_review_via", sites=5, nmos=[(1, 5)], pmos=[(1, 5)],
@@ -260,7 +271,7 @@ def test_ring_with_room(tmp_path):
 
 
 def test_ring_beside_its_devices(tmp_path):
-    # The columns stand 0.205 um from the inverter's Activ, under Act.b
+    # The left column stands 0.205 um from the inverter's Activ, under Act.b
     plan = ringed("adv_review_ring_tight", 5, 0.6)
     try:
         cell = build(plan)
