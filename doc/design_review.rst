@@ -15,7 +15,7 @@ The following parts are not built yet, so the fixes that live in them are planne
 Findings
 --------
 
-A design review of the dense column compiler read the log of the commits from main to 0fb0a82 on issue14-dense and, as they stand at 0fb0a82, ``advota/cells/columns.py``, ``advota/cellroute.py``, ``advota/primitives.py``, the plans of ``adv_celem_1``, ``adv_xmv_1``, ``adv_dfrq_1`` and ``adv_dmv_1``, ``tests/test_columns.py`` and ``tests/kitdrc.py``. It built small cells with the compiler and judged each one with the kit's KLayout DRC decks, as the compiler tests run them, and with the kit's KLayout LVS deck against a netlist written by hand. The cases were series stacks of three in nMOS and in pMOS, with bare series nodes and with a contacted series node, gates split between two columns and across two fingers, with and without a poly bridge, pins whose track falls between two columns or 5 nm beside a gate, and guard rings around a small inverter and in ``adv_dmv_1``. The cases that hold are plain tests in ``tests/test_columns_review.py``, and the five that fail are D1 to D5, each a listed miss in the same file. The review did not cover the prices of the router's negotiation, the Metal2 track measure in ``advota/checks/metal2_tracks.py``, the antenna figures of the LEF, or the re-laid cells in ``signoff run`` (abutment, LVS and extraction). It read the cell tests in ``tests/test_cells*.py`` only in part, and it did not try to lay out ``adv_dmv_1`` on fewer sites.
+A design review of the dense column compiler read the log of the commits from main to 0fb0a82 on issue14-dense and, as they stand at 0fb0a82, ``advota/cells/columns.py``, ``advota/cellroute.py``, ``advota/primitives.py``, the plans of ``adv_celem_1``, ``adv_xmv_1``, ``adv_dfrq_1`` and ``adv_dmv_1``, ``tests/test_columns.py`` and ``tests/kitdrc.py``. It built small cells with the compiler and judged each one with the kit's KLayout DRC decks, as the compiler tests run them, and with the kit's KLayout LVS deck against a netlist written by hand. The cases were series stacks of three in nMOS and in pMOS, with bare series nodes and with a contacted series node, gates split between two columns, staggered between the nMOS and pMOS strips, across two fingers and onto one side of a running diffusion, with and without a poly bridge, pins whose track falls between two columns or 5 nm beside a gate, and guard rings around a small inverter and in ``adv_dmv_1``. The cases that hold are plain tests in ``tests/test_columns_review.py``, and the six that fail are D1 to D6, each a listed miss in the same file. The review did not cover the prices of the router's negotiation, the Metal2 track measure in ``advota/checks/metal2_tracks.py``, the antenna figures of the LEF, or the re-laid cells in ``signoff run`` (abutment, LVS and extraction). It read the cell tests in ``tests/test_cells*.py`` only in part, and it did not try to lay out ``adv_dmv_1`` on fewer sites.
 
 .. list-table::
    :header-rows: 1
@@ -111,3 +111,8 @@ A design review of the dense column compiler read the log of the commits from ma
      - low
      - Proposed. Read or refuse a ``pad_rows`` entry for side p on a shared gate, and either leave out the pad of a shared gate that a bridge starts from or refuse such a bridge.
      - ``tests/test_columns_review.py::test_shared_gate_pad_on_the_p_side`` and ``test_shared_gate_bridge_keeps_its_pad``, listed misses ``shared_gate_pad_on_the_p_side`` and ``shared_gate_bridge_keeps_its_pad``
+   * - D6
+     - A plan may list a contact and a gate on the same side of one slot (a contact for Y on the nMOS side of the slot of gate A). The compiler draws the gate, leaves the contact's cut out without an error, and keeps the contact's Metal1 pad at row 2 over the gate as a terminal of Y. The pad also holds the slots 0.34 um apart instead of the contacted pitch of 0.255 um. The cell is clean in the kit's DRC decks and matches its netlist, so only the area shows the mistake.
+     - low
+     - Proposed. Refuse a slot that holds a gate and a contact on the same side, with a message that names the slot and the side.
+     - ``tests/test_columns_review.py::test_gate_and_contact_on_one_side``, listed miss ``gate_and_contact_on_one_side``

@@ -23,6 +23,7 @@ MISSES = (
     "ring_beside_its_devices",
     "shared_gate_pad_on_the_p_side",
     "shared_gate_bridge_keeps_its_pad",
+    "gate_and_contact_on_one_side",
 )
 
 NMOS = "sg13_lv_nmos w=0.56u l=0.13u"
@@ -170,6 +171,9 @@ def test_strap_alone_on_its_net(tmp_path):
 SPLIT = Plan(name="adv_review_split", nmos=[(1, 3)], pmos=[(3, 5)],
              contacts={1: ("VSS", None), 3: ("Y", "Y"), 5: (None, "VDD")}, gates={2: ("A", None), 4: (None, "A")},
              pad_rows={(2, "n"): 4, (4, "p"): 4}, pins={"A": (2, 4), "Y": (3, 2)})
+STAGGERED = Plan(name="adv_review_staggered", nmos=[(1, 3)], pmos=[(2, 4)],
+                 contacts={1: ("VSS", None), 2: (None, "VDD"), 3: ("Y", None), 4: (None, "Y")},
+                 gates={2: ("A", None), 3: (None, "A")}, pins={"A": (2, 4), "Y": (4, 3)})
 FINGERS = Plan(name="adv_review_fingers", nmos=[(1, 5)], pmos=[(1, 5)],
                contacts={1: ("VSS", "VDD"), 3: ("Y", "Y"), 5: ("VSS", "VDD")}, gates={2: ("A", "A"), 4: ("A", "A")},
                pins={"A": (2, 4), "Y": (3, 2)})
@@ -177,14 +181,42 @@ FINGERS = Plan(name="adv_review_fingers", nmos=[(1, 5)], pmos=[(1, 5)],
 
 @pytest.mark.parametrize("plan, devices", [
     (SPLIT, inverter()),
+    (STAGGERED, inverter()),
     (replace(SPLIT, name="adv_review_split_bridged", pad_rows={}, bridges={(4, "p"): (2, "n")}), inverter()),
     (FINGERS, inverter() + inverter(index=1)),
     (replace(FINGERS, name="adv_review_fingers_bridged", bridges={(4, "n"): (2, "n")}), inverter() + inverter(index=1)),
-], ids=["columns", "columns_bridged", "fingers", "fingers_bridged"])
+], ids=["columns", "staggered", "columns_bridged", "fingers", "fingers_bridged"])
 def test_split_gate(plan, devices, tmp_path):
     _, found, matched = judged(plan, ("A", "Y", "VDD", "VSS"), devices, tmp_path)
     assert found == {}
     assert matched
+
+
+def test_gate_on_one_side_over_a_running_diffusion(tmp_path):
+    # B drives an nMOS only, and the pMOS diffusion P1 runs on under its column
+    plan = Plan(name="adv_review_half", sites=5, nmos=[(1, 7)], pmos=[(1, 7)],
+                contacts={1: ("VSS", "VDD"), 7: ("Y", "Y")}, bare={3: ("N1", "P1"), 5: ("N2", "P1")},
+                gates={2: ("A", "A"), 4: ("B", None), 6: ("C", "C")},
+                pad_rows={(2, "n"): 5, (4, "n"): 3, (6, "n"): 5},
+                pins={"A": (2, 4), "B": (4, 4), "C": (6, 4), "Y": (7, 3)})
+    devices = [nmos("MN0", "N1", "A", "VSS"), nmos("MN1", "N2", "B", "N1"), nmos("MN2", "Y", "C", "N2"),
+               pmos("MP0", "P1", "A", "VDD"), pmos("MP1", "Y", "C", "P1")]
+    _, found, matched = judged(plan, PORTS3, devices, tmp_path)
+    assert found == {}
+    assert matched
+
+
+def test_gate_and_contact_on_one_side():
+    plan = Plan(name="adv_review_gate_contact", nmos=[(1, 3)], pmos=[(1, 3)],
+                contacts={1: ("VSS", "VDD"), 2: ("Y", None), 3: ("Y", "Y")}, gates={2: ("A", "A")},
+                pins={"A": (2, 4), "Y": (3, 2)})
+    try:
+        cell = build(plan)
+    except ValueError as error:
+        record("gate_and_contact_on_one_side", True, f"refused: {error}")
+        return
+    record("gate_and_contact_on_one_side", False,
+           f"built with the nMOS contact of slot 2 left out under its gate and slots at {cell.slots}")
 
 
 def test_shared_gate_pad_on_the_p_side():
