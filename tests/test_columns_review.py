@@ -1,11 +1,12 @@
 # Column compiler review cases
 
 from dataclasses import replace
+from pathlib import Path
 
 import pytest
 
 from advota import cellroute, template
-from advota.cells import columns, dmv
+from advota.cells import celem, columns, dfrq, dmv, xmv
 from advota.cells.columns import DIFFUSION_REACH, Plan, build, positions
 from advota.checks import access
 from advota.primitives import RING_COLUMN_WIDTH
@@ -13,6 +14,7 @@ from advota.views import lef
 from tests import kitdrc, kitlvs, listed
 
 snap = template.snap
+SCHEMATICS = Path(__file__).resolve().parent.parent / "cells"
 
 # Cases that fail because the compiler has that weakness; each is reported as a warning and fails once it holds
 MISSES = (
@@ -318,6 +320,18 @@ def test_dmv_rings_pass_the_kit_deck(tmp_path):
     cell = dmv.generate()
     print(f"adv_dmv_1: rings {dmv.plan().rings}")
     assert drc(cell, tmp_path) == {}
+
+
+# the re-laid cells
+
+@pytest.mark.parametrize("module", [celem, xmv, dfrq], ids=["adv_celem_1", "adv_xmv_1", "adv_dfrq_1"])
+def test_relaid_cell_matches_in_the_kit_deck(module, tmp_path):
+    cell = module.generate()
+    lines = (SCHEMATICS / cell.name / f"{cell.name}.cdl").read_text().splitlines()
+    ports = next(line for line in lines if line.startswith(".SUBCKT")).split()[2:]
+    devices = [line for line in lines if line[:1] in ("M", "+")]
+    print(f"{cell.name}: {len(devices)} device lines, ports {' '.join(ports)}")
+    assert kitlvs.check_cell(cell, ports, devices, tmp_path)
 
 
 # the kit LVS runner
