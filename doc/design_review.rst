@@ -15,7 +15,7 @@ The following parts are not built yet, so the fixes that live in them are planne
 Findings
 --------
 
-A design review of the dense column compiler read the log of the commits from main to 0fb0a82 on issue14-dense and, as they stand at 0fb0a82, ``advota/cells/columns.py``, ``advota/cellroute.py``, ``advota/primitives.py``, the plans of ``adv_celem_1``, ``adv_xmv_1``, ``adv_dfrq_1`` and ``adv_dmv_1``, ``tests/test_columns.py`` and ``tests/kitdrc.py``. It built small cells with the compiler and judged each one with the kit's KLayout DRC decks, as the compiler tests run them, and with the kit's KLayout LVS deck against a netlist written by hand. The cases were series stacks of three in nMOS and in pMOS, with bare series nodes and with a contacted series node, gates split between two columns, staggered between the nMOS and pMOS strips, across two fingers and onto one side of a running diffusion, with and without a poly bridge, pins whose track falls between two columns or 5 nm beside a gate, and guard rings around a small inverter and in ``adv_dmv_1``. The re-laid ``adv_celem_1``, ``adv_xmv_1`` and ``adv_dfrq_1`` were also compared with their own netlists by the kit's LVS deck, and all three match. The cases that hold are plain tests in ``tests/test_columns_review.py``, and the six that fail are D1 to D6, each a listed miss in the same file. The review did not cover the prices of the router's negotiation, the Metal2 track measure in ``advota/checks/metal2_tracks.py``, the antenna figures of the LEF, or the re-laid cells in ``signoff run`` (abutment, LVS and extraction). It read the cell tests in ``tests/test_cells*.py`` only in part, and it did not try to lay out ``adv_dmv_1`` on fewer sites.
+The review of the dense column compiler (D1 to D6) read the log of the commits from main to 0fb0a82 on issue14-dense, and at 0fb0a82 ``advota/cells/columns.py``, ``advota/cellroute.py``, ``advota/primitives.py``, the four cell plans, ``tests/test_columns.py`` and ``tests/kitdrc.py``. It built small cells with the compiler and judged each one with the kit's KLayout DRC decks, as the compiler tests run them, and with the kit's KLayout LVS deck against a netlist written by hand. The cases were series stacks of three in nMOS and in pMOS with bare and with contacted series nodes, split gates (between two columns, staggered between the strips, across two fingers, on one side of a running diffusion, with and without a poly bridge), pins whose track falls between two columns or 5 nm beside a gate, and guard rings around an inverter and in ``adv_dmv_1``. The re-laid ``adv_celem_1``, ``adv_xmv_1`` and ``adv_dfrq_1`` match their netlists in the kit's LVS deck. Of 200 random plans with two to four gates, the 46 that the router completed were all clean and matching, and the 154 it refused were not examined one by one. The cases that hold are plain tests in ``tests/test_columns_review.py``, and each finding is a listed miss there. The review did not cover the router's negotiation prices, ``advota/checks/metal2_tracks.py``, the LEF antenna figures, or the re-laid cells in ``signoff run``, it read ``tests/test_cells*.py`` only in part, and it did not try ``adv_dmv_1`` on fewer sites.
 
 .. list-table::
    :header-rows: 1
