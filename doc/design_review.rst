@@ -102,7 +102,7 @@ The review of the dense column compiler (D1 to D6) read the log of the commits f
      - Proposed. Give each Via1 node both footprints, let the path search take the orientation that keeps the spacing, and draw the pad as chosen.
      - ``tests/test_columns_review.py::test_via_beside_a_strap``, listed miss ``via_beside_a_strap``
    * - D4
-     - Guard rings are drawn after the slots are placed, and neither the placement nor any check of the compiler measures them against the devices. An inverter of 5 sites in a ring whose tap columns are centred in the room on each side, as ``adv_dmv_1`` places its own, has its left column 0.205 um from the inverter's Activ, and it is built without complaint. The kit's deck reports Act.b at the nMOS and the pMOS, pSD.c at the pMOS, where the pSD band stops 0.175 um short, and pSD.d at the nMOS, 0.175 um from the column's pSD. The rings of ``adv_dmv_1`` and the same inverter in 6 sites are clean.
+     - Guard rings are drawn after the slots are placed, and neither the placement nor any check of the compiler measures them against the devices. An inverter of 5 sites in a ring whose tap columns are centred in the room on each side, as ``adv_dmv_1`` places its own, has its left column 0.205 um from the inverter's Activ, and it is built without complaint. The kit's deck reports Act.b at the nMOS and the pMOS, pSD.c because the pSD band encloses the pMOS Activ by 0.175 um, and pSD.d because the column's pSD comes 0.175 um from the nMOS Activ. The rings of ``adv_dmv_1`` and the same inverter in 6 sites are clean.
      - medium
      - Proposed. Place the tap columns as slots of the compaction, with their Activ and pSD in the spacing table, or refuse a ring that comes closer to an Activ of the plan than Act.b, pSD.c and pSD.d allow.
      - ``tests/test_columns_review.py::test_ring_beside_its_devices``, listed miss ``ring_beside_its_devices``. The holding cases are ``test_ring_with_room`` and ``test_dmv_rings_pass_the_kit_deck``.
