@@ -290,22 +290,22 @@ def test_bench_prints_only_its_figures(tmp_path, fake_ngspice, monkeypatch, caps
                                          "abc110_n_step00.sp").read_text()
 
 
-@pytest.mark.parametrize("cores, workers", [(1, 1), (2, 1), (3, 1), (4, 2), (5, 2), (8, 4)])
-def test_bench_shares_the_affinity_among_the_corners(monkeypatch, cores, workers):
+@pytest.mark.parametrize("cores", [1, 2, 8])
+def test_bench_takes_the_affinity(monkeypatch, cores):
     monkeypatch.setattr(command.spice, "cores", lambda: cores)
-    print(f"{cores} cores: {command.bench_workers()} ngspice runs for each of {len(command.CORNERS)} corners")
-    assert command.bench_workers() == workers
+    print(f"{cores} cores: {command.bench_workers()} ngspice runs for the corner")
+    assert command.bench_workers() == cores
 
 
-def test_bench_runs_its_share_by_default(tmp_path, fake_ngspice, monkeypatch, capsys):
+def test_bench_runs_the_affinity_by_default(tmp_path, fake_ngspice, monkeypatch, capsys):
     fake_ngspice({"S 110 n+": 40.0})
-    monkeypatch.setattr(command.spice, "cores", lambda: 4)
+    monkeypatch.setattr(command.spice, "cores", lambda: 3)
     status = command.main(bench_folder(tmp_path, monkeypatch))
     output = capsys.readouterr().out
     run = (tmp_path / "adv_xmv_1_typ_1p20V_25C.csv").read_text().splitlines()[1]
     print(f"exit status {status}: {run}")
-    assert status == 0 and "2 ngspice runs side by side" in output
-    assert ", 2 ngspice runs side by side, " in run
+    assert status == 0 and "3 ngspice runs side by side" in output
+    assert ", 3 ngspice runs side by side, " in run
 
 
 def test_bench_without_signoff_fails(monkeypatch, capsys):

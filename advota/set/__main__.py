@@ -48,9 +48,9 @@ def command_line(arguments):
 
 def bench_workers():
     """ngspice runs for one corner of the bench."""
-    # Share the affinity among the corners, because signoff starts the command of every corner at once and counts
-    # each command as one core; more runs would oversubscribe a machine of 2 cores.
-    return max(1, spice.cores() // len(CORNERS))
+    # Take the whole affinity. In a fault's copy signoff runs the corners one after the other, and a share of the
+    # cores left one of 2 cores idle for 19 minutes; in a normal run the two corners share the cores instead.
+    return spice.cores()
 
 
 class Voters:
@@ -117,7 +117,7 @@ def main(argv=None):
     parser.add_argument("--out", default=str(relative(OUT)), help="folder of the tables, pictures and run folders")
     parser.add_argument("--report", default=str(relative(OUT / "set_campaign.md")), help="Markdown page to write")
     parser.add_argument("--workers", type=int, default=None,
-                        help="parallel ngspice runs (default: the CPU affinity, shared among the corners with --bench)")
+                        help="parallel ngspice runs (default: the CPU affinity)")
     parser.add_argument("--bench", choices=list(VOTERS), help="run one voter as a signoff bench command")
     arguments = parser.parse_args(argv)
     arguments.corner = arguments.corner or list(CORNERS)
