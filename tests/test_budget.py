@@ -198,3 +198,26 @@ def test_load_sweep_adds_up_its_transients(tmp_path):
     print(f"sweep: {found.copies} copy, {found.stop_ns:g} ns, work {found.work:g}")
     assert (found.copies, found.transistors) == (1, 2)
     assert found.stop_ns == pytest.approx(10.0) and found.work == pytest.approx(20.0)
+
+
+def test_campaign_folders_add_up(logs, tmp_path):
+    # a second folder, as sign-off's bench keeps one for each corner
+    make_run(tmp_path / "bench", "adv_dmv_1", "slow", "abc000_n_step00", 13, 4.0)
+    runs, studies = logs
+    result = subprocess.run([sys.executable, str(TOOL), "--runs", str(runs), "--studies", str(studies),
+                             "--campaign", str(tmp_path / "campaign"), "--campaign", str(tmp_path / "bench"),
+                             "--ci-seconds", "1000", "--run", "Test run.", "--out", str(tmp_path / "budget.md")],
+                            capture_output=True, text=True)
+    print(result.stdout)
+    assert result.returncode == 0, result.stderr
+    text = (tmp_path / "budget.md").read_text()
+    assert "| slow | set:adv_dmv_1 | 1 | 4.0 | 4.0 |" in text and "| typ | set:adv_dmv_1 | 1 | 2.0 | 2.0 |" in text
+
+
+def test_missing_campaign_folder_fails(logs, tmp_path):
+    runs, studies = logs
+    result = subprocess.run([sys.executable, str(TOOL), "--runs", str(runs), "--studies", str(studies),
+                             "--campaign", str(tmp_path / "nothere"), "--ci-seconds", "1000", "--run", "Test run.",
+                             "--out", str(tmp_path / "budget.md")], capture_output=True, text=True)
+    print(result.stderr)
+    assert result.returncode != 0 and "no campaign logs" in result.stderr

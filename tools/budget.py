@@ -278,7 +278,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the characterisation budget from a build's ngspice logs.")
     parser.add_argument("--runs", default="build/characterise", help="run folders of the characteriser")
     parser.add_argument("--studies", default="build/studies", help="run folders of the studies")
-    parser.add_argument("--campaign", default="build/set/runs", help="run folders of the SET campaign")
+    parser.add_argument("--campaign", action="append", help="run folders of the SET campaign, once for each folder "
+                        "(default build/set/runs)")
     parser.add_argument("--ci-seconds", type=float, required=True, help="wall time of a measured CI run")
     parser.add_argument("--ci-cores", type=int, default=TWO_CORES, help="cores of that CI run")
     parser.add_argument("--run", required=True, help="sentence naming the build that made the logs")
@@ -286,7 +287,9 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         runs = gather(arguments.runs)
-        studies = gather_studies(arguments.studies) + gather_campaign(arguments.campaign)
+        studies = gather_studies(arguments.studies)
+        for folder in arguments.campaign or ["build/set/runs"]:
+            studies += gather_campaign(folder)
         text = report(runs, studies, PLANNED, arguments.ci_seconds, arguments.ci_cores, arguments.run)
     except BudgetError as error:
         print(f"budget: error: {error}", file=sys.stderr)
