@@ -2,44 +2,45 @@
 
 # Characterisation budget
 
-The characteriser writes one ngspice deck for each slew row of a table, with every load of the row as its
-own copy of the cell. A flip-flop's constraints are found by a secant search in which every step of every
-table row is one run, with one copy for each table point and side state of the row. The table gives the
-runs of one build, their copies and the seconds that ngspice reported for each run.
+The characteriser runs a settling probe for each arc table, with every load as its own copy of the cell,
+and then one ngspice deck for each slew row, in which one copy of the cell runs once for each load in a
+window and with a step of that load's own. A flip-flop's constraints are found by a secant search in which
+every step of every table row is one run, with one copy for each table point and side state of the row. The
+table gives the runs of one build, their copies and the seconds that ngspice reported for each run.
 
 | corner | cell | part | ngspice runs | copies | seconds in all | seconds per run | longest run (s) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| slow_1p08V_125C | adv_celem_1 | tables | 31 | 238 | 58.6 | 1.9 | 6.6 |
-| slow_1p08V_125C | adv_dfrq_1 | constraints | 288 | 1152 | 295.8 | 1.0 | 3.9 |
-| slow_1p08V_125C | adv_dfrq_1 | tables | 45 | 364 | 211.1 | 4.7 | 26.6 |
-| slow_1p08V_125C | adv_dmv_1 | tables | 87 | 662 | 460.3 | 5.3 | 34.7 |
-| slow_1p08V_125C | adv_xmv_1 | tables | 87 | 662 | 121.1 | 1.4 | 6.7 |
-| slow_1p08V_125C | sg13g2_dfrbp_1 | constraints | 288 | 1152 | 360.7 | 1.3 | 5.0 |
-| slow_1p08V_125C | sg13g2_dfrbp_1 | tables | 87 | 742 | 483.0 | 5.6 | 26.3 |
-| slow_1p08V_125C | sg13g2_inv_1 | tables | 16 | 116 | 4.7 | 0.3 | 0.6 |
-| slow_1p08V_125C | sg13g2_mux2_1 | tables | 87 | 746 | 106.9 | 1.2 | 6.4 |
-| slow_1p08V_125C | sg13g2_xor2_1 | tables | 62 | 492 | 85.9 | 1.4 | 2.5 |
-| typ_1p20V_25C | adv_celem_1 | tables | 31 | 238 | 59.4 | 1.9 | 6.9 |
-| typ_1p20V_25C | adv_dfrq_1 | constraints | 288 | 1152 | 293.4 | 1.0 | 3.9 |
-| typ_1p20V_25C | adv_dfrq_1 | tables | 45 | 364 | 208.5 | 4.6 | 29.4 |
-| typ_1p20V_25C | adv_dmv_1 | tables | 87 | 662 | 467.3 | 5.4 | 36.9 |
-| typ_1p20V_25C | adv_xmv_1 | tables | 87 | 662 | 132.6 | 1.5 | 10.3 |
-| typ_1p20V_25C | sg13g2_dfrbp_1 | constraints | 288 | 1152 | 296.2 | 1.0 | 3.3 |
-| typ_1p20V_25C | sg13g2_dfrbp_1 | tables | 87 | 742 | 441.1 | 5.1 | 32.5 |
-| typ_1p20V_25C | sg13g2_inv_1 | tables | 16 | 116 | 4.0 | 0.2 | 0.5 |
-| typ_1p20V_25C | sg13g2_mux2_1 | tables | 87 | 746 | 108.7 | 1.2 | 10.4 |
-| typ_1p20V_25C | sg13g2_xor2_1 | tables | 58 | 460 | 61.7 | 1.1 | 2.2 |
-| all | | | 2152 | | 4260.9 | 2.0 | |
+| slow_1p08V_125C | adv_celem_1 | tables | 41 | 98 | 21.3 | 0.5 | 0.8 |
+| slow_1p08V_125C | adv_dfrq_1 | constraints | 288 | 1152 | 173.6 | 0.6 | 2.2 |
+| slow_1p08V_125C | adv_dfrq_1 | tables | 57 | 154 | 103.0 | 1.8 | 6.6 |
+| slow_1p08V_125C | adv_dmv_1 | tables | 105 | 242 | 140.5 | 1.3 | 6.3 |
+| slow_1p08V_125C | adv_xmv_1 | tables | 105 | 242 | 39.4 | 0.4 | 1.6 |
+| slow_1p08V_125C | sg13g2_dfrbp_1 | constraints | 288 | 1152 | 236.6 | 0.8 | 2.3 |
+| slow_1p08V_125C | sg13g2_dfrbp_1 | tables | 105 | 250 | 257.6 | 2.5 | 8.2 |
+| slow_1p08V_125C | sg13g2_inv_1 | tables | 18 | 34 | 2.8 | 0.2 | 0.2 |
+| slow_1p08V_125C | sg13g2_mux2_1 | tables | 105 | 254 | 46.4 | 0.4 | 1.8 |
+| slow_1p08V_125C | sg13g2_xor2_1 | tables | 70 | 164 | 27.3 | 0.4 | 0.6 |
+| typ_1p20V_25C | adv_celem_1 | tables | 41 | 98 | 23.9 | 0.6 | 0.9 |
+| typ_1p20V_25C | adv_dfrq_1 | constraints | 288 | 1152 | 183.8 | 0.6 | 1.8 |
+| typ_1p20V_25C | adv_dfrq_1 | tables | 57 | 154 | 126.5 | 2.2 | 9.4 |
+| typ_1p20V_25C | adv_dmv_1 | tables | 105 | 242 | 140.1 | 1.3 | 7.7 |
+| typ_1p20V_25C | adv_xmv_1 | tables | 105 | 242 | 42.0 | 0.4 | 1.7 |
+| typ_1p20V_25C | sg13g2_dfrbp_1 | constraints | 288 | 1152 | 220.5 | 0.8 | 2.1 |
+| typ_1p20V_25C | sg13g2_dfrbp_1 | tables | 105 | 250 | 272.9 | 2.6 | 8.8 |
+| typ_1p20V_25C | sg13g2_inv_1 | tables | 18 | 34 | 2.7 | 0.1 | 0.2 |
+| typ_1p20V_25C | sg13g2_mux2_1 | tables | 105 | 254 | 49.7 | 0.5 | 1.9 |
+| typ_1p20V_25C | sg13g2_xor2_1 | tables | 66 | 132 | 23.8 | 0.4 | 0.6 |
+| all | | | 2360 | | 2134.4 | 0.9 | |
 
 The SET campaign runs one deck for each pattern and polarity, one run for each step of its search.
 
 | corner | campaign | ngspice runs | seconds in all | longest run (s) |
 | --- | --- | --- | --- | --- |
-| slow_1p08V_125C | set:adv_dmv_1 | 66 | 487.1 | 29.1 |
-| slow_1p08V_125C | set:adv_xmv_1 | 96 | 141.0 | 3.5 |
-| typ_1p20V_25C | set:adv_dmv_1 | 76 | 761.2 | 34.9 |
-| typ_1p20V_25C | set:adv_xmv_1 | 96 | 161.3 | 3.9 |
-| all | | 334 | 1550.6 | |
+| slow_1p08V_125C | set:adv_dmv_1 | 66 | 350.0 | 17.9 |
+| slow_1p08V_125C | set:adv_xmv_1 | 96 | 116.5 | 2.3 |
+| typ_1p20V_25C | set:adv_dmv_1 | 76 | 483.6 | 19.1 |
+| typ_1p20V_25C | set:adv_xmv_1 | 96 | 125.0 | 2.8 |
+| all | | 334 | 1075.0 | |
 
 The studies run their benches on the extracted cells.
 
@@ -50,41 +51,37 @@ The studies run their benches on the extracted cells.
 
 ## Projection of the finished library
 
-A measured CI run took 2517 s on 2 cores. Each planned item below is projected either
+A measured CI run took 3452 s on 2 cores. Each planned item below is projected either
 from the ngspice seconds of a measured reference in this build, over both corners, times a factor, or
 from its work (copies times transistors times simulated nanoseconds) at the largest rate of a table run
-here, 4.710 ms per copy, transistor and simulated nanosecond (typ_1p20V_25C adv_xmv_1
-arc_Y_A_B1C0_fall_row1). Both assume that a run's time grows with the transistors of its copies, as the measured
+here, 5.060 ms per copy, transistor and simulated nanosecond (typ_1p20V_25C sg13g2_inv_1
+arc_Y_A_none_rise_row0). Both assume that a run's time grows with the transistors of its copies, as the measured
 runs do. The added seconds are spread over 2 cores and added to the measured run.
 
 | item | projected from | projected ngspice (s) | basis |
 | --- | --- | --- | --- |
-| adv_nmv_1 | adv_xmv_1 times 1.5 | 380 | the arcs of adv_xmv_1 (three inputs, majority), 18 transistors against 12 |
-| adv_inv_1 | sg13g2_inv_1 times 1 | 9 | the arcs and size of sg13g2_inv_1 |
-| adv_inv_2 | sg13g2_inv_1 times 2 | 17 | the arcs of sg13g2_inv_1, 4 transistors against 2 |
-| adv_buf_2 | sg13g2_inv_1 times 3 | 26 | the arcs of sg13g2_inv_1, 6 transistors against 2 |
-| sg13g2_inv_2 and sg13g2_buf_2 (kit reference) | sg13g2_inv_1 times 5 | 44 | the arcs of sg13g2_inv_1, 4 and 6 transistors against 2 |
-| adv_tmr_1 | adv_dfrq_1 times 4.13 | 4169 | the tables and constraint searches of adv_dfrq_1, 124 transistors against 30 |
-| SET campaign on adv_xmv_1 (set stage) | set:adv_xmv_1 times 1 | 302 | the measured campaign |
-| SET campaign on adv_dmv_1 (set stage) | set:adv_dmv_1 times 1 | 1248 | the measured campaign |
-| SET campaign on adv_nmv_1 | set:adv_xmv_1 times 2.4 | 725 | the measured campaign of adv_xmv_1, copies of 36 transistors against 30 and 6 targets against 3 |
-| SET campaign on adv_tmr_1 | set:adv_dmv_1 times 7.34 | 9169 | the measured campaign of adv_dmv_1, copies of 142 transistors against 58 and 45 targets against 15 |
-| SET campaign of adv_dmv_1 in sign-off's bench and its fault | set:adv_dmv_1 times 2 | 2497 | the measured campaign of adv_dmv_1, run again by the bench set_dmv and by the patched copy of the fault celem_one_copy |
-| rings of adv_xmv_1, adv_nmv_1 and adv_dmv_1 | 3.08e+04 copy-transistor-ns | 145 | one transient of 20 ns at each corner, 11 stages of 12, 18 and 40 transistors |
+| adv_nmv_1 | adv_xmv_1 times 1.5 | 122 | the arcs of adv_xmv_1 (three inputs, majority), 18 transistors against 12 |
+| adv_inv_1 | sg13g2_inv_1 times 1 | 5 | the arcs and size of sg13g2_inv_1 |
+| adv_inv_2 | sg13g2_inv_1 times 2 | 11 | the arcs of sg13g2_inv_1, 4 transistors against 2 |
+| adv_buf_2 | sg13g2_inv_1 times 3 | 16 | the arcs of sg13g2_inv_1, 6 transistors against 2 |
+| sg13g2_inv_2 and sg13g2_buf_2 (kit reference) | sg13g2_inv_1 times 5 | 27 | the arcs of sg13g2_inv_1, 4 and 6 transistors against 2 |
+| adv_tmr_1 | adv_dfrq_1 times 4.13 | 2426 | the tables and constraint searches of adv_dfrq_1, 124 transistors against 30 |
+| SET campaign on adv_nmv_1 | set:adv_xmv_1 times 2.4 | 580 | the measured campaign of adv_xmv_1, copies of 36 transistors against 30 and 6 targets against 3 |
+| SET campaign on adv_tmr_1 | set:adv_dmv_1 times 7.34 | 6122 | the measured campaign of adv_dmv_1, copies of 142 transistors against 58 and 45 targets against 15 |
+| rings of adv_xmv_1, adv_nmv_1 and adv_dmv_1 | 3.08e+04 copy-transistor-ns | 156 | one transient of 20 ns at each corner, 11 stages of 12, 18 and 40 transistors |
 | shift chain | 0 copy-transistor-ns | 0 | no ngspice run, because the chain is timed by OpenSTA on its extraction |
-| all | | | 18732 | |
+| all | | | 9466 | |
 
-The finished library is projected at 11883 s (198.0 minutes) of CI on 2 cores, against the limit of 60 minutes.
+The finished library is projected at 8185 s (136.4 minutes) of CI on 2 cores, against the limit of 60 minutes.
 
-That is 138.0 minutes over. These steps bring it back, largest item first:
+That is 76.4 minutes over. These steps bring it back, largest item first:
 
-- SET campaign on adv_tmr_1 (9169 s): check the committed critical charges in CI with two runs of each deck, just below and just above each figure, and run the full search only when the campaign is updated.
-- adv_tmr_1 (4169 s): search the constraints of adv_tmr_1 with the brackets of adv_dfrq_1's tables as their starting ends, which takes about half of the secant steps.
-- SET campaign of adv_dmv_1 in sign-off's bench and its fault (2497 s): build the DMV report of the set stage from the campaign that sign-off's bench runs, so that the set stage strikes only the unhardened voters.
-- SET campaign on adv_nmv_1 (725 s): check the committed critical charges in CI with two runs of each deck, just below and just above each figure, and run the full search only when the campaign is updated.
+- SET campaign on adv_tmr_1 (6122 s): check the committed critical charges in CI with two runs of each deck, just below and just above each figure, and run the full search only when the campaign is updated.
+- adv_tmr_1 (2426 s): search the constraints of adv_tmr_1 with the brackets of adv_dfrq_1's tables as their starting ends, which takes about half of the secant steps.
+- SET campaign on adv_nmv_1 (580 s): check the committed critical charges in CI with two runs of each deck, just below and just above each figure, and run the full search only when the campaign is updated.
 
 The gap stands as a pending row until these steps are built.
 
 ## Run
 
-The characteriser's and the campaign's logs come from `bash .ci/run` on a clean clone of commit eb2f170, run with `taskset -c 2-7` (6 cores, 6 workers) on 2026-12-23 while other work used the machine's other cores. The study logs come from the four study commands run into build/studies on the same day on 6 cores. The measured CI time of 2517 s is `taskset -c 0,1 bash .ci/run` on a clean clone of commit dcddfa1, before the SET campaign, so the set stage's campaigns are projected items here. On the same 2 cores, the whole-table decks of adv_dmv_1 (commit 2ef3f24) took 457.1 s at the typical corner and 396.7 s at the slow one, against the baseline of 512.7 s and 382.8 s measured by an earlier build under other load. `python tools/budget.py --run SENTENCE --ci-seconds N --out doc/budget.md` writes this page.
+The characteriser's and the campaign's logs and the CI time come from `taskset -c 0,1 bash .ci/run` on a clean clone of commit 293f91f on 2026-12-23, which passed in 3452 s while other work used the machine's other cores. The campaign of adv_dmv_1 is the one that sign-off's bench set_dmv ran, both corners side by side with one ngspice run each. The patched copy of the fault celem_one_copy ran it again, one corner after the other on one core, in 352 runs and 1207.4 s of ngspice time (684.5 s typical, 522.8 s slow), which the CI time holds and the campaign table leaves out. The study logs come from the study commands run into build/studies on 6 cores on 2026-12-23, before the load sweeps, and only xmv_output_load keeps its decks beside its logs. Against the whole-table decks' 512.7 s (typical) and 382.8 s (slow) of an earlier build, adv_dmv_1 takes 140.1 s and 140.5 s, 27 % and 37 % of them. `python tools/budget.py --runs DIR --studies DIR --campaign DIR ... --run SENTENCE --ci-seconds N --out doc/budget.md` writes this page.
