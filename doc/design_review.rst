@@ -84,3 +84,27 @@ Findings
      - high
      - Partly built. In ``adv_dmv_1`` each voter copy with its own N2 or N3 inverter sits inside its own guard ring of tap columns and rail tap strips, with the C-element between the rings. The generator reports the least diffusion distance between the copies and between N2 and N3, both 8.34 um (``python -m advota.build adv_dmv_1``, sidecar keys copy_spacing_um and n2_n3_spacing_um). The slice's flip-flop placement and the stated minimum come with ``adv_tmr_1``.
      - ``tests/test_cells_dmv.py``, ``unbuilt:cell:adv_tmr_1``
+   * - S1
+     - A load of a slew row whose output is still 5 mV from its rail at the end of its window (row 6 at 0.3 pF, from the probe's windows) stops the cell's characterisation with ``deck arc_Y_A_none_rise_row6: the copy with load 0.3 pF ends at 0.005 V, not within 0.1% of VDD of its rail, so it has not settled in its window``. The failure is loud, but the point is never run again, where an unsettled probe runs again with its allowance doubled up to two times.
+     - medium
+     - Proposed. The row's final-level check raises ``Unsettled``, and the characteriser runs that row again with the failing load's window doubled, at most ``EXTENSIONS`` times, before it reports the cell.
+     - ``tests/test_characterise_review.py``: the loud message and a point just inside the band pass, and ``unsettled_row_runs_again`` is a listed miss.
+   * - S2
+     - The step rule assumes that a slower input only slows the output edge. In the slowest row (2.5074 ns) of ``adv_dmv_1``, A rising with B = 0 and C = 1 at the typical corner, the output slew is below the probe's at six of the seven loads (420.1 ps against 420.7 ps at 0.039 pF). Delay, slew and energy of that row stay within 0.25 % of 2 ps runs at every load, including 0.3 pF, where the step is 40 ps and the internal nodes switch far faster than Y.
+     - low
+     - Proposed. The comment on ``EDGE_STEPS`` is corrected to say that a slow row's output edge can be slightly faster than the probe's, with the margin measured here. The step rule itself needs no change at this margin.
+     - ``tests/built/test_characterise_review.py``: the row against 2 ps runs passes, and ``row_slew_not_below_probe`` is a listed miss.
+   * - S3
+     - Measure keys join the row and load indices without a separator, so on a grid of 12 slews and 11 loads row 1 at load 10 and row 11 at load 0 both use ``d110`` and six other names. The characteriser refuses the merged table (``does not fit the other rows``), so no figure is wrong, but such a grid cannot be characterised. The shipped grids have 7 slews and at most 8 loads.
+     - low
+     - Proposed. Keys separate the indices (``d1_10``), in the probe, the rows and ``arc_figures`` alike.
+     - ``tests/test_characterise_review.py``: names stay apart on every shipped grid, and ``names_apart_on_twelve_by_eleven`` is a listed miss.
+
+Review of the load sweeps
+-------------------------
+
+Findings S1 to S3 come from a review of the characteriser's settling probe and load sweeps, commits ``3342356`` to ``26e75ba`` (the change is ``b8240a0``). The cases were run with the project's own ``plan.Table``, ``plan.arc_figures`` and ``spice.parse_measures``, and with ngspice 45 on the extracted ``adv_dmv_1`` from the CI build of ``293f91f``.
+
+The following cases hold and are kept as passing tests. The supply meter falls by the supplied charge with the sign that ``plan.metered`` expects, and its ``.ic`` is applied again in every run of a control block. A measure that fails in one run of a control block is refused by name from ngspice's ``Error: measure`` line, and by the missing result when that line is absent, because the control block's own failure line has no leading dot. A sweep that stops after any run is refused with every missing measure named, and each run's alter, tran and measures name the same load.
+
+The following were not reviewed: a tran that fails part way through one run (no deck was found that makes ngspice 45 abort), the meter under a flip-flop's set-up edges and its leakage error over long windows at the slow corner, the pins and capacitance decks, the probe itself against 2 ps runs, and every cell other than ``adv_dmv_1`` on ngspice.
