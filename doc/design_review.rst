@@ -90,7 +90,7 @@ Findings
      - Proposed. The row's final-level check raises ``Unsettled``, and the characteriser runs that row again with the failing load's window doubled, at most ``EXTENSIONS`` times, before it reports the cell.
      - ``tests/test_characterise_review.py``: the loud message and a point just inside the band pass, and ``unsettled_row_runs_again`` is a listed miss.
    * - S2
-     - The step rule assumes that a slower input only slows the output edge. In the slowest row (2.5074 ns) of ``adv_dmv_1``, A rising with B = 0 and C = 1 at the typical corner, the output slew is below the probe's at six of the seven loads (420.1 ps against 420.7 ps at 0.039 pF). Delay, slew and energy of that row stay within 0.25 % of 2 ps runs at every load, including 0.3 pF, where the step is 40 ps and the internal nodes switch far faster than Y.
+     - The step rule assumes that a slower input only slows the output edge. In the slowest row (2.5074 ns) of ``adv_dmv_1``, A rising with B = 0 and C = 1 at the typical corner, the output slew is below the probe's at five of the seven loads, by up to 0.14 % (420.1 ps against 420.7 ps at 0.039 pF). Delay, slew and energy of that row stay within 0.25 % of 2 ps runs at every load, including 0.3 pF, where the step is 40 ps and the internal nodes switch far faster than Y.
      - low
      - Proposed. The comment on ``EDGE_STEPS`` is corrected to say that a slow row's output edge can be slightly faster than the probe's, with the margin measured here. The step rule itself needs no change at this margin.
      - ``tests/built/test_characterise_review.py``: the row against 2 ps runs passes, and ``row_slew_not_below_probe`` is a listed miss.
