@@ -7,12 +7,13 @@ import pytest
 from advota import spice
 from advota.characterise import plan
 from advota.characterise.__main__ import run_one
-from advota.characterise.library import CORNERS, GRIDS
+from advota.characterise.library import CELLS, CORNERS, GRIDS
 from tests import listed
 
 REPOSITORY = Path(__file__).resolve().parents[2]
 CELL = "adv_dmv_1"
 NETLIST = REPOSITORY / "build" / "extracted" / f"{CELL}.spice"
+FLIP_FLOP = "adv_dfrq_1"
 CORNER = CORNERS["typ_1p20V_25C"]
 GRID = GRIDS["kit"]
 ROW = len(GRID.slews) - 1
@@ -60,17 +61,10 @@ def test_meter_counts_the_supplied_charge_in_every_run(tmp_path):
         assert charge == pytest.approx(expected, rel=1e-3)
 
 
-@pytest.fixture(scope="module")
-def slowest(tmp_path_factory):
-    if not NETLIST.is_file():
-        pytest.fail(f"{NETLIST} is missing; run make extract")
-    folder = tmp_path_factory.mktemp("review")
-    arc = plan.Table(CELL, CORNER, NETLIST, GRID, "arc_Y_A_B0C1_rise", ("arc",), "A", 0, plan.EDGE_START,
-                     {"B": 0, "C": 1}, "Y", "rise", "rise")
-
-    # the probe, then the slowest row as the characteriser runs it
-    probe = arc.probe()
-    _, _, values = run_one((CELL, probe, folder))
+def slowest_row(folder, cell, probe):
+    """The probe's results, the slowest row as the characteriser runs it, and that row at 2 ps steps."""
+    arc = probe.rows
+    _, _, values = run_one((cell, probe, folder))
     deck = arc.rest(probe, values)[ROW]
     split = spice.simulate(folder, deck.name, deck.text, deck.measures, report=print)
 
@@ -81,27 +75,58 @@ def slowest(tmp_path_factory):
     return values, split, probe.group[-1][ROW], fine, long
 
 
-def figures(values, stops):
+@pytest.fixture(scope="module")
+def slowest(tmp_path_factory):
+    if not NETLIST.is_file():
+        pytest.fail(f"{NETLIST} is missing; run make extract")
+    arc = plan.Table(CELL, CORNER, NETLIST, GRID, "arc_Y_A_B0C1_rise", ("arc",), "A", 0, plan.EDGE_START,
+                     {"B": 0, "C": 1}, "Y", "rise", "rise")
+    return slowest_row(tmp_path_factory.mktemp("review"), CELL, arc.probe())
+
+
+@pytest.fixture(scope="module")
+def flip_flop(tmp_path_factory):
+    netlist = NETLIST.with_name(f"{FLIP_FLOP}.spice")
+    if not netlist.is_file():
+        pytest.fail(f"{netlist} is missing; run make extract")
+    planned = plan.flip_flop_decks(FLIP_FLOP, CELLS[FLIP_FLOP], CORNER, netlist, GRID)
+    probe = next(deck for deck in planned if deck.table_name == "clk_q_fall")
+    return slowest_row(tmp_path_factory.mktemp("review"), FLIP_FLOP, probe)
+
+
+def figures(values, stops, edge_time=plan.EDGE_START, output_rises=True):
     found = {"delay": [], "slew": [], "energy": []}
     for j, load in enumerate(GRID.loads):
         key = f"{ROW}{j}"
-        start, stop = plan.window(plan.EDGE_START, stops[j])
+        start, stop = plan.window(edge_time, stops[j])
         supplied = plan.metered(values, key) * CORNER.vdd * plan.PICO
         leakage = -(values[f"la{key}"] + values[f"lb{key}"]) / 2 * CORNER.vdd * (stop - start) / plan.NANO * plan.PICO
         found["delay"].append(values[f"d{key}"])
         found["slew"].append(values[f"s{key}"])
-        found["energy"].append(supplied - leakage - load * CORNER.vdd ** 2)
+        found["energy"].append(supplied - leakage - (load * CORNER.vdd ** 2 if output_rises else 0.0))
     return found
 
 
-def test_slowest_row_matches_two_picosecond_runs(slowest):
-    _, split, stops, fine, long = slowest
-    ours, theirs = figures(split, stops), figures(fine, long)
+def compare(ours, theirs):
     for kind in ("delay", "slew", "energy"):
         for j, load in enumerate(GRID.loads):
             move = abs(ours[kind][j] / theirs[kind][j] - 1)
             print(f"{kind} at load {load:g} pF: {move:.3%} against 2 ps")
             assert move <= TOLERANCE
+
+
+def test_slowest_row_matches_two_picosecond_runs(slowest):
+    _, split, stops, fine, long = slowest
+    compare(figures(split, stops), figures(fine, long))
+
+
+def test_flip_flop_meter_after_set_up_edges(flip_flop):
+    # The meter starts at 0 V at time 0 and carries the set-up edges' charge into the window, which only its
+    # difference reads.
+    _, split, stops, fine, long = flip_flop
+    print(f"meter at the window start: {[round(split[f'ma{ROW}{j}'], 4) for j in range(len(GRID.loads))]} V")
+    assert all(split[f"ma{ROW}{j}"] < 0 for j in range(len(GRID.loads)))
+    compare(figures(split, stops, plan.SEQUENCE_START, False), figures(fine, long, plan.SEQUENCE_START, False))
 
 
 def test_row_slew_not_below_probe(slowest):
