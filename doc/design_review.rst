@@ -105,6 +105,6 @@ Review of the load sweeps
 
 Findings S1 to S3 come from a review of the characteriser's settling probe and load sweeps, commits ``3342356`` to ``26e75ba`` (the change is ``b8240a0``). The cases were run with the project's own ``plan.Table``, ``plan.arc_figures`` and ``spice.parse_measures``, and with ngspice 45 on the extracted ``adv_dmv_1`` and ``adv_dfrq_1`` from the CI build of ``293f91f``.
 
-The following cases hold and are kept as passing tests. The supply meter falls by the supplied charge with the sign that ``plan.metered`` expects, and its ``.ic`` is applied again in every run of a control block. In the slowest row of ``clk_q_fall`` of ``adv_dfrq_1`` the meter enters each window between -0.05 V and -0.41 V after the set-up edges, and delay, slew and energy stay within 0.4 % of 2 ps runs at the typical corner and within 0.5 % at the slow corner. A measure that fails in one run of a control block is refused by name from ngspice's ``Error: measure`` line, and by the missing result when that line is absent, because the control block's own failure line has no leading dot. A sweep that stops after any run is refused with every missing measure named, and each run's alter, tran and measures name the same load.
+The following cases hold and are kept as passing tests. The supply meter falls by the supplied charge with the sign that ``plan.metered`` expects, and its ``.ic`` is applied again in every run of a control block. In the slowest row of ``clk_q_fall`` of ``adv_dfrq_1`` the meter enters each window between -0.05 V and -0.41 V after the set-up edges, and delay, slew and energy stay within 0.4 % of 2 ps runs at the typical corner. A run of the same row at the slow corner, which is not a test, stayed within 0.5 %. A measure that fails in one run of a control block is refused by name from ngspice's ``Error: measure`` line, and by the missing result when that line is absent, because the control block's own failure line has no leading dot. A sweep that stops after any run is refused with every missing measure named, and each run's alter, tran and measures name the same load.
 
-At the slow corner the leakage sample just before the clock edge of that row read 46.9 nA at 0.3 pF against 26.6 nA at the other loads. The 2 ps runs share that sample, so they cannot judge it, and it was not followed further. The following were not reviewed: a tran that fails part way through one run (no deck was found that makes ngspice 45 abort), the leakage error of long windows beyond that row, the pins and capacitance decks, the probe itself against 2 ps runs, and every cell other than ``adv_dmv_1`` on ngspice.
+At the slow corner the leakage sample just before the clock edge of that row read 46.9 nA at 0.3 pF against 26.6 nA at the other loads. The 2 ps runs share that sample, so they cannot judge it, and it was not followed further. The following were not reviewed: a tran that fails part way through one run (no deck was found that makes ngspice 45 abort), the leakage error of long windows beyond that row, the pins and capacitance decks, the probe itself against 2 ps runs, and every cell other than ``adv_dmv_1`` and ``adv_dfrq_1`` on ngspice.
