@@ -92,7 +92,7 @@ Findings
    * - S2
      - The step rule assumes that a slower input only slows the output edge. In the slowest row (2.5074 ns) of ``adv_dmv_1``, A rising with B = 0 and C = 1 at the typical corner, the output slew is below the probe's at five of the seven loads, by up to 0.14 % (420.1 ps against 420.7 ps at 0.039 pF). Delay, slew and energy of that row stay within 0.25 % of 2 ps runs at every load, including 0.3 pF, where the step is 40 ps and the internal nodes switch far faster than Y.
      - low
-     - Proposed. The comment on ``EDGE_STEPS`` is corrected to say that a slow row's output edge can be slightly faster than the probe's, with the margin measured here. The step rule itself needs no change at this margin.
+     - Built as a comment. The comment on ``EDGE_STEPS`` says that a slow row's output edge can be slightly faster than the probe's, with the margin measured here. The step rule itself is unchanged at this margin.
      - ``tests/built/test_characterise_review.py``: the row against 2 ps runs passes, and ``row_slew_not_below_probe`` is a listed miss.
    * - S3
      - Measure keys join the row and load indices without a separator, so on a grid of 12 slews and 11 loads row 1 at load 10 and row 11 at load 0 both use ``d110`` and six other names. The characteriser refuses the merged table (``does not fit the other rows``), so no figure is wrong, but such a grid cannot be characterised. The shipped grids have 7 slews and at most 8 loads.

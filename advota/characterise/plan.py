@@ -56,8 +56,9 @@ SETTLED = 0.001
 SETTLE_MARGIN = 1.5
 
 # Largest time step of a load's run (ns): the output slew that the probe measured at that load over EDGE_STEPS,
-# within SWEEP_FINEST_STEP and SWEEP_LARGEST_STEP. A slower input only slows the output edge, so the probe's slew is
-# the fastest edge that the load sees. Against runs at 2 ps, an 80 ps output edge read its slew 4.6 % long at 20 ps
+# within SWEEP_FINEST_STEP and SWEEP_LARGEST_STEP. A slower input slows the output edge or leaves it nearly as it
+# is (0.14 % faster at most in the slowest row of adv_dmv_1), so the probe's slew is about the fastest edge that the
+# load sees. Against runs at 2 ps, an 80 ps output edge read its slew 4.6 % long at 20 ps
 # steps and 0.3 % at 5 ps, and metered internal energies at 40 ps lay within 1.1 %, and within 0.5 % for output
 # slews above 0.9 ns. The probe only times the settling and the edges, for which a coarser step will do.
 EDGE_STEPS = 16
