@@ -14,6 +14,7 @@ from advota.characterise import boolean, decks, figures, plan
 from advota.characterise.__main__ import CharacteriseError, characterise, main
 from advota.characterise.library import CELLS, CORNERS, GRIDS, LOADS, SLEWS, Combinational
 from tests import listed
+from tests.fakes import on_path
 
 REPOSITORY = Path(__file__).resolve().parent.parent
 KIT_LIBERTY = Path("ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib")
@@ -391,13 +392,7 @@ def test_garbled_measures_fail(case, output, reason):
 @pytest.fixture
 def garbling_ngspice(tmp_path, monkeypatch):
     """An ngspice on PATH that prints one unreadable result for whatever deck it is given."""
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    program = folder / "ngspice"
-    program.write_text("#!/bin/sh\necho 'sp0                 =  1.2.0e-11'\nexit 0\n")
-    program.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ.get('PATH', '')}")
-    return program
+    return on_path(tmp_path, monkeypatch, "ngspice", "#!/bin/sh\necho 'sp0                 =  1.2.0e-11'\nexit 0\n")
 
 
 @pytest.fixture

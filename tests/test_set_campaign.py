@@ -2,7 +2,6 @@
 
 import json
 import math
-import os
 import re
 import struct
 import sys
@@ -15,6 +14,7 @@ from advota.set import campaign, picture, report
 from advota.set.campaign import CEILING, FLOOR, LIMIT, STEPS, CampaignError, Case, Origin, Setting, Target
 from advota.set.layout import N_PLUS, P_PLUS
 from advota.studies.r1_coupling import Search
+from tests.fakes import on_path
 from tests.test_set_layout import SCHEMATIC, small_layout
 
 VOTER = campaign.VOTERS["adv_xmv_1"]
@@ -75,13 +75,8 @@ if mode != "no_time":
 
 @pytest.fixture
 def fake_ngspice(tmp_path, monkeypatch):
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    program = folder / "ngspice"
-    program.write_text(FAKE_NGSPICE.format(python=sys.executable))
-    program.chmod(0o755)
+    on_path(tmp_path, monkeypatch, "ngspice", FAKE_NGSPICE.format(python=sys.executable))
     log = tmp_path / "ngspice_runs.log"
-    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ.get('PATH', '')}")
     monkeypatch.setenv("FAKE_NGSPICE_LOG", str(log))
 
     def configure(thresholds=None, mode=""):

@@ -1,6 +1,5 @@
 # Settling tests with written waveforms and a fake ngspice
 
-import os
 import sys
 
 import numpy
@@ -9,8 +8,8 @@ import pytest
 from advota.set import campaign, settling
 from advota.set.campaign import CampaignError
 from advota.set.settling import Settled
-from tests.test_set_campaign import DRIVER_NETLIST, VOTER_NETLIST
-from tests.test_set_layout import SCHEMATIC, small_layout
+from tests.fakes import on_path
+from tests.test_set_campaign import voter_files
 
 VDD = 1.2
 BAND = settling.TOLERANCE * VDD
@@ -157,21 +156,7 @@ def test_voter_nodes_are_told_from_the_flip_flops(node, mine):
 
 @pytest.fixture
 def fake_ngspice(tmp_path, monkeypatch):
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    program = folder / "ngspice"
-    program.write_text(FAKE_NGSPICE.format(python=sys.executable))
-    program.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ.get('PATH', '')}")
-
-
-def voter_files(folder):
-    (folder / "adv_xmv_1").mkdir()
-    (folder / "adv_xmv_1" / "adv_xmv_1.cdl").write_text(SCHEMATIC)
-    small_layout(folder)
-    (folder / "adv_xmv_1.spice").write_text(VOTER_NETLIST)
-    (folder / "adv_dfrq_1.spice").write_text(DRIVER_NETLIST)
-    return ["--netlists", str(folder), "--gds", str(folder), "--schematics", str(folder)]
+    on_path(tmp_path, monkeypatch, "ngspice", FAKE_NGSPICE.format(python=sys.executable))
 
 
 def test_command_names_the_latest_node(tmp_path, fake_ngspice, capsys):

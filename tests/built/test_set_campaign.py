@@ -8,7 +8,7 @@ import pytest
 from advota import spice
 from advota.characterise.library import CORNERS
 from advota.set import campaign, report
-from advota.set.campaign import DRIVER, FALL, LIMIT, RISE, VOTERS
+from advota.set.campaign import FALL, LIMIT, RISE, VOTERS
 from advota.set.layout import P_PLUS
 from tests import listed
 
@@ -36,15 +36,6 @@ def table(cell, corner):
 def least(rows):
     charges = [report.csv_charge(row["critical_charge_fc"]) for row in rows]
     return min((charge for charge in charges if charge is not None), default=None)
-
-
-@pytest.fixture(scope="module")
-def prepared():
-    found = {}
-    for cell, voter in VOTERS.items():
-        netlists = [campaign.EXTRACTED / f"{cell}.spice", campaign.EXTRACTED / f"{DRIVER}.spice"]
-        found[cell] = campaign.prepare(voter, netlists, report=print)
-    return found
 
 
 @pytest.fixture(scope="module")

@@ -5,16 +5,7 @@ import pytest
 from advota import spice
 from advota.characterise.library import CORNERS
 from advota.set import campaign, settling
-from advota.set.campaign import DRIVER, VOTERS
-
-
-@pytest.fixture(scope="module")
-def prepared():
-    found = {}
-    for cell, voter in VOTERS.items():
-        netlists = [campaign.EXTRACTED / f"{cell}.spice", campaign.EXTRACTED / f"{DRIVER}.spice"]
-        found[cell] = campaign.prepare(voter, netlists, report=print)
-    return found
+from advota.set.campaign import VOTERS
 
 
 @pytest.mark.parametrize("corner", list(CORNERS))
