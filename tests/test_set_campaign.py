@@ -285,13 +285,6 @@ def test_bench_prints_only_its_figures(tmp_path, fake_ngspice, monkeypatch, caps
                                          "abc110_n_step00.sp").read_text()
 
 
-@pytest.mark.parametrize("cores", [1, 2, 8])
-def test_bench_takes_the_affinity(monkeypatch, cores):
-    monkeypatch.setattr(command.spice, "cores", lambda: cores)
-    print(f"{cores} cores: {command.bench_workers()} ngspice runs for the corner")
-    assert command.bench_workers() == cores
-
-
 def test_bench_runs_the_affinity_by_default(tmp_path, fake_ngspice, monkeypatch, capsys):
     fake_ngspice({"S 110 n+": 40.0})
     monkeypatch.setattr(command.spice, "cores", lambda: 3)

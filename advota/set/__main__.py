@@ -46,13 +46,6 @@ def command_line(arguments):
     return " ".join(words)
 
 
-def bench_workers():
-    """ngspice runs for one corner of the bench."""
-    # Take the whole affinity. In a fault's copy signoff runs the corners one after the other, and a share of the
-    # cores left one of 2 cores idle for 19 minutes; in a normal run the two corners share the cores instead.
-    return spice.cores()
-
-
 class Voters:
     """Each voter prepared once, from the netlists, layouts and schematics that the command names."""
 
@@ -87,7 +80,9 @@ def bench(arguments):
         vdd = float(os.environ["SIGNOFF_VDD"])
     except ValueError:
         raise CampaignError(f"SIGNOFF_VDD is {os.environ['SIGNOFF_VDD']!r}, not a number") from None
-    workers = arguments.workers or bench_workers()
+    # Take the whole affinity for the corner. In a fault's copy signoff runs the corners one after the other, and a
+    # share of the cores left one of 2 cores idle for 19 minutes; in a normal run the two corners share the cores.
+    workers = arguments.workers or spice.cores()
     print(f"set: {arguments.bench} at {corner} ({vdd:g} V, {temperature} C) on {os.environ['SIGNOFF_NETLIST']}, "
           f"{workers} ngspice {'run' if workers == 1 else 'runs'} side by side")
     started, source = time.monotonic(), commit()

@@ -103,13 +103,7 @@ def read_csv(path):
 
 def csv_charge(text):
     """A critical charge from the CSV in C, None for 'above' the ceiling."""
-    words = text.split()
-    try:
-        if words[0] == "above":
-            return None
-        return float(words[-1]) * 1e-15
-    except (IndexError, ValueError):
-        raise CampaignError(f"cannot read the critical charge {text!r}") from None
+    return tabled(text).charge
 
 
 def tabled(text):
