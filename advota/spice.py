@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 REPO = Path(__file__).resolve().parent.parent
@@ -99,8 +100,12 @@ def write_spiceinit(folder):
         "option " + " ".join(f"{name}={value}" for name, value in ITERATION_LIMITS.items()),
         f"osdi {osdi}",
     ]
+    # Replace the file in one step, because runs that share a folder start ngspice while another run rewrites it,
+    # and an ngspice that read a half-written file could not find the kit's libraries.
     path = Path(folder) / ".spiceinit"
-    path.write_text("\n".join(lines) + "\n")
+    partial = path.with_name(f".spiceinit.{os.getpid()}.{threading.get_ident()}")
+    partial.write_text("\n".join(lines) + "\n")
+    os.replace(partial, path)
     return path
 
 
