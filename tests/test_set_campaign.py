@@ -2,7 +2,6 @@
 
 import json
 import math
-import os
 import re
 import struct
 import sys
@@ -15,6 +14,7 @@ from advota.set import campaign, picture, report
 from advota.set.campaign import CEILING, FLOOR, LIMIT, STEPS, CampaignError, Case, Origin, Setting, Target
 from advota.set.layout import N_PLUS, P_PLUS
 from advota.studies.r1_coupling import Search
+from tests.fakes import on_path
 from tests.test_set_layout import SCHEMATIC, small_layout
 
 VOTER = campaign.VOTERS["adv_xmv_1"]
@@ -75,13 +75,8 @@ if mode != "no_time":
 
 @pytest.fixture
 def fake_ngspice(tmp_path, monkeypatch):
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    program = folder / "ngspice"
-    program.write_text(FAKE_NGSPICE.format(python=sys.executable))
-    program.chmod(0o755)
+    on_path(tmp_path, monkeypatch, "ngspice", FAKE_NGSPICE.format(python=sys.executable))
     log = tmp_path / "ngspice_runs.log"
-    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ.get('PATH', '')}")
     monkeypatch.setenv("FAKE_NGSPICE_LOG", str(log))
 
     def configure(thresholds=None, mode=""):
@@ -290,22 +285,15 @@ def test_bench_prints_only_its_figures(tmp_path, fake_ngspice, monkeypatch, caps
                                          "abc110_n_step00.sp").read_text()
 
 
-@pytest.mark.parametrize("cores, workers", [(1, 1), (2, 1), (3, 1), (4, 2), (5, 2), (8, 4)])
-def test_bench_shares_the_affinity_among_the_corners(monkeypatch, cores, workers):
-    monkeypatch.setattr(command.spice, "cores", lambda: cores)
-    print(f"{cores} cores: {command.bench_workers()} ngspice runs for each of {len(command.CORNERS)} corners")
-    assert command.bench_workers() == workers
-
-
-def test_bench_runs_its_share_by_default(tmp_path, fake_ngspice, monkeypatch, capsys):
+def test_bench_runs_the_affinity_by_default(tmp_path, fake_ngspice, monkeypatch, capsys):
     fake_ngspice({"S 110 n+": 40.0})
-    monkeypatch.setattr(command.spice, "cores", lambda: 4)
+    monkeypatch.setattr(command.spice, "cores", lambda: 3)
     status = command.main(bench_folder(tmp_path, monkeypatch))
     output = capsys.readouterr().out
     run = (tmp_path / "adv_xmv_1_typ_1p20V_25C.csv").read_text().splitlines()[1]
     print(f"exit status {status}: {run}")
-    assert status == 0 and "2 ngspice runs side by side" in output
-    assert ", 2 ngspice runs side by side, " in run
+    assert status == 0 and "3 ngspice runs side by side" in output
+    assert ", 3 ngspice runs side by side, " in run
 
 
 def test_bench_without_signoff_fails(monkeypatch, capsys):

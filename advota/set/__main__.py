@@ -46,13 +46,6 @@ def command_line(arguments):
     return " ".join(words)
 
 
-def bench_workers():
-    """ngspice runs for one corner of the bench."""
-    # Share the affinity among the corners, because signoff starts the command of every corner at once and counts
-    # each command as one core; more runs would oversubscribe a machine of 2 cores.
-    return max(1, spice.cores() // len(CORNERS))
-
-
 class Voters:
     """Each voter prepared once, from the netlists, layouts and schematics that the command names."""
 
@@ -87,7 +80,9 @@ def bench(arguments):
         vdd = float(os.environ["SIGNOFF_VDD"])
     except ValueError:
         raise CampaignError(f"SIGNOFF_VDD is {os.environ['SIGNOFF_VDD']!r}, not a number") from None
-    workers = arguments.workers or bench_workers()
+    # Take the whole affinity for the corner. In a fault's copy signoff runs the corners one after the other, and a
+    # share of the cores left one of 2 cores idle for 19 minutes; in a normal run the two corners share the cores.
+    workers = arguments.workers or spice.cores()
     print(f"set: {arguments.bench} at {corner} ({vdd:g} V, {temperature} C) on {os.environ['SIGNOFF_NETLIST']}, "
           f"{workers} ngspice {'run' if workers == 1 else 'runs'} side by side")
     started, source = time.monotonic(), commit()
@@ -117,7 +112,7 @@ def main(argv=None):
     parser.add_argument("--out", default=str(relative(OUT)), help="folder of the tables, pictures and run folders")
     parser.add_argument("--report", default=str(relative(OUT / "set_campaign.md")), help="Markdown page to write")
     parser.add_argument("--workers", type=int, default=None,
-                        help="parallel ngspice runs (default: the CPU affinity, shared among the corners with --bench)")
+                        help="parallel ngspice runs (default: the CPU affinity)")
     parser.add_argument("--bench", choices=list(VOTERS), help="run one voter as a signoff bench command")
     arguments = parser.parse_args(argv)
     arguments.corner = arguments.corner or list(CORNERS)
