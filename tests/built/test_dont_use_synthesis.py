@@ -55,15 +55,28 @@ def synthesise(folder, library):
     return counts
 
 
-def test_adder_maps_onto_no_library_cell(tmp_path):
+FLAGGED = {name for name, spec in CELLS.items() if spec.dont_use}
+
+
+def test_adder_maps_onto_no_flagged_cell(tmp_path):
     counts = synthesise(tmp_path, LIBRARY)
 
     # Check that the design is mapped in full, flip-flops included
     unmapped = [kind for kind in counts if kind.startswith("$")]
     assert not unmapped, f"yosys left {unmapped} unmapped"
     assert sum(count for kind, count in counts.items() if "df" in kind) == 9
-    found = sorted(kind for kind in counts if kind.startswith("adv_"))
-    assert not found, f"synthesis used {found}"
+    found = sorted(kind for kind in counts if kind in FLAGGED)
+    assert not found, f"synthesis used {found}, which are dont_use"
+    other = sorted(kind for kind in counts if kind.startswith("adv_") and kind not in FLAGGED)
+    print(f"library cells that synthesis may take and took: {other}")
+    assert set(other) <= {name for name, spec in CELLS.items() if not spec.dont_use}
+
+
+def test_adder_takes_the_reset_flip_flop(tmp_path):
+    counts = synthesise(tmp_path, LIBRARY)
+
+    # Check that dfflibmap takes adv_dfrq_1, which is smaller than the kit's sg13g2_dfrbpq_1
+    assert counts.get("adv_dfrq_1") == 9, f"the nine registers mapped onto {counts}"
 
 
 def test_adder_takes_the_voter_without_dont_use(tmp_path):
@@ -72,12 +85,11 @@ def test_adder_takes_the_voter_without_dont_use(tmp_path):
     stripped = tmp_path / "advota_no_dont_use.lib"
     stripped.write_text(DONT_USE.sub("", text))
 
-    # Check that the mapping above would have seen a voter, had the flag been missing
+    # Check that the mapping above would have seen a flagged cell, had the flag been missing
     counts = synthesise(tmp_path, stripped)
-    found = sorted(kind for kind in counts if kind.startswith("adv_"))
+    found = sorted(kind for kind in counts if kind in FLAGGED)
     print(f"without dont_use: {found}")
-    assert found, "the adder maps onto no library cell even without dont_use, so the test above proves nothing"
-    assert set(found) <= {name for name, spec in CELLS.items() if spec.dont_use}
+    assert found, "the adder maps onto no flagged cell even without dont_use, so the test above proves nothing"
 
 
 @pytest.mark.parametrize("path", sorted((REPOSITORY / "lib").glob("advota_*.lib")), ids=lambda path: path.name)
