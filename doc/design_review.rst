@@ -79,7 +79,7 @@ The review of the dense column compiler (D1 to D6) read the log of the commits f
    * - C3
      - Liberty of ``adv_xmv_1`` measured with ideal sources on B and C hides that the drivers of B and C charge the load on Y through the transmission gate, so net C dips and Y is slower than its table.
      - medium
-     - Built. The weakest driver allowed on B and C is the kit's ``sg13g2_inv_1``. Y of ``adv_xmv_1`` has a max_capacitance of 0.0144 pF in both Liberty files, the least load at which a driven input leaves the band of 0.2 VDD from its rail over the 12 patterns that switch Y at both corners (14.4 fF at mos_tt, A rising with B = 0 and C = 1). A comment beside it states the delay that this driver adds to Y, 2.42 ps per fF at the typical corner and 3.81 ps per fF at the slow one, because the tables themselves are measured with ideal sources. The case still holds with a weaker driver: with 100 fF on Y, C driven through 5 kohm falls to 0.555 V.
+     - Built. The weakest driver allowed on B and C is the kit's ``sg13g2_inv_1``. Y of ``adv_xmv_1`` has a max_capacitance of 0.0117 pF in both Liberty files, the least load at which a driven input leaves the band of 0.2 VDD from its rail over the 12 patterns that switch Y at both corners (11.7 fF at mos_tt, A rising with B = 0 and C = 1, on the dense layout of 10 sites; the layout of 16 sites allowed 14.4 fF). A comment beside it states the delay that this driver adds to Y, 2.40 ps per fF at the typical corner and 3.78 ps per fF at the slow one, because the tables themselves are measured with ideal sources. The case still holds with a weaker driver: with 100 fF on Y, C driven through 5 kohm falls to 0.533 V.
      - ``tests/built/test_xmv_output_load.py``, which holds the stored limit and added delays to the sweep within 3 % and checks the limit just inside and just past it, and lists the dip through 5 kohm as a miss. Figures from the run reported in "Output load of adv_xmv_1", sections Load limit and Added delay.
    * - C4
      - Only the two voter cores are kept apart, so one particle can flip two of the slice's flip-flops or both C-element input inverters (N2 and N3).

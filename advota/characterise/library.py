@@ -71,10 +71,10 @@ class OutputLimit:
 # Y of adv_xmv_1, from python -m advota.studies.xmv_output_load: the smaller of the two corners' loads at which
 # the driven input stays within 0.2 VDD of its rail
 XMV_OUTPUT_LIMIT = OutputLimit(
-    capacitance=0.0144,
+    capacitance=0.0117,
     driven="B and C",
     driver="sg13g2_inv_1",
-    added_delay={"typ_1p20V_25C": 2.42, "slow_1p08V_125C": 3.81},
+    added_delay={"typ_1p20V_25C": 2.40, "slow_1p08V_125C": 3.78},
 )
 
 

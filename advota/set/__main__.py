@@ -2,7 +2,6 @@
 
 import argparse
 import os
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -20,18 +19,6 @@ BENCH_VARIABLES = ("SIGNOFF_DIR", "SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_
 def relative(path):
     path = Path(path).resolve()
     return path.relative_to(campaign.REPO) if path.is_relative_to(campaign.REPO) else path
-
-
-def commit():
-    """The commit of the tree, marked when the sources differ from it."""
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=campaign.REPO, capture_output=True,
-                              text=True, check=True).stdout.strip()
-        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=campaign.REPO,
-                                 capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "an unknown commit"
-    return f"commit {head}" + (" with uncommitted changes" if changed else "")
 
 
 def command_line(arguments):
@@ -85,7 +72,7 @@ def bench(arguments):
     workers = arguments.workers or spice.cores()
     print(f"set: {arguments.bench} at {corner} ({vdd:g} V, {temperature} C) on {os.environ['SIGNOFF_NETLIST']}, "
           f"{workers} ngspice {'run' if workers == 1 else 'runs'} side by side")
-    started, source = time.monotonic(), commit()
+    started, source = time.monotonic(), spice.source_commit()
     voter = VOTERS[arguments.bench]
     setting = Setting(corner, vdd, (f".include {os.environ['SIGNOFF_HEADER']}",))
     prepared = campaign.prepare(voter, [os.environ["SIGNOFF_NETLIST"]], arguments.gds, arguments.schematics)
@@ -143,7 +130,7 @@ def main(argv=None):
                 for name in arguments.corner for cell in arguments.cells]
         if jobs:
             spice.check_kit()
-            started, source = time.monotonic(), commit()
+            started, source = time.monotonic(), spice.source_commit()
             workers = arguments.workers or spice.cores()
             ran = campaign.run(jobs, Path(arguments.out) / "runs", workers)
             origin = Origin(command, source, workers, round(time.monotonic() - started, 1))

@@ -19,8 +19,8 @@ BENCH = REPO / "benches" / "xmv_output_load.sp"
 NETLIST = REPO / "build" / "extracted" / f"{CELL}.spice"
 DRIVER = "sg13g2_inv_1"
 DRIVER_NETLIST = REPO / "build" / "extracted" / f"{DRIVER}.spice"
-REPORT = REPO / "doc" / "studies" / "xmv_output_load.md"
 FOLDER = REPO / "build" / "studies" / "xmv_output_load"
+REPORT = FOLDER / "xmv_output_load.md"
 COMMAND = "python -m advota.studies.xmv_output_load"
 EXTRACT = f"signoff extract signoff/advota.toml {CELL}"
 DRIVER_EXTRACT = f"signoff extract signoff/kitref.toml {DRIVER}"
@@ -807,7 +807,8 @@ def markdown(study):
         "until adv_inv_1 exists. This study sets max_capacitance of Y for that driver and gives the delay that "
         "it adds to Y.",
         "",
-        f"Every figure on this page comes from one run of `{COMMAND}` on the extracted netlists "
+        f"Every figure on this page comes from one run of `{COMMAND}` on {spice.source_commit()}, on the extracted "
+        "netlists "
         f"`{NETLIST.relative_to(REPO)}` and `{DRIVER_NETLIST.relative_to(REPO)}`.",
         "",
         *sweep_sections(study),

@@ -22,7 +22,7 @@ The following cells are built so far. The voters and the C-element are marked `d
 
 The output stage of adv_dfrq_1 has four fingers, because it drives the inputs of adv_dmv_1 in a TMR register and the DMV's copies reach back into those nets through their transmission gates. With this stage the DMV holds at least 578 fC on N0 at both corners, where three fingers hold 209 fC at the slow corner ([doc/studies/dfrq_drive.md](doc/studies/dfrq_drive.md)).
 
-Note that adv_xmv_1 drives Y through a transmission gate from input B or C, so it must be driven by a restoring gate and must not drive long wires. Its Liberty files hold Y to 14.4 fF (max_capacitance), the load at which an inverter of the size of sg13g2_inv_1 driving B or C keeps its net above 0.8 VDD at both corners, and such a driver adds 2.42 ps for each fF on Y at the typical corner and 3.81 ps at the slow corner ([doc/studies/xmv_output_load.md](doc/studies/xmv_output_load.md)). The limit does not apply inside adv_dmv_1 or in a ring stage, where B and C are tied to the rails.
+Note that adv_xmv_1 drives Y through a transmission gate from input B or C, so it must be driven by a restoring gate and must not drive long wires. Its Liberty files hold Y to 11.7 fF (max_capacitance), the load at which an inverter of the size of sg13g2_inv_1 driving B or C keeps its net above 0.8 VDD at both corners, and such a driver adds 2.40 ps for each fF on Y at the typical corner and 3.78 ps at the slow corner ([doc/studies/xmv_output_load.md](doc/studies/xmv_output_load.md)). The limit does not apply inside adv_dmv_1 or in a ring stage, where B and C are tied to the rails.
 
 ### Circuits
 
