@@ -4,7 +4,7 @@
 
 adv_xmv_1 drives Y through a transmission gate from B or C, so the driver of B or C also charges the load on Y. Its Liberty tables are measured with ideal sources on B and C, and they hold only as far as the real drivers are strong. The weakest driver that the datasheet allows on B and C is sg13g2_inv_1, until adv_inv_1 exists. This study sets max_capacitance of Y for that driver and gives the delay that it adds to Y.
 
-Every figure on this page comes from one run of `python -m advota.studies.xmv_output_load` on the extracted netlists `build/extracted/adv_xmv_1.spice` and `build/extracted/sg13g2_inv_1.spice`.
+Every figure on this page comes from one run of `python -m advota.studies.xmv_output_load` on commit 51b3812, on the extracted netlists `build/extracted/adv_xmv_1.spice` and `build/extracted/sg13g2_inv_1.spice`.
 
 ## Load limit
 
@@ -12,36 +12,36 @@ The sweep drives B and C each from the extracted sg13g2_inv_1 (`build/extracted/
 
 | corner | limit on Y | limiting case |
 | --- | --- | --- |
-| typ_1p20V_25C (mos_tt, 1.2 V, 25 C) | 14.4 fF | A rises, B = 0, C = 1 |
-| slow_1p08V_125C (mos_ss, 1.08 V, 125 C) | 20.4 fF | A rises, B = 0, C = 1 |
+| typ_1p20V_25C (mos_tt, 1.2 V, 25 C) | 11.7 fF | A rises, B = 0, C = 1 |
+| slow_1p08V_125C (mos_ss, 1.08 V, 125 C) | 16.3 fF | A rises, B = 0, C = 1 |
 
-max_capacitance of Y is the smaller limit, 14.4 fF, in both Liberty files, with a comment that names the driver and the added delay at that file's corner. A stronger driver on B and C allows more load, and a weaker one is not allowed by the datasheet.
+max_capacitance of Y is the smaller limit, 11.7 fF, in both Liberty files, with a comment that names the driver and the added delay at that file's corner. A stronger driver on B and C allows more load, and a weaker one is not allowed by the datasheet.
 
 ## Added delay
 
-The added delay is the delay from the switching input to Y with B and C from the driver, less the delay with ideal sources. The figure is its rise per fF on Y from half the limit (7.2 fF) to the limit (14.4 fF), so the driver's own delay into its input is left out. The Liberty tables are measured with ideal sources, so you add this figure times the load on Y when B or C is driven by a gate of this size. The figure is stated and not bounded.
+The added delay is the delay from the switching input to Y with B and C from the driver, less the delay with ideal sources. The figure is its rise per fF on Y from half the limit (5.9 fF) to the limit (11.7 fF), so the driver's own delay into its input is left out. The Liberty tables are measured with ideal sources, so you add this figure times the load on Y when B or C is driven by a gate of this size. The figure is stated and not bounded.
 
-| corner | case | ideal sources at 7.2 fF | ideal sources at 14.4 fF | sg13g2_inv_1 at 7.2 fF | sg13g2_inv_1 at 14.4 fF | added delay |
+| corner | case | ideal sources at 5.9 fF | ideal sources at 11.7 fF | sg13g2_inv_1 at 5.9 fF | sg13g2_inv_1 at 11.7 fF | added delay |
 | --- | --- | --- | --- | --- | --- | --- |
-| typ_1p20V_25C | B rises, A = 0, C = 1 | 90 ps | 104 ps | 181 ps | 213 ps | 2.42 ps/fF |
-| slow_1p08V_125C | B rises, A = 0, C = 1 | 149 ps | 171 ps | 295 ps | 345 ps | 3.81 ps/fF |
+| typ_1p20V_25C | C rises, A = 1, B = 0 | 22 ps | 36 ps | 63 ps | 91 ps | 2.40 ps/fF |
+| slow_1p08V_125C | C rises, A = 1, B = 0 | 35 ps | 57 ps | 100 ps | 145 ps | 3.78 ps/fF |
 
 Every pattern at both corners is listed below, with the limit found for it and the delay that the driver adds.
 
 | case | limit at typ_1p20V_25C | limit at slow_1p08V_125C | added delay at typ_1p20V_25C | added delay at slow_1p08V_125C |
 | --- | --- | --- | --- | --- |
-| A rises, B = 0, C = 1 | 14.4 fF | 20.4 fF | 1.94 ps/fF | 3.14 ps/fF |
-| A falls, B = 0, C = 1 | above 192 fF | above 192 fF | 1.74 ps/fF | 2.90 ps/fF |
-| A rises, B = 1, C = 0 | 26.6 fF | 34.3 fF | 1.89 ps/fF | 3.15 ps/fF |
-| A falls, B = 1, C = 0 | 95.1 fF | 103.1 fF | 1.86 ps/fF | 3.05 ps/fF |
-| B rises, A = 0, C = 1 | 81.8 fF | 105.3 fF | 2.42 ps/fF | 3.81 ps/fF |
-| B falls, A = 0, C = 1 | above 192 fF | above 192 fF | 1.74 ps/fF | 2.90 ps/fF |
-| B rises, A = 1, C = 0 | above 192 fF | above 192 fF | 1.88 ps/fF | 3.14 ps/fF |
-| B falls, A = 1, C = 0 | 178.3 fF | above 192 fF | 1.83 ps/fF | 3.02 ps/fF |
-| C rises, A = 0, B = 1 | above 192 fF | above 192 fF | 2.34 ps/fF | 3.72 ps/fF |
-| C falls, A = 0, B = 1 | above 192 fF | above 192 fF | 1.61 ps/fF | 2.61 ps/fF |
-| C rises, A = 1, B = 0 | above 192 fF | above 192 fF | 2.37 ps/fF | 3.76 ps/fF |
-| C falls, A = 1, B = 0 | above 192 fF | above 192 fF | 1.55 ps/fF | 2.52 ps/fF |
+| A rises, B = 0, C = 1 | 11.7 fF | 16.3 fF | 1.99 ps/fF | 3.20 ps/fF |
+| A falls, B = 0, C = 1 | above 192 fF | above 192 fF | 1.75 ps/fF | 2.93 ps/fF |
+| A rises, B = 1, C = 0 | 19.6 fF | 24.9 fF | 1.79 ps/fF | 2.96 ps/fF |
+| A falls, B = 1, C = 0 | 78.8 fF | 83.7 fF | 1.68 ps/fF | 2.71 ps/fF |
+| B rises, A = 0, C = 1 | 71.2 fF | 89.9 fF | 2.38 ps/fF | 3.76 ps/fF |
+| B falls, A = 0, C = 1 | above 192 fF | above 192 fF | 1.71 ps/fF | 2.86 ps/fF |
+| B rises, A = 1, C = 0 | above 192 fF | above 192 fF | 1.75 ps/fF | 2.89 ps/fF |
+| B falls, A = 1, C = 0 | 154.2 fF | 179.0 fF | 1.97 ps/fF | 3.19 ps/fF |
+| C rises, A = 0, B = 1 | above 192 fF | above 192 fF | 2.36 ps/fF | 3.73 ps/fF |
+| C falls, A = 0, B = 1 | above 192 fF | above 192 fF | 1.65 ps/fF | 2.66 ps/fF |
+| C rises, A = 1, B = 0 | above 192 fF | above 192 fF | 2.40 ps/fF | 3.78 ps/fF |
+| C falls, A = 1, B = 0 | above 192 fF | above 192 fF | 1.54 ps/fF | 2.51 ps/fF |
 
 ## Where the limit applies
 
@@ -53,11 +53,11 @@ The bench holds A = B = 0 and C = 1 with 100 fF on Y, so Y starts at 0 V. When A
 
 | driver of C | least voltage on C | C above VDD/2 | delay A to Y |
 | --- | --- | --- | --- |
-| ideal source | 1.200 V | yes | 349 ps |
-| 5 kohm from VDD | 0.555 V | no | 820 ps |
-| extracted sg13g2_inv_1 | 0.792 V | yes | 579 ps |
+| ideal source | 1.200 V | yes | 329 ps |
+| 5 kohm from VDD | 0.533 V | no | 802 ps |
+| extracted sg13g2_inv_1 | 0.775 V | yes | 561 ps |
 
-With C driven through 5 kohm, C falls to 0.555 V, below VDD/2, so another gate that reads C can take it as a 0 for a moment.
+With C driven through 5 kohm, C falls to 0.533 V, below VDD/2, so another gate that reads C can take it as a 0 for a moment.
 
 ## Hand calculations
 
@@ -72,11 +72,11 @@ Rdrv is the resistance of sg13g2_inv_1 with its output held 0.2 VDD off its rail
 | Rdrv | 2.10 kohm | 3.16 kohm |
 | Rtg | 3.28 kohm | 5.53 kohm |
 | k | 0.390 | 0.363 |
-| Topen | 116 ps | 186 ps |
-| Cint | 3.48 fF | 3.58 fF |
-| hand limit | 12.7 fF | 14.4 fF |
-| simulated limit | 14.4 fF | 20.4 fF |
-| hand over simulated | 0.88 | 0.70 |
+| Topen | 95 ps | 152 ps |
+| Cint | 2.29 fF | 2.31 fF |
+| hand limit | 10.9 fF | 12.3 fF |
+| simulated limit | 11.7 fF | 16.3 fF |
+| hand over simulated | 0.93 | 0.76 |
 
 ### Added delay
 
@@ -86,8 +86,8 @@ The hand figure is 0.69 Rsw per fF, with Rsw the mean resistance of sg13g2_inv_1
 | --- | --- | --- |
 | Rsw | 4.08 kohm | 6.40 kohm |
 | hand added delay | 2.82 ps/fF | 4.41 ps/fF |
-| simulated added delay | 2.42 ps/fF | 3.81 ps/fF |
-| hand over simulated | 1.17 | 1.16 |
+| simulated added delay | 2.40 ps/fF | 3.78 ps/fF |
+| hand over simulated | 1.17 | 1.17 |
 
 ### Delay of the fixed case
 
@@ -98,10 +98,10 @@ The on-resistance Rtg of the gate from C to Y is taken from a DC run with S high
 | Rtg with Y at 0 V | 2.35 kohm |
 | Rtg with Y at 0.6 V | 5.80 kohm |
 | C with Y held at 0 V | 0.384 V |
-| select delay, A to S | 39 ps |
-| hand delay | 665 ps |
-| simulated delay | 820 ps |
-| hand over simulated | 0.81 |
+| select delay, A to S | 34 ps |
+| hand delay | 660 ps |
+| simulated delay | 802 ps |
+| hand over simulated | 0.82 |
 
 The dip of C in the transient is shallower than the 0.384 V of the DC run, because Y has started to charge by the time S has finished rising.
 
