@@ -109,8 +109,8 @@ The review of the dense column compiler (D1 to D6) read the log of the commits f
    * - D5
      - On a gate that drives the nMOS and the pMOS of its slot alike, the compiler reads ``pad_rows`` for side n only, so an entry that asks for the pad on row 5 for side p is dropped and the pad stays on row 4. A poly bridge that starts from such a gate keeps that gate's pad, although the plan says that the first gate of a bridge has no pad. The bridged pair of fingers is clean in the kit's DRC decks and matches its netlist.
      - low
-     - Proposed. Read or refuse a ``pad_rows`` entry for side p on a shared gate, and either leave out the pad of a shared gate that a bridge starts from or refuse such a bridge.
-     - ``tests/test_columns_review.py::test_shared_gate_pad_on_the_p_side`` and ``test_shared_gate_bridge_keeps_its_pad``, listed misses ``shared_gate_pad_on_the_p_side`` and ``shared_gate_bridge_keeps_its_pad``
+     - Partly built. A shared gate that a poly bridge starts from is hung on the bridge and has no pad of its own (commit ``29b22ed``, which the review did not read). Proposed: read or refuse a ``pad_rows`` entry for side p on a shared gate.
+     - ``tests/test_columns_review.py::test_shared_gate_bridge_keeps_its_pad`` holds; ``test_shared_gate_pad_on_the_p_side`` is listed miss ``shared_gate_pad_on_the_p_side``
    * - D6
      - A plan may list a contact and a gate on the same side of one slot (a contact for Y on the nMOS side of the slot of gate A). The compiler draws the gate, leaves the contact's cut out without an error, and keeps the contact's Metal1 pad at row 2 over the gate as a terminal of Y. The pad also holds the slots 0.34 um apart instead of the contacted pitch of 0.255 um. The cell is clean in the kit's DRC decks and matches its netlist, so only the area shows the mistake.
      - low

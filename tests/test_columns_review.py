@@ -24,7 +24,6 @@ MISSES = (
     "via_beside_a_strap",
     "ring_beside_its_devices",
     "shared_gate_pad_on_the_p_side",
-    "shared_gate_bridge_keeps_its_pad",
     "gate_and_contact_on_one_side",
 )
 
