@@ -213,6 +213,8 @@ def markdown(results, command=COMMAND):
         "",
         "# Output stage of adv_dfrq_1",
         "",
+        f"Every figure on this page comes from one run of `{command}` on {spice.source_commit()}.",
+        "",
         "The output stage of adv_dfrq_1 drives the inputs of adv_dmv_1 in a TMR register, and the DMV's "
         "copies are joined to those inputs through their transmission gates. A strike on a copy's output "
         "N0 therefore pulls on the net that drives it, and a weak driver lets the second copy follow. The "

@@ -470,6 +470,8 @@ def markdown(study):
         "",
         "# Input coupling of adv_dmv_1",
         "",
+        f"Every figure on this page comes from one run of `{study.command}` on {spice.source_commit()}.",
+        "",
         "adv_dmv_1 votes with two XOR-MUX copies, copy 1 with A and B swapped, and a C-element inverter that "
         "holds Y while the copies disagree. With A = B = 1 and C = 0 both copies have S low, so copy 0 joins N0 "
         "to B through a conducting transmission gate. A strike that pulls N0 down therefore also pulls on B. "

@@ -144,6 +144,8 @@ def markdown(study):
         "",
         "# Single input change of adv_dmv_1",
         "",
+        f"Every figure on this page comes from one run of `{study.command}` on {spice.source_commit()}.",
+        "",
         "adv_dmv_1 feeds its two XOR-MUX copies from the same inputs, copy 1 with A and B swapped, and its "
         "C-element inverter holds Y while the copies disagree. While S = A xor B is low, copy 0 passes B and "
         "copy 1 passes A, so a change of B from A = B = C = 1 can glitch N0 but not N1, and a change of A can "
