@@ -29,7 +29,7 @@ The review of the dense column compiler (D1 to D6) read the log of the commits f
    * - R1
      - A strike on the output of one DMV copy pushes charge through its conducting transmission gate onto a shared input net, and with a flip-flop-sized driver the other copy follows (about 65 fC at the slow corner).
      - high
-     - Built for ``adv_dmv_1``. The SET campaign (``python -m advota.set``) drives A, B and C of the extracted cell each from its own extracted ``adv_dfrq_1`` through 5 fF of wire, and the flip-flop's output stage has four fingers. Over every inner node, all 8 input patterns and both struck junctions, the least charge that upsets Y is 237 fC at the typical corner, on the C-element's XC/N1 with A = 0, B = 1 and C = 1, and 965 fC at the slow one, on N0 with A = 1, B = 1 and C = 0 ("SET campaign", bench ``set_dmv`` on commit a185f13). The dense layouts hold less capacitance on N0 and N1, on the inputs and on the copies' select nets than the earlier ones. With three fingers the least charge fell from 229 fC to 221 fC at the typical corner and from 246 fC to 209 fC at the slow one, on N0 with A = 1, B = 1 and C = 0, so the stage was given a fourth finger ("Output stage of adv_dfrq_1"). With each input driven by an inverter of the size of sg13g2_dfrbp_1's output stage instead, the same kind of strike upset Y at 70.4 fC at the slow corner (``python -m advota.studies.r1_coupling``). In ``adv_tmr_1`` each flip-flop will have one output driver for each voter copy, so the copies share no net but Y and the supplies.
+     - Built for ``adv_dmv_1``. The SET campaign (``python -m advota.set``) drives A, B and C of the extracted cell each from its own extracted ``adv_dfrq_1`` through 5 fF of wire, and the flip-flop's output stage has four fingers. Over every inner node, all 8 input patterns and both struck junctions, the least charge that upsets Y is 237 fC at the typical corner, on the C-element's XC/N1 with A = 0, B = 1 and C = 1, and 965 fC at the slow one, on N0 with A = 1, B = 1 and C = 0 ("SET campaign", bench ``set_dmv`` on commit a185f13). The dense layouts hold less capacitance on N0 and N1, on the inputs and on the copies' select nets than the earlier ones. With three fingers the least charge fell from 229 fC to 221 fC at the typical corner and from 246 fC to 209 fC at the slow one, on N0 with A = 1, B = 1 and C = 0, so the stage was given a fourth finger ("Output stage of adv_dfrq_1"). With each input driven by an inverter of the size of sg13g2_dfrbp_1's output stage instead, the same kind of strike upset Y at 65.5 fC at the slow corner on the dense layout, against 70.4 fC on the layout of 58 sites (``python -m advota.studies.r1_coupling`` on commit b9515fe). In ``adv_tmr_1`` each flip-flop will have one output driver for each voter copy, so the copies share no net but Y and the supplies.
      - ``signoff run signoff/advota.toml`` (spec rows ``dmv_set_upsets`` and ``dmv_set_qcrit``, bench ``set_dmv``), ``tests/built/test_set_campaign.py``, ``tests/built/test_dmv_studies.py``, ``unbuilt:cell:adv_tmr_1``
    * - R2
      - A tap every 24 sites leaves 23 free sites, too few for the flip-flop, the DMV and the TMR slice, and detailed placement of a 96-site cell failed (DPL-0036).

@@ -4,7 +4,7 @@ Advota is a library of TMR voter cells for IHP SG13G2, meant to mask single-even
 
 The cells are drawn by Python generators with gdstk on one slice template, so they abut each other and the kit's sg13g2_stdcell cells in the same rows. Each cell also has a CDL schematic written by hand, apart from the layout.
 
-The cells below are drawn and signed off at the typical and slow corners (DRC, LVS, extraction, LEF, Liberty, logic and arcs, and a routed block). The SET campaign strikes every inner node of the extracted adv_xmv_1 and adv_dmv_1 in all 8 input patterns, with each input driven by its own extracted adv_dfrq_1 through 5 fF of wire. adv_dmv_1 holds at least 237 fC at both corners, against the 100 fC that the specification asks for, while the unhardened adv_xmv_1 upsets at 22.1 fC ([doc/studies/set_campaign.md](doc/studies/set_campaign.md)). With an inverter of the size of the kit's flip-flop output as the driver, adv_dmv_1 upsets at 70.4 fC ([doc/studies/r1_coupling.md](doc/studies/r1_coupling.md)), so the DMV's figure holds only behind a driver as strong as adv_dfrq_1. The test chip, the NAND-gate voter, the TMR slice and the other planned cells and structures are not built. `signoff/pending` lists every open item with its reason, and CI prints it at the end of every run.
+The cells below are drawn and signed off at the typical and slow corners (DRC, LVS, extraction, LEF, Liberty, logic and arcs, and a routed block). The SET campaign strikes every inner node of the extracted adv_xmv_1 and adv_dmv_1 in all 8 input patterns, with each input driven by its own extracted adv_dfrq_1 through 5 fF of wire. adv_dmv_1 holds at least 237 fC at both corners, against the 100 fC that the specification asks for, while the unhardened adv_xmv_1 upsets at 22.1 fC ([doc/studies/set_campaign.md](doc/studies/set_campaign.md)). With an inverter of the size of the kit's flip-flop output as the driver, adv_dmv_1 upsets at 65.5 fC at the slow corner, on N0 with A = 1, B = 1 and C = 0 (70.4 fC on the layout of 58 sites) ([doc/studies/r1_coupling.md](doc/studies/r1_coupling.md)), so the DMV's figure holds only behind a driver as strong as adv_dfrq_1. The test chip, the NAND-gate voter, the TMR slice and the other planned cells and structures are not built. `signoff/pending` lists every open item with its reason, and CI prints it at the end of every run.
 
 ## Cells
 

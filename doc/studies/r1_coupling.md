@@ -2,6 +2,8 @@
 
 # Input coupling of adv_dmv_1
 
+Every figure on this page comes from one run of `python -m advota.studies.r1_coupling` on commit b9515fe.
+
 adv_dmv_1 votes with two XOR-MUX copies, copy 1 with A and B swapped, and a C-element inverter that holds Y while the copies disagree. With A = B = 1 and C = 0 both copies have S low, so copy 0 joins N0 to B through a conducting transmission gate. A strike that pulls N0 down therefore also pulls on B. If the driver of B gives way, S rises in copy 1, copy 1 passes C = 0 and both C-element inputs turn, so Y falls.
 
 The bench `benches/dmv_r1_coupling.sp` drives A, B and C each from an inverter with NMOS W/L 0.74/0.13 um and PMOS W/L 1.12/0.13 um through 5 fF of wire. This inverter has the size of the output stage of the kit's sg13g2_dfrbp_1. The same cell with ideal sources on its inputs is simulated beside it. A current I(t) = Q / (tf - tr) (exp(-t/tf) - exp(-t/tr)) flows from N0 to VSS, as from an n+ diffusion, with tr = 25 ps and tf = 150 ps, 200 ps after the start, when the cell has settled. Y is upset when it crosses VDD/2 within 2 ns of the strike.
@@ -12,25 +14,25 @@ The least charge is found by bisection on a logarithmic scale between 0.1 fC and
 
 | driver of A, B and C | least charge that upsets Y | corner | netlist | command |
 | --- | --- | --- | --- | --- |
-| inverter with NMOS W/L 0.74/0.13 um and PMOS W/L 1.12/0.13 um, 5 fF of wire | 70.4 fC | slow, 1.08 V, 125 C | build/extracted/adv_dmv_1.spice (extracted) | `python -m advota.studies.r1_coupling` |
+| inverter with NMOS W/L 0.74/0.13 um and PMOS W/L 1.12/0.13 um, 5 fF of wire | 65.5 fC | slow, 1.08 V, 125 C | build/extracted/adv_dmv_1.spice (extracted) | `python -m advota.studies.r1_coupling` |
 | ideal sources | above 1 pC | slow, 1.08 V, 125 C | build/extracted/adv_dmv_1.spice (extracted) | `python -m advota.studies.r1_coupling` |
 
-The driven inputs lower the charge that upsets Y, because the strike pulls B down through the conducting gate of copy 0 and copy 1 then passes C. At 70.4 fC with the drivers, B falls to 0.140 V and N1 to 0.237 V.
+The driven inputs lower the charge that upsets Y, because the strike pulls B down through the conducting gate of copy 0 and copy 1 then passes C. At 65.5 fC with the drivers, B falls to 0.204 V and N1 to 0.139 V.
 
 ## Hand estimate
 
-With ideal inputs the least charge that takes N0 alone across VDD/2 is 26.2 fC. Two small decks give the admittance of N0 at 1 GHz and the current that B supplies through the gate while N0 is held at VDD/2. The time constant of N0 is short next to the 54 ps that the strike current takes to peak, so N0 roughly follows the current, and N0 crosses VDD/2 when the peak of the strike current reaches the holding current. The peak of exp(-t/tf) - exp(-t/tr) is 0.582, so the hand estimate is Ihold (tf - tr) / 0.582. It must lie within a factor of 2 of the simulated charge. C VDD/2 alone is far lower, because the gate restores N0 during the strike.
+With ideal inputs the least charge that takes N0 alone across VDD/2 is 25.5 fC. Two small decks give the admittance of N0 at 1 GHz and the current that B supplies through the gate while N0 is held at VDD/2. The time constant of N0 is short next to the 54 ps that the strike current takes to peak, so N0 roughly follows the current, and N0 crosses VDD/2 when the peak of the strike current reaches the holding current. The peak of exp(-t/tf) - exp(-t/tr) is 0.582, so the hand estimate is Ihold (tf - tr) / 0.582. It must lie within a factor of 2 of the simulated charge. C VDD/2 alone is far lower, because the gate restores N0 during the strike.
 
 | figure | value |
 | --- | --- |
-| N0 capacitance | 6.30 fF |
+| N0 capacitance | 5.57 fF |
 | N0 resistance to B | 3.02 kohm |
-| N0 time constant | 19.0 ps |
+| N0 time constant | 16.8 ps |
 | holding current at 0.54 V | 94.3 uA |
-| C VDD/2 | 3.4 fC |
+| C VDD/2 | 3.01 fC |
 | hand estimate | 20.2 fC |
-| simulated N0 crossing | 26.2 fC |
-| hand over simulated | 0.77 |
+| simulated N0 crossing | 25.5 fC |
+| hand over simulated | 0.79 |
 
 ## Command
 

@@ -2,6 +2,8 @@
 
 # Single input change of adv_dmv_1
 
+Every figure on this page comes from one run of `python -m advota.studies.single_input_change` on commit b9515fe.
+
 adv_dmv_1 feeds its two XOR-MUX copies from the same inputs, copy 1 with A and B swapped, and its C-element inverter holds Y while the copies disagree. While S = A xor B is low, copy 0 passes B and copy 1 passes A, so a change of B from A = B = C = 1 can glitch N0 but not N1, and a change of A can glitch N1 but not N0. Y must then stay at its rail.
 
 The bench `benches/dmv_single_input_change.sp` starts from A = B = C = 0 and from A = B = C = 1 and flips one input at a time, 200 ps after the start. Each input is driven through 5 fF of wire by an inverter with NMOS W/L 0.74/0.13 um and PMOS W/L 1.12/0.13 um, which has the size of the output stage of the kit's sg13g2_dfrbp_1. The input of the flipping driver ramps in 20 ps. The excursion is the farthest that a node moves from its starting rail within 1 ns of the change. Y holds when its excursion stays below VDD/2.
@@ -12,20 +14,20 @@ The netlist is build/extracted/adv_dmv_1.spice (extracted), simulated at typ (mo
 
 | corner | from ABC | input flipped | Y excursion | N0 excursion | N1 excursion | Y holds |
 | --- | --- | --- | --- | --- | --- | --- |
-| typ | 000 | A | 4 mV | 43 mV | 568 mV | yes |
-| typ | 000 | B | 3 mV | 582 mV | 44 mV | yes |
-| typ | 000 | C | 8 mV | 20 mV | 13 mV | yes |
-| typ | 111 | A | 48 mV | 131 mV | 1122 mV | yes |
-| typ | 111 | B | 37 mV | 1127 mV | 124 mV | yes |
-| typ | 111 | C | 13 mV | 29 mV | 17 mV | yes |
-| slow | 000 | A | 3 mV | 38 mV | 508 mV | yes |
-| slow | 000 | B | 3 mV | 520 mV | 39 mV | yes |
-| slow | 000 | C | 6 mV | 18 mV | 11 mV | yes |
-| slow | 111 | A | 40 mV | 110 mV | 1011 mV | yes |
-| slow | 111 | B | 31 mV | 1016 mV | 104 mV | yes |
-| slow | 111 | C | 10 mV | 24 mV | 14 mV | yes |
+| typ | 000 | A | 2 mV | 25 mV | 544 mV | yes |
+| typ | 000 | B | 5 mV | 544 mV | 27 mV | yes |
+| typ | 000 | C | 4 mV | 15 mV | 36 mV | yes |
+| typ | 111 | A | 52 mV | 213 mV | 1098 mV | yes |
+| typ | 111 | B | 31 mV | 1095 mV | 199 mV | yes |
+| typ | 111 | C | 6 mV | 20 mV | 57 mV | yes |
+| slow | 000 | A | 1 mV | 23 mV | 485 mV | yes |
+| slow | 000 | B | 4 mV | 485 mV | 24 mV | yes |
+| slow | 000 | C | 4 mV | 13 mV | 32 mV | yes |
+| slow | 111 | A | 43 mV | 185 mV | 988 mV | yes |
+| slow | 111 | B | 26 mV | 985 mV | 173 mV | yes |
+| slow | 111 | C | 5 mV | 16 mV | 47 mV | yes |
 
-Y stays at its rail in every case. The largest excursion of Y is 48 mV (typ, from ABC=111, A flips).
+Y stays at its rail in every case. The largest excursion of Y is 52 mV (typ, from ABC=111, A flips).
 
 ## Command
 
