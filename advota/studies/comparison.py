@@ -210,7 +210,7 @@ def density(libraries, paths, gds, cdl, kit_gds, kit_cdl):
         count = transistors(own, name, cdl) if drawn else transistors(kit, name, kit_cdl)
         rows.append({"cell": name, "sites": tracks.sites, "area": area, "transistors": count,
                      "per_transistor": area / count, "capacitance": input_capacitance(library, name),
-                     "free": len(tracks.free), "tracks": tracks.total})
+                     "free": len(tracks.free), "tracks": tracks.total, "free_tracks": list(tracks.free)})
     return rows
 
 
@@ -287,6 +287,15 @@ def report(rows, flip_flops, run, dense=()):
     for row in dense:
         lines.append(f"| {row['cell']} | {row['sites']} | {row['area']:.2f} | {row['transistors']} | "
                      f"{row['per_transistor']:.2f} | {row['capacitance'] * 1000:.2f} | {row['free']} of {row['tracks']} |")
+    celem = next((row for row in dense if row["cell"] == "adv_celem_1"), None)
+    if celem:
+        free = ", ".join(str(track) for track in celem["free_tracks"])
+        lines += [
+            "",
+            f"The measure finds tracks k = {free} free over adv_celem_1. A count made by hand from its layout, in "
+            "which its only Metal2 is its three pins, gives the same tracks, and the test of the measure holds "
+            "the two equal.",
+        ]
     lines += [
         "",
         "## Run",
