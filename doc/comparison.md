@@ -16,11 +16,11 @@ unconditional arcs, without the load's own energy. Leakage is the mean over the 
 
 | cell | area (um2) | delay (ps) | slowest arc | internal energy (fJ) | leakage (pW) |
 | --- | --- | --- | --- | --- | --- |
-| adv_dmv_1 | 105.23 | 503.4 | A to Y, rise | 32.57 | 390.7 |
-| adv_xmv_1 | 29.03 | 240.2 | A to Y, rise | -12.79 | 86.4 |
+| adv_dmv_1 | 79.83 | 447.8 | A to Y, rise | 30.79 | 390.7 |
+| adv_xmv_1 | 18.14 | 226.0 | A to Y, rise | -13.87 | 86.4 |
 | sg13g2_xor2_1 | 14.52 | 232.0 | A to X, rise | 5.70 | 132.4 |
 | sg13g2_mux2_1 | 18.14 | 237.0 | S to X, fall | 9.87 | 186.0 |
-| adv_celem_1 | 25.40 | 267.4 | B to Y, rise | 11.48 | 133.3 |
+| adv_celem_1 | 14.52 | 262.4 | B to Y, rise | 10.15 | 133.2 |
 
 The internal energy of adv_xmv_1 is negative. Its output is charged through a transmission gate from
 input B or C, so the load's energy comes from the driver of that input and not from the cell's own
@@ -31,7 +31,7 @@ B and C spend on the load of Y, about C V^2 for each rising output.
 ## Flip-flops
 
 adv_dfrq_1 is a transmission-gate master-slave flip-flop with an active-low asynchronous reset and a
-Q output of three fingers, sized to drive the inputs of adv_dmv_1. It is set beside the kit's
+Q output of four fingers, sized to drive the inputs of adv_dmv_1. It is set beside the kit's
 sg13g2_dfrbp_1, characterised by the same characteriser, and beside the kit's Liberty figures of
 sg13g2_dfrbp_1 and of sg13g2_dfrbpq_1, its Q-only flip-flop, which this project does not characterise.
 Clock to Q and its energy are read at a clock slew of 96.6 ps and a load of 23.4 fF,
@@ -47,18 +47,38 @@ with adv_dfrq_1 directly.
 
 | cell | figures from | area (um2) | clock to Q (ps) | setup (ps) | hold (ps) | Q transition (fJ) | clock, Q holds (fJ) | leakage (pW) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| adv_dfrq_1 | advota.characterise | 68.95 | 329.5 | 25.4 | 57.6 | 33.41 | 31.00 | 435.5 |
+| adv_dfrq_1 | advota.characterise | 45.36 | 302.1 | 22.6 | 53.7 | 33.38 | 28.40 | 481.3 |
 | sg13g2_dfrbp_1 | advota.characterise | 52.62 | 258.5 | 166.6 | -15.4 | 26.41 | 22.00 | 474.7 |
 | sg13g2_dfrbp_1 | kit Liberty | 52.62 | 286.6 | 114.9 | -31.8 | 46.95 | 31.02 | 567.0 |
 | sg13g2_dfrbpq_1 | kit Liberty | 48.99 | 259.6 | 112.5 | -34.2 | 25.62 | 30.99 | 510.5 |
 
+## Density
+
+Each cell's area is a whole number of sites of 0.48 um on the 3.78 um row. A free Metal2 track is a
+vertical track x = k * 0.48 um from the cell's origin, edges included, that a minimum-width Metal2 wire
+can cross at its spacing from every Metal2 shape of the cell, so that a router can pass over the cell
+there. The input capacitance is the largest of the cell's input pins, from the same Liberty as above.
+
+| cell | sites | area (um2) | transistors | area per transistor (um2) | input capacitance (fF) | free Metal2 tracks |
+| --- | --- | --- | --- | --- | --- | --- |
+| adv_xmv_1 | 10 | 18.14 | 12 | 1.51 | 12.75 | 4 of 11 |
+| sg13g2_xor2_1 | 8 | 14.52 | 10 | 1.45 | 4.93 | 9 of 9 |
+| sg13g2_mux2_1 | 10 | 18.14 | 12 | 1.51 | 5.21 | 11 of 11 |
+| adv_celem_1 | 8 | 14.52 | 12 | 1.21 | 4.86 | 6 of 9 |
+| adv_dmv_1 | 44 | 79.83 | 40 | 2.00 | 28.23 | 2 of 45 |
+| adv_dfrq_1 | 25 | 45.36 | 32 | 1.42 | 8.25 | 5 of 26 |
+| sg13g2_dfrbp_1 | 29 | 52.62 | 34 | 1.55 | 6.23 | 30 of 30 |
+| sg13g2_dfrbpq_1 | 27 | 48.99 | 32 | 1.53 | 5.09 | 28 of 28 |
+
+The measure finds tracks k = 0, 1, 2, 5, 6, 8 free over adv_celem_1. A count made by hand from its layout, in which its only Metal2 is its three pins, gives the same tracks, and the test of the measure holds the two equal.
+
 ## Run
 
-The figures come from the Liberty files of commit 65fc06f, written by taskset -c 2-5 make views-update kitref on 2026-12-23 with the settling probe and load sweeps, the same files that are committed under lib/.
+The figures of the library's cells come from the Liberty files committed under lib/ at commit b9515fe (make views-update on the dense layouts). The kit cells' figures, the GDS and the CDL come from the CI run of commit 2bf3e8b (bash .ci/run on a clean clone, 8 cores, 2026-12-23), whose rebuilt Liberty sign-off held within 1 % of the committed files.
 
 The page is written by these commands, run from the repository root:
 
 ```
-make liberty kit-liberty
+make library liberty kit-liberty
 .venv/bin/python -m advota.studies.comparison --run SENTENCE --out doc/comparison.md
 ```
