@@ -40,9 +40,7 @@ OTHERS = {
 }
 
 # Cases that fail because a generator still has that weakness; each is reported as a warning and fails once it holds
-MISSES = (
-    "advota.studies.xmv_output_load --report",
-)
+MISSES = ()
 
 
 class Stop(Exception):
