@@ -24,6 +24,7 @@ GENERATORS = (
     "advota.set.__main__",
     "advota.set.settling",
     "advota.studies.comparison",
+    "advota.studies.celem_widths",
     "advota.studies.dfrq_drive",
     "advota.studies.r1_coupling",
     "advota.studies.single_input_change",
