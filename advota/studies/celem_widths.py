@@ -16,7 +16,8 @@ from advota.characterise.library import CORNERS
 from advota.primitives import RING_COLUMN_WIDTH
 from advota.rules import RULES
 from advota.set import netlist, report
-from advota.set.campaign import LIMIT, STRIKE_PATHS, CampaignError
+from advota.set.campaign import LIMIT, CampaignError
+from advota.set.report import joined
 from advota.studies.r1_coupling import fc, relative
 
 REPO = spice.REPO
@@ -740,38 +741,69 @@ def least_over_corners(entry):
 
 
 def conclude(entries, base):
-    """The conclusion's sentences, from the figures."""
+    """The conclusion's paragraphs, from the figures."""
     base_least = least_over_corners(base)
     best_variant, best = max(entries.items(), key=lambda item: least_over_corners(item[1]))
-    best_least = least_over_corners(best)
-    base_delay = base["delay"][TYPICAL]["rise"]
+    base_delay = base["delay"][TYPICAL]
+    drawn_sites = dmv_sites(Variant(1, 1, 1))
+
+    # each variant against the drawn widths
     sentences = []
     for variant, entry in entries.items():
         if entry is base:
             continue
         least = least_over_corners(entry)
         delay = entry["delay"][TYPICAL]
-        key, case = worst_hold(entry)
+        verb = "raises" if least > base_least else "lowers"
         sentences.append(
-            f"Variant {variant.label} takes the least critical charge over both corners from "
-            f"{charge_label(base_least)} to {charge_label(None if least == math.inf else least)} "
-            f"({change(least, base_least)}) and the delay A->Y at {TYPICAL} to {delay['rise'] * 1e12:.0f} ps rise "
-            f"({change(delay['rise'], base_delay)}) and {delay['fall'] * 1e12:.0f} ps fall "
-            f"({change(delay['fall'], base['delay'][TYPICAL]['fall'])}), and "
-            f"{'holds' if case['departure'] <= HOLD_LIMIT * CORNERS[SLOW].vdd else 'fails the hold'} "
-            f"with {dmv_sites(variant)} sites.")
-    drawn_sites = dmv_sites(Variant(1, 1, 1))
+            f"Variant {variant.label} {verb} the least critical charge over both corners to "
+            f"{charge_label(None if least == math.inf else least)} ({change(least, base_least)}) and takes the delay "
+            f"A->Y at {TYPICAL} to {delay['rise'] * 1e12:.0f} ps rise ({change(delay['rise'], base_delay['rise'])}) "
+            f"and {delay['fall'] * 1e12:.0f} ps fall ({change(delay['fall'], base_delay['fall'])}).")
+    paragraphs = [" ".join(sentences)]
+
+    # the case that sets the figure
+    worst = set()
+    for entry in entries.values():
+        least = least_over_corners(entry)
+        for corner in CORNERS:
+            found = entry["campaign"][corner]
+            if found["charge"] is not None and found["charge"] <= least * (1 + 1e-9):
+                worst |= {tuple(case[0::2]) for case in found["cases"]}
+    if worst == {("XC/N1", "n+")}:
+        paragraphs.append(
+            "In every variant the least charge over both corners comes from an n+ strike on XC/N1, the node "
+            "between MN0 and MN1, while Y is high. The strike draws N1 below VSS, so MN1 conducts with its gate "
+            "low and discharges Y, which MP0, MP1 and the keeper's pull-up must hold. The figures follow that "
+            "picture. A smaller keeper pulls back less, and wider main stacks widen MN1 along with the PMOS, so "
+            "both lower the critical charge. The study does not try wider PMOS alone or a stronger keeper "
+            "pull-up, which this picture favours.")
+
+    # verdict
+    below = [variant.label for variant, entry in entries.items() if least_over_corners(entry) <= LIMIT]
+    holding = all(worst_hold(entry)[1]["departure"] <= HOLD_LIMIT * CORNERS[SLOW].vdd for entry in entries.values())
+    wide = [variant for variant in entries if added_slots(variant)]
     if best is base:
-        verdict = (f"No variant raises the least critical charge over both corners above the drawn widths' "
-                   f"{charge_label(base_least)}, so the widths do not pay, and adv_dmv_1 keeps its {drawn_sites} "
-                   "sites.")
+        verdict = (f"No variant raises the least critical charge above the {charge_label(base_least)} of the drawn "
+                   "widths, so the widths do not pay, and the C-element keeps its drawn widths.")
     else:
-        verdict = (f"The largest least critical charge over both corners is {charge_label(best_least)}, from "
-                   f"variant {best_variant.label}, against {charge_label(base_least)} with the drawn widths, and "
-                   f"drawing it would take adv_dmv_1 from {drawn_sites} to {dmv_sites(best_variant)} sites. "
-                   f"The specification asks for {fc(LIMIT)}, which the drawn widths already hold "
-                   f"{base_least / LIMIT:.1f} times over.")
-    return [" ".join(sentences), "", verdict]
+        verdict = (f"The largest least critical charge is {charge_label(least_over_corners(best))}, from variant "
+                   f"{best_variant.label}, against {charge_label(base_least)} with the drawn widths.")
+    if below:
+        verdict += (f" Variant {below[0]} falls to or below the {fc(LIMIT)} of the specification."
+                    if len(below) == 1 else
+                    f" Variants {joined(below)} fall to or below the {fc(LIMIT)} of the specification.")
+    if wide:
+        fastest = min(wide, key=lambda variant: entries[variant]["delay"][TYPICAL]["rise"])
+        gain = 1 - entries[fastest]["delay"][TYPICAL]["rise"] / base_delay["rise"]
+        verdict += (f" Drawing the main stacks with two fingers adds {added_slots(fastest)} slots to the C-element "
+                    f"and takes adv_dmv_1 from {drawn_sites} to {dmv_sites(fastest)} sites, for a rise delay A->Y "
+                    f"at {TYPICAL} that is at best {gain * 100:.0f} % shorter.")
+    if holding:
+        verdict += (" Every variant holds Y for the 10 us, the least keeper included, so the critical charge, "
+                    "not the hold, sets how small the keeper may be.")
+    paragraphs.append(verdict)
+    return [line for paragraph in paragraphs for line in (paragraph, "")][:-1]
 
 
 def main(argv=None):

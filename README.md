@@ -126,6 +126,6 @@ Read the kit's technology LEF and cell LEF first, then `lef/advota.lef`, and add
 | [doc/template.md](doc/template.md) | the row template: row height, rails, wells, taps and pin access |
 | [doc/comparison.md](doc/comparison.md) | area, delay, energy and leakage of the cells beside the kit's own |
 | [doc/budget.md](doc/budget.md) | the ngspice time of one build by cell, corner and study, and a projection of the finished library on 2 cores |
-| [doc/studies/](doc/studies/) | the SET campaign and the input-coupling, flip-flop drive, output-load and single-input-change studies |
+| [doc/studies/](doc/studies/) | the SET campaign and the input-coupling, flip-flop drive, output-load, single-input-change and C-element width studies |
 | [doc/design_review.rst](doc/design_review.rst) | the findings of the design reviews, with the test or pending row that covers each |
 | [signoff/pending](signoff/pending) | every open item, with its reason |
