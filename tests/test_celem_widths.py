@@ -42,7 +42,7 @@ def row(node, pattern, charge, polarity="n+"):
 
 
 def fields_of(text, name):
-    line = next(line for line in celem_widths.logical_lines(text) if line.startswith(f"{name} "))
+    line = next(line for line in celem_widths.netlist.joined_lines(text, comments=True) if line.startswith(f"{name} "))
     return dict(field.split("=", 1) for field in line.split() if "=" in field)
 
 
@@ -70,7 +70,7 @@ def test_drawn_widths_keep_every_device(devices):
     text = celem_widths.variant_netlist(NETLIST, Variant(1, 1, 1), devices)
     kept = [line for line in text.splitlines() if not line.startswith("*")]
     print(f"{len(kept)} lines kept")
-    assert kept == [line for line in celem_widths.logical_lines(NETLIST) if not line.startswith("*")]
+    assert kept == [line for line in celem_widths.netlist.joined_lines(NETLIST, comments=True) if not line.startswith("*")]
 
 
 def test_least_width_clamps_every_factor():
@@ -199,3 +199,19 @@ def test_results_without_figures_fail():
     with pytest.raises(StudyError, match="lack"):
         celem_widths.markdown({"variants": [{"variant": [1, 1, 1]}], "source": "commit 0123abc"})
     print("results without figures fail")
+
+
+# Continuation lines
+
+def test_joined_lines_keeps_comments_only_when_asked():
+    text = "* title\nM1 d g s b sg13_lv_nmos\n+ w=0.56u l=0.13u\n\n* note\n"
+    kept = celem_widths.netlist.joined_lines(text, comments=True)
+    dropped = celem_widths.netlist.joined_lines(text)
+    print(f"kept {kept}, dropped {dropped}")
+    assert kept == ["* title", "M1 d g s b sg13_lv_nmos w=0.56u l=0.13u", "* note"]
+    assert dropped == ["M1 d g s b sg13_lv_nmos w=0.56u l=0.13u"]
+
+
+def test_variant_refuses_a_leading_continuation(devices):
+    with pytest.raises(StudyError, match="continuation"):
+        celem_widths.variant_netlist("+ w=0.56u\n" + NETLIST, Variant(1, 1, 1), devices)

@@ -19,17 +19,17 @@ class Subcircuit:
     path: Path
 
 
-def joined_lines(text):
-    """The lines of a SPICE text with continuation lines joined and comments dropped."""
+def joined_lines(text, comments=False):
+    """The lines of a SPICE text with continuation lines joined, and comments dropped unless asked for."""
     lines = []
     for line in text.splitlines():
         stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
+        if not stripped or (stripped.startswith("*") and not comments):
             continue
         if stripped.startswith("+"):
             if not lines:
                 raise NetlistError("a continuation line opens the text")
-            lines[-1] += " " + stripped[1:]
+            lines[-1] += " " + stripped[1:].strip()
         else:
             lines.append(stripped)
     return lines

@@ -178,17 +178,6 @@ def celem_devices(schematics=SCHEMATICS):
     return found
 
 
-def logical_lines(text):
-    """The lines of a netlist with each continuation joined onto its element line."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
 def device_key(fields):
     plain = [field for field in fields[1:] if "=" not in field]
     if len(plain) < 5:
@@ -227,7 +216,10 @@ def scale_fields(fields, factor, where):
 
 def variant_netlist(text, variant, devices, where="netlist"):
     """The extracted voter with the C-element's devices scaled; every device must be found exactly once."""
-    lines = logical_lines(text)
+    try:
+        lines = netlist.joined_lines(text, comments=True)
+    except netlist.NetlistError as error:
+        raise StudyError(f"{where}: {error}") from None
     by_key = {}
     for index, line in enumerate(lines):
         fields = line.split()
@@ -651,8 +643,8 @@ def markdown(results, command=COMMAND):
         "Each variant runs the whole campaign of adv_dmv_1 at both corners (`python -m advota.set adv_dmv_1 "
         "--netlists FOLDER`), which strikes every inner node in all 8 input patterns on each junction, with the "
         "inputs driven by extracted adv_dfrq_1 flip-flops. The table gives the least critical charge over every "
-        "case, its change against the drawn widths and every case that gives it "
-        "([set_campaign.md](set_campaign.md) describes the campaign).",
+        "case, its change against the drawn widths and every case that gives it. The page \"SET campaign\" "
+        "describes the campaign.",
         "",
         f"| variant | least at {corners[0]} | change | case | least at {corners[1]} | change | case |",
         "| --- | --- | --- | --- | --- | --- | --- |",

@@ -24,7 +24,7 @@ A variant gives the width factor of the main stacks, the keeper and the YB inver
 
 ## Critical charge
 
-Each variant runs the whole campaign of adv_dmv_1 at both corners (`python -m advota.set adv_dmv_1 --netlists FOLDER`), which strikes every inner node in all 8 input patterns on each junction, with the inputs driven by extracted adv_dfrq_1 flip-flops. The table gives the least critical charge over every case, its change against the drawn widths and every case that gives it ([set_campaign.md](set_campaign.md) describes the campaign).
+Each variant runs the whole campaign of adv_dmv_1 at both corners (`python -m advota.set adv_dmv_1 --netlists FOLDER`), which strikes every inner node in all 8 input patterns on each junction, with the inputs driven by extracted adv_dfrq_1 flip-flops. The table gives the least critical charge over every case, its change against the drawn widths and every case that gives it. The page "SET campaign" describes the campaign.
 
 | variant | least at typ_1p20V_25C | change | case | least at slow_1p08V_125C | change | case |
 | --- | --- | --- | --- | --- | --- | --- |
