@@ -6,6 +6,8 @@ KIT_CELLS := sg13g2_inv_1 sg13g2_xor2_1 sg13g2_mux2_1 sg13g2_dfrbp_1
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 SET_REFERENCES := adv_xmv_1
 SET_BENCH := build/signoff/advota/spec/set_dmv
+# conditions at which sign-off's rows run the bench set_dmv, named as in its tables
+SET_CONDITIONS := typ_1p20V_m40C typ_1p20V_25C typ_1p08V_m40C typ_1p08V_25C slow_1p08V_m40C slow_1p08V_25C slow_1p08V_125C
 CONFIG := signoff/advota.toml
 KIT_CONFIG := signoff/kitref.toml
 KIT_LEF := $$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
@@ -86,12 +88,23 @@ block-png:
 signoff: block kit-liberty set
 	$(call stage,signoff,signoff run $(CONFIG) | tee build/signoff.out; test $${PIPESTATUS[0]} -eq 0 && tail -n 1 build/signoff.out | grep -Eq '^SIGNOFF (PASS|OPEN)')
 
-# write the SET page, and the tables and pictures of adv_dmv_1, from the set stage's tables and those that
-# sign-off's bench set_dmv left for each corner; the next sign-off run empties the bench's folders
+# Write the SET page, and the tables and pictures of adv_dmv_1, from the set stage's tables and those that
+# sign-off's bench set_dmv left for each condition; the next sign-off run empties the bench's folders. Two rows
+# can run the same condition, each in its own folder, and then the first table is taken.
 set-report: signoff
-	$(call stage,set-report,$(PYTHON) -m advota.set --out build/set \
-		$(foreach corner,$(CORNERS),$(foreach cell,$(SET_REFERENCES),--from build/set/$(cell)_$(corner).csv) \
-		--from $(SET_BENCH)/$(corner)/adv_dmv_1_$(corner).csv))
+	$(call stage,set-report,tables=""; \
+		for table in $(SET_BENCH)/*/adv_dmv_1_*.csv; do \
+			condition=$$(basename $$table .csv); condition=$${condition#adv_dmv_1_}; \
+			case " $(SET_CONDITIONS) " in *" $$condition "*) ;; \
+			*) echo "set-report: $$table is at $$condition, which SET_CONDITIONS does not list" >&2; exit 1;; esac; \
+		done; \
+		for condition in $(SET_CONDITIONS); do \
+			table=$$(ls $(SET_BENCH)/*/adv_dmv_1_$$condition.csv 2>/dev/null | head -n 1); \
+			[ -n "$$table" ] || { echo "set-report: sign-off left no table of adv_dmv_1 at $$condition" >&2; exit 1; }; \
+			tables="$$tables --from $$table"; \
+		done; \
+		$(PYTHON) -m advota.set --out build/set \
+			$(foreach corner,$(CORNERS),$(foreach cell,$(SET_REFERENCES),--from build/set/$(cell)_$(corner).csv)) $$tables)
 
 built-tests: set-report
 	$(call stage,built-tests,$(PYTHON) -m pytest -q --durations=10 tests/built)

@@ -470,6 +470,101 @@ def test_garbled_table_fails(tmp_path, fake_ngspice, case, reason):
     print(f"{case}: {caught.value}")
 
 
+@pytest.mark.parametrize("process, vdd, temp, name", [
+    ("typ", 1.2, 25, "typ_1p20V_25C"),
+    ("slow", 1.08, 125, "slow_1p08V_125C"),
+    ("slow", 1.08, -40, "slow_1p08V_m40C"),
+    ("typ", 1.08, 0, "typ_1p08V_0C"),
+])
+def test_conditions_are_named_as_the_kit_names_its_corners(process, vdd, temp, name):
+    print(f"{process}, {vdd} V, {temp} C: {campaign.condition_name(process, vdd, temp)}")
+    assert campaign.condition_name(process, vdd, temp) == name
+    assert campaign.parse_condition(name) == (process, vdd, temp)
+
+
+@pytest.mark.parametrize("name", ["typ_1p20V", "typ_1p20V_25", "typ_1.20V_25C", "typ_1p2V_25C", "typ_1p20V_-40C",
+                                  "TYP_1p20V_25C", ""])
+def test_condition_without_supply_or_temperature_fails(name):
+    with pytest.raises(CampaignError, match="names no process corner, supply and temperature") as caught:
+        campaign.parse_condition(name)
+    print(caught.value)
+
+
+@pytest.mark.parametrize("process, vdd, temp", [("typ", 1.2, 25.5), ("typ_x", 1.2, 25), ("typ", 1.205, 25)])
+def test_conditions_that_a_name_cannot_hold_fail(process, vdd, temp):
+    with pytest.raises(CampaignError) as caught:
+        campaign.condition_name(process, vdd, temp)
+    print(caught.value)
+
+
+@pytest.mark.parametrize("first, second", [
+    ("typ_1p20V_25C", "slow_1p08V_125C"),
+    ("typ_1p20V_25C", "typ_1p08V_25C"),
+    ("slow_1p08V_m40C", "slow_1p08V_25C"),
+    ("slow_1p08V_25C", "slow_1p08V_125C"),
+])
+def test_condition_order_in_both_orders(first, second):
+    ordered = sorted([second, first], key=campaign.condition_order)
+    print(f"{first} before {second}: {ordered}")
+    assert ordered == [first, second]
+    assert sorted([first, second], key=campaign.condition_order) == [first, second]
+
+
+def test_cold_bench_table_reads_apart_from_the_corner(tmp_path, fake_ngspice, monkeypatch, capsys):
+    fake_ngspice({"S 110 n+": 40.0})
+    options = bench_folder(tmp_path, monkeypatch)
+    monkeypatch.setenv("SIGNOFF_CORNER", "slow_1p08V_125C")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.08")
+    monkeypatch.setenv("SIGNOFF_TEMP", "-40")
+    status = command.main([*options, "--workers", "2"])
+    output = capsys.readouterr().out
+    cold = tmp_path / "adv_xmv_1_slow_1p08V_m40C.csv"
+    print(f"exit status {status}: {sorted(path.name for path in tmp_path.glob('*.csv'))}")
+    assert status == 0 and "at slow_1p08V_m40C (1.08 V, -40 C)" in output
+    assert not (tmp_path / "adv_xmv_1_slow_1p08V_125C.csv").exists()
+    assert {row["corner"] for row in report.read_csv(cold)} == {"slow_1p08V_m40C"}
+
+
+def test_bench_at_another_supply_names_it(tmp_path, fake_ngspice, monkeypatch, capsys):
+    fake_ngspice({"S 110 n+": 40.0})
+    options = bench_folder(tmp_path, monkeypatch)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.08")
+    status = command.main([*options, "--workers", "2"])
+    print(f"exit status {status}: {sorted(path.name for path in tmp_path.glob('*.csv'))}")
+    assert status == 0 and (tmp_path / "adv_xmv_1_typ_1p08V_25C.csv").is_file()
+    assert ".include" in (tmp_path / "runs" / "adv_xmv_1" / "typ_1p08V_25C" / "abc110_n" / "abc110_n_step00.sp").read_text()
+
+
+@pytest.mark.parametrize("name, value", [("SIGNOFF_TEMP", "cold"), ("SIGNOFF_VDD", "1.2 V"),
+                                         ("SIGNOFF_CORNER", "typical")])
+def test_bench_with_garbled_conditions_fails(tmp_path, fake_ngspice, monkeypatch, capsys, name, value):
+    fake_ngspice({"S 110 n+": 40.0})
+    options = bench_folder(tmp_path, monkeypatch)
+    monkeypatch.setenv(name, value)
+    status = command.main(options)
+    error = capsys.readouterr().err
+    print(f"{name}={value}: exit status {status}: {error.strip()}")
+    assert status != 0 and not list(tmp_path.glob("*.csv"))
+
+
+def test_table_without_temperature_fails(tmp_path, fake_ngspice):
+    result, path = table_of(tmp_path, fake_ngspice, "adv_xmv_1_typ_1p20V.csv")
+    path.write_text(path.read_text().replace(",typ_1p20V_25C,", ",typ_1p20V,"))
+    with pytest.raises(CampaignError, match="names no process corner, supply and temperature") as caught:
+        report.read_table(path, result.prepared)
+    print(caught.value)
+
+
+def test_cold_table_is_not_read_as_the_corner(tmp_path, fake_ngspice):
+    result, path = table_of(tmp_path, fake_ngspice, "adv_xmv_1_typ_1p20V_25C.csv")
+    path.write_text(path.read_text().replace(",typ_1p20V_25C,", ",typ_1p20V_m40C,"))
+    with pytest.raises(CampaignError, match="which its name does not say") as caught:
+        report.read_table(path, result.prepared)
+    print(caught.value)
+    cold = path.rename(tmp_path / "adv_xmv_1_typ_1p20V_m40C.csv")
+    assert report.read_table(cold, result.prepared).corner == "typ_1p20V_m40C"
+
+
 def test_table_named_for_another_corner_fails(tmp_path, fake_ngspice):
     result, path = table_of(tmp_path, fake_ngspice, "adv_xmv_1_slow_1p08V_125C.csv")
     with pytest.raises(CampaignError, match="which its name does not say") as caught:
@@ -590,7 +685,8 @@ def test_study_page_names_the_worst_case_and_the_run(tmp_path, fake_ngspice):
     fake_ngspice({"S 110 n+": 40.0, "S 101 n+": 60.0})
     result = run_one(tmp_path, [Target("an", "AN", (N_PLUS,), 0.5), Target("s", "S", (N_PLUS,), 0.13)])
     page = report.markdown([result], "python -m advota.set adv_xmv_1", "The figures come from a test run.")
-    row = next(line for line in page.splitlines() if line.startswith("| adv_xmv_1 | typ_1p20V_25C | 40"))
+    row = next(line for line in page.splitlines()
+               if line.startswith("| adv_xmv_1 | typ_1p20V_25C | mos_tt | 1.20 V | 25 C | 40"))
     print(row)
     assert page.startswith("<!-- Generated by python -m advota.set adv_xmv_1. Do not edit. -->")
     assert "| S | 110 | n+ (node to VSS) | 0.13 |" in row

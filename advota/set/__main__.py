@@ -56,21 +56,29 @@ def read_table(path, voters):
 
 
 def bench(arguments):
-    """Run one cell at the corner that signoff names, and print the figures of its specification rows."""
+    """Run one cell at the conditions that signoff names, and print the figures of its specification rows."""
     missing = [name for name in BENCH_VARIABLES if not os.environ.get(name)]
     if missing:
         raise CampaignError(f"--bench runs under signoff, and {', '.join(missing)} {'is' if len(missing) == 1 else 'are'} "
                             "not set")
     folder = Path(os.environ["SIGNOFF_DIR"])
-    corner, temperature = os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_TEMP"]
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except ValueError:
-        raise CampaignError(f"SIGNOFF_VDD is {os.environ['SIGNOFF_VDD']!r}, not a number") from None
-    # Take the whole affinity for the corner. In a fault's copy signoff runs the corners one after the other, and a
-    # share of the cores left one of 2 cores idle for 19 minutes; in a normal run the two corners share the cores.
+    numbers = {}
+    for name in ("SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        try:
+            numbers[name] = float(os.environ[name])
+        except ValueError:
+            raise CampaignError(f"{name} is {os.environ[name]!r}, not a number") from None
+    vdd, temperature = numbers["SIGNOFF_VDD"], numbers["SIGNOFF_TEMP"]
+
+    # Name the table after the supply and temperature of this run, which a row's at = {...} can move away from the
+    # corner's own, so that a cold run never reads as one at the corner's temperature.
+    process, _, _ = campaign.parse_condition(os.environ["SIGNOFF_CORNER"])
+    corner = campaign.condition_name(process, vdd, temperature)
+
+    # Take the whole affinity for the conditions. In a fault's copy signoff runs them one after the other, and a
+    # share of the cores left one of 2 cores idle for 19 minutes; in a normal run all conditions share the cores.
     workers = arguments.workers or spice.cores()
-    print(f"set: {arguments.bench} at {corner} ({vdd:g} V, {temperature} C) on {os.environ['SIGNOFF_NETLIST']}, "
+    print(f"set: {arguments.bench} at {corner} ({vdd:g} V, {temperature:g} C) on {os.environ['SIGNOFF_NETLIST']}, "
           f"{workers} ngspice {'run' if workers == 1 else 'runs'} side by side")
     started, source = time.monotonic(), spice.source_commit()
     voter = VOTERS[arguments.bench]
@@ -142,8 +150,8 @@ def main(argv=None):
         return 1
 
     # Write the tables, pictures and page
-    corners, cells = list(CORNERS), list(VOTERS)
-    results.sort(key=lambda result: (corners.index(result.corner), cells.index(result.cell)))
+    cells = list(VOTERS)
+    results.sort(key=lambda result: (campaign.condition_order(result.corner), cells.index(result.cell)))
     for path in report.write_tables(results, arguments.out):
         print(f"set: wrote {path}")
     for result in results:

@@ -54,8 +54,41 @@ POLARITY_NAMES = {N_PLUS: "n", P_PLUS: "p"}
 STRIKE_PATHS = {N_PLUS: "node to VSS", P_PLUS: "VDD into the node"}
 
 
+# conditions named as the kit names its Liberty corners, such as slow_1p08V_m40C
+CONDITION = re.compile(r"^(?P<process>[a-z]+)_(?P<volts>\d+)p(?P<hundredths>\d\d)V_(?P<minus>m?)(?P<degrees>\d+)C$")
+
+
 class CampaignError(Exception):
     pass
+
+
+def condition_name(process, vdd, temp):
+    """The name of a campaign's conditions: process corner, supply and temperature (typ_1p08V_m40C)."""
+    if not re.fullmatch(r"[a-z]+", process) or round(temp) != temp or not 0 < vdd < 10:
+        raise CampaignError(f"cannot name the conditions {process}, {vdd:g} V, {temp:g} C")
+    volts = f"{vdd:.2f}".replace(".", "p")
+    degrees = f"m{-round(temp)}" if temp < 0 else f"{round(temp)}"
+    name = f"{process}_{volts}V_{degrees}C"
+    if abs(parse_condition(name)[1] - vdd) > 1e-9:
+        raise CampaignError(f"{vdd:g} V does not fit the name {name}, which gives the supply in hundredths")
+    return name
+
+
+def parse_condition(name):
+    """Process corner, supply (V) and temperature (C) from a name such as slow_1p08V_m40C."""
+    match = CONDITION.match(name)
+    if not match:
+        raise CampaignError(f"{name!r} names no process corner, supply and temperature, as typ_1p20V_25C does")
+    vdd = int(match.group("volts")) + int(match.group("hundredths")) / 100
+    degrees = int(match.group("degrees"))
+    return match.group("process"), round(vdd, 2), -degrees if match.group("minus") else degrees
+
+
+def condition_order(name, processes=("typ", "slow")):
+    """Sort key of a condition: process corner as listed, then the higher supply and the lower temperature first."""
+    process, vdd, temp = parse_condition(name)
+    rank = processes.index(process) if process in processes else len(processes)
+    return rank, process, -vdd, temp
 
 
 @dataclass(frozen=True)

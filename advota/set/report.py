@@ -6,6 +6,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from advota.characterise.library import CORNERS
 from advota.set import campaign, picture, settling
 from advota.set.campaign import (CEILING, FALL, FLOOR, LIMIT, RISE, STEPS, STRIKE_PATHS, WINDOW, WIRE, CampaignError,
                                  Case, DeckResult, Origin, Result, pattern_text)
@@ -19,6 +20,9 @@ RUN_LINE = re.compile(r"^# Run on (?P<source>.+?), (?P<workers>\d+) ngspice runs
                       r"(?P<seconds>\d+(?:\.\d+)?) s of ngspice time$")
 CHARGE = re.compile(r"^(?P<bound>above |at most )?(?P<value>\d+(?:\.\d+)?(?:e[-+]?\d+)?)$")
 RESOLUTION = (CEILING / FLOOR) ** (1 / 2 ** STEPS)
+
+# model section of each process corner that a condition's name begins with
+PROCESS_SECTIONS = {corner.name.split("_")[0]: corner.section for corner in CORNERS.values()}
 
 
 @dataclass(frozen=True)
@@ -146,6 +150,10 @@ def read_table(path, prepared):
         raise CampaignError(f"{path}: rows of {', '.join(sorted(cells))} at {', '.join(sorted(corners))}, "
                             f"not of {voter.name} at one corner")
     corner = corners.pop()
+    try:
+        campaign.parse_condition(corner)
+    except CampaignError as error:
+        raise CampaignError(f"{path}: {error}") from None
     if path.stem != f"{voter.name}_{corner}":
         raise CampaignError(f"{path}: holds {voter.name} at {corner}, which its name does not say")
 
@@ -219,6 +227,15 @@ def figures(result):
 
 # Study page
 
+def condition_text(name):
+    """Table cells of a condition: its name, the model section of its process, its supply and its temperature."""
+    process, vdd, temp = campaign.parse_condition(name)
+    section = PROCESS_SECTIONS.get(process)
+    if section is None:
+        raise CampaignError(f"{name}: no model section is known for the process corner {process}")
+    return f"{name} | {section} | {vdd:.2f} V | {temp:g} C"
+
+
 def joined(words):
     words = list(words)
     return words[0] if len(words) == 1 else f"{', '.join(words[:-1])} and {words[-1]}"
@@ -248,7 +265,7 @@ def markdown(results, command, run_note):
     worst_rows, count_rows = [], []
     for result in results:
         worst = result.worst
-        worst_rows.append(f"| {result.cell} | {result.corner} | {describe(worst)} | {worst.target.node} | "
+        worst_rows.append(f"| {result.cell} | {condition_text(result.corner)} | {describe(worst)} | {worst.target.node} | "
                           f"{pattern_text(worst.pattern)} | {worst.polarity} ({STRIKE_PATHS[worst.polarity]}) | "
                           f"{worst.target.spacing:g} |")
         count_rows.append(f"| {result.cell} | {result.corner} | {len(result.cases)} | {len(result.upsets)} | "
@@ -304,6 +321,10 @@ def markdown(results, command, run_note):
         f"and the output must lie within {campaign.SETTLED * 100:g} % of VDD of its rail, or the run fails. The output "
         f"is upset when it crosses VDD/2 within {WINDOW:g} ns of the strike.",
         "",
+        "A run's conditions are named as the kit names its Liberty corners, by process corner, supply and "
+        "temperature, so typ_1p08V_m40C runs the mos_tt models at 1.08 V and -40 C. Sign-off runs adv_dmv_1 at "
+        "every supply and temperature that a row of its specification names, and each run has its own table.",
+        "",
         "The struck junction is read from the layout. The GDS and its sidecar give the Activ pieces of each net, "
         "and the NWell and pSD over a piece tell n+ in the substrate from p+ in the NWell. n+ diffusion is struck "
         "by a current from the node to VSS and p+ diffusion by a current from VDD into the node, so a net with "
@@ -325,8 +346,9 @@ def markdown(results, command, run_note):
         "",
         "## Results",
         "",
-        "| cell | corner | least critical charge | node | pattern (ABC) | struck junction | spacing (um) |",
-        "| --- | --- | --- | --- | --- | --- | --- |",
+        "| cell | conditions | process | supply | temperature | least critical charge | node | pattern (ABC) | "
+        "struck junction | spacing (um) |",
+        "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |",
         *worst_rows,
         "",
         f"| cell | corner | cases | upsets at or below {fc(LIMIT)} | held at 1 pC | ngspice runs | ngspice seconds |",
