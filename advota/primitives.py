@@ -1,5 +1,7 @@
 # Layout primitives
 
+import math
+
 from advota import template
 from advota.rules import RULES
 
@@ -75,46 +77,99 @@ def wire(cell, layer_name, points, width=None):
         cell.rect(layer_name, min(x0, x1) - h, min(y0, y1) - h, max(x0, x1) + h, max(y0, y1) + h)
 
 
-def gate(cell, x, y0, y1):
-    """A straight GatPoly gate of minimum length from y0 to y1."""
-    h = half(RULES["Gat.a"])
+def gate(cell, x, y0, y1, length=None):
+    """A straight GatPoly gate from y0 to y1, of minimum length unless a length is given."""
+    h = half(length or RULES["Gat.a"])
     cell.rect("GatPoly", x - h, y0, x + h, y1)
 
 
-def mos(cell, kind, left, right, bottom, top, gates, nets, contacts=()):
+def mos(cell, kind, left, right, bottom, top, gates, nets, contacts=(), bands=None, lengths=None):
     """One Activ strip from left to right with straight gates across it and contacts on its diffusion.
 
     gates lists (x, gate net) of each finger, nets gives the net of each diffusion piece from left to
     right, one more than the gates, and contacts lists the (x, y) centre of each diffusion contact.
-    Each piece goes in the sidecar. pMOS strips are covered by the template's pSD band.
+    bands gives the (bottom, top) of the Activ under each gate, None for the strip's own, so that a device
+    can be narrower than its strip, and lengths the channel length of each gate, None for Gat.a. Each
+    piece goes in the sidecar. pMOS strips are covered by the template's pSD band.
     """
     if kind not in ("nmos", "pmos"):
         raise ValueError(f"unknown device kind {kind}")
     if len(nets) != len(gates) + 1:
         raise ValueError(f"{kind} strip at x={left} has {len(gates)} gates and {len(nets)} diffusion nets")
+    bands = [band or (bottom, top) for band in (bands or [None] * len(gates))]
+    if len(bands) != len(gates):
+        raise ValueError(f"{kind} strip at x={left} has {len(gates)} gates and {len(bands)} bands")
+    for band in bands:
+        if not bottom - 1e-9 <= band[0] < band[1] <= top + 1e-9 or band[1] - band[0] < RULES["Act.a"] - 1e-9:
+            raise ValueError(f"{kind} strip at x={left}: the band {band} lies outside {bottom} to {top} or is "
+                             f"narrower than Act.a")
+    lengths = [length or RULES["Gat.a"] for length in (lengths or [None] * len(gates))]
+    if len(lengths) != len(gates) or min(lengths, default=RULES["Gat.a"]) < RULES["Gat.a"] - 1e-9:
+        raise ValueError(f"{kind} strip at x={left}: {len(lengths)} channel lengths for {len(gates)} gates, "
+                         f"each at least Gat.a")
     side = kind[0]
 
-    # draw the diffusion and channel pieces
-    half_gate = half(RULES["Gat.a"])
+    # split the strip at the gate edges
     edges = [left]
-    for x, _ in gates:
-        edges += [x - half_gate, x + half_gate]
+    for (x, _), length in zip(gates, lengths):
+        edges += [x - half(length), x + half(length)]
     edges.append(right)
-    for index, (x0, x1) in enumerate(zip(edges, edges[1:])):
-        if x1 - x0 <= 0:
-            raise ValueError(f"{kind} strip at x={left}: gates overlap or leave the strip")
-        if index % 2:
-            box = cell.rect("Activ", x0, bottom, x1, top)
-            cell.activ.append({"net": None, "gate": gates[index // 2][1], "side": side, "rect": list(box)})
-        else:
-            cell.activ_rect(nets[index // 2], x0, bottom, x1, top)
-            cell.activ[-1]["side"] = side
+    spans = list(zip(edges, edges[1:]))
+    if any(x1 - x0 <= 0 for x0, x1 in spans):
+        raise ValueError(f"{kind} strip at x={left}: gates overlap or leave the strip")
 
-    # draw the gates and contacts
-    for x, _ in gates:
-        gate(cell, x, bottom - RULES["Gat.c"], top + RULES["Gat.c"])
+    # draw each channel on its own band, and each diffusion piece with a step where its gates differ
+    pieces = []
+    for index, (x0, x1) in enumerate(spans):
+        if index % 2:
+            band = bands[index // 2]
+            box = cell.rect("Activ", x0, band[0], x1, band[1])
+            cell.activ.append({"net": None, "gate": gates[index // 2][1], "side": side, "rect": list(box)})
+            continue
+        number = index // 2
+        before = bands[max(number - 1, 0)]
+        after = bands[min(number, len(bands) - 1)]
+        rects = [(x0, x1, *before)] if before == after else stepped(kind, x0, x1, before, after)
+        for rect_x0, rect_x1, y0, y1 in rects:
+            cell.activ_rect(nets[number], rect_x0, y0, rect_x1, y1)
+            cell.activ[-1]["side"] = side
+        pieces.append(rects)
+
+    # draw the gates and contacts, each contact enclosed by its piece
+    for (x, _), length in zip(gates, lengths):
+        gate(cell, x, bottom - RULES["Gat.c"], top + RULES["Gat.c"], length)
+    reach = half(RULES["Cnt.a"]) + RULES["Cnt.c"]
     for x, y in contacts:
+        piece = [rects for rects in pieces if rects[0][0] - 1e-9 <= x <= rects[-1][1] + 1e-9]
+        touched = [rect for rects in piece for rect in rects if rect[0] < x + reach - 1e-9 and x - reach + 1e-9 < rect[1]]
+        inside = piece and piece[0][0][0] - 1e-9 <= x - reach and x + reach <= piece[0][-1][1] + 1e-9
+        if not inside or any(not (rect[2] - 1e-9 <= y - reach and y + reach <= rect[3] + 1e-9) for rect in touched):
+            raise ValueError(f"{kind} strip at x={left}: the contact at ({x}, {y}) is not enclosed by Cnt.c "
+                             f"within its diffusion")
         contact(cell, x, y)
+
+
+def stepped(kind, x0, x1, before, after):
+    """A diffusion piece between gates of two bands, as rectangles (x0, x1, y0, y1).
+
+    The step lies Gat.d past the narrower gate, so that its endcap keeps its space to the wider Activ, and
+    the wider gate keeps its drain or source extension (Act.c) on its own band.
+    """
+    narrow_first = before[1] - before[0] < after[1] - after[0]
+    narrow, wide = (before, after) if narrow_first else (after, before)
+    if not (wide[0] - 1e-9 <= narrow[0] and narrow[1] <= wide[1] + 1e-9):
+        raise ValueError(f"{kind} diffusion from x={x0} to x={x1}: the bands {before} and {after} do not nest")
+    grid = template.GRID
+    if narrow_first:
+        step = snap(math.ceil((x0 + RULES["Gat.d"]) / grid - 1e-6) * grid)
+        extension = x1 - step
+    else:
+        step = snap(math.floor((x1 - RULES["Gat.d"]) / grid + 1e-6) * grid)
+        extension = step - x0
+    if extension < RULES["Act.c"] - 1e-9:
+        raise ValueError(f"{kind} diffusion from x={x0} to x={x1}: a step between bands {before} and {after} "
+                         f"leaves the wider gate {extension:.3f} um of diffusion, under Act.c")
+    return [(x0, step, *before), (step, x1, *after)]
 
 
 def tap_strip(cell, kind, x0, x1, y, net):

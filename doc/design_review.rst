@@ -89,8 +89,8 @@ The review of the dense column compiler (D1 to D6) read the log of the commits f
    * - D1
      - A plan may give a pMOS contact any rows in ``pmos_rows``, and the compiler does not check them. With row 5 (y = 2.10 um, below the pMOS Activ) the cell is built with a contact outside Activ, which the kit's deck reports as Cnt.g, and the kit's LVS deck finds that the pMOS drain is not on Y. With row 8, which is not a Metal1 routing row, the router stops with "no path for Y" and names no cause.
      - medium
-     - Proposed. Refuse ``pmos_rows`` outside rows 6 and 7 with a message that names the slot, as the compiler already does for ``pad_rows`` and ``exits``.
-     - ``tests/test_columns_review.py::test_pmos_contact_rows_off_the_band``, listed misses ``pmos_contact_row_5`` and ``pmos_contact_row_8``
+     - Fixed. A strip refuses any diffusion contact that its Activ does not enclose by Cnt.c, and the message names the contact, so rows 5 and 8 are refused before routing.
+     - ``tests/test_columns_review.py::test_pmos_contact_rows_off_the_band``
    * - D2
      - In a series pair of 5 sites, the node X between the two devices is contacted on both sides and joined by a strap, and reaches nothing else. The compiler counts the strapped contacts as one terminal and stops with "nets with one terminal: X", although the node is complete. In a trial run with that count passed over, the same plan was built, was clean in the kit's DRC decks and matched its netlist.
      - medium
@@ -131,6 +131,11 @@ The review of the dense column compiler (D1 to D6) read the log of the commits f
      - low
      - Proposed. Keys separate the indices (``d1_10``), in the probe, the rows and ``arc_figures`` alike.
      - ``tests/test_characterise_review.py``: names stay apart on every shipped grid, and ``names_apart_on_twelve_by_eleven`` is a listed miss.
+   * - F1
+     - At 1.08 V and -40 C an n+ strike on XC/N1 turned on MN1 and upset Y at 63.2 fC.
+     - high
+     - Fixed. MN1 and MN3 are 0.36 um, MP1 0.6 um, the YB inverter 0.5 um long.
+     - Spec rows ``dmv_set_qcrit_cold``, ``dmv_set_qcrit_low_supply``
 
 Review of the load sweeps
 -------------------------

@@ -14,7 +14,7 @@ from advota.layers import LAYERS
 from advota.rules import RULES
 
 REPOSITORY = Path(__file__).resolve().parent.parent
-SITES = {"adv_xmv_1": 10, "adv_tap_1": 2, "adv_celem_1": 8, "adv_dmv_1": 44, "adv_dfrq_1": 25}
+SITES = {"adv_xmv_1": 10, "adv_tap_1": 2, "adv_celem_1": 9, "adv_dmv_1": 44, "adv_dfrq_1": 25}
 PINS = {"adv_xmv_1": {"A", "B", "C", "Y", "VDD", "VSS"}, "adv_tap_1": {"VDD", "VSS"},
         "adv_celem_1": {"A", "B", "Y", "VDD", "VSS"}, "adv_dmv_1": {"A", "B", "C", "Y", "VDD", "VSS"},
         "adv_dfrq_1": {"CLK", "D", "RESET_B", "Q", "VDD", "VSS"}}
@@ -96,14 +96,14 @@ def crossings(drawn):
 
 
 def is_transistor(drawn, rect):
-    """A minimum-length gate that crosses the whole Activ strip with diffusion on both sides."""
+    """A gate of at least Gat.a that crosses the whole Activ strip with diffusion on both sides."""
     x0, y0, x1, y1 = rect
     activ, poly = drawn.shapes("Activ"), drawn.shapes("GatPoly")
     step = template.GRID
     sides = [box((x0 - step, y0, x0, y1)), box((x1, y0, x1 + step, y1))]
     ends = [box((x0, y0 - step, x1, y0)), box((x0, y1, x1, y1 + step))]
     endcaps = box((x0, y0 - RULES["Gat.c"], x1, y1 + RULES["Gat.c"]))
-    return (abs((x1 - x0) - RULES["Gat.a"]) < TOLERANCE
+    return ((x1 - x0) > RULES["Gat.a"] - TOLERANCE
             and outside(sides, activ) < TOLERANCE
             and overlap(ends, activ) < TOLERANCE
             and outside([endcaps], poly) < TOLERANCE)
@@ -239,21 +239,33 @@ def schematic(name):
     return REPOSITORY / "cells" / name / f"{name}.cdl"
 
 
-@pytest.mark.parametrize("name", ["adv_xmv_1", "adv_celem_1"])
-def test_schematic_devices(name):
-    devices = cdl_devices(schematic(name))
-    print(f"{name}.cdl: {len(devices)} MOS lines")
-
-    # Check the models and sizes
-    assert len(devices) == 12
-    models = [model for _, model, _, _ in devices]
-    assert models.count("sg13_lv_nmos") == 6
-    assert models.count("sg13_lv_pmos") == 6
-    for _, model, parameters, line in devices:
-        width = "560.00n" if model == "sg13_lv_nmos" else "920.00n"
-        assert parameters.get("w") == width, line
-        assert parameters.get("l") == "130.00n", line
+def flat_devices(name):
+    """Every MOS line of a cell's CDL and of the project's cells that it instantiates, as (side, w, l) in um."""
+    found = []
+    for _, model, parameters, line in cdl_devices(schematic(name)):
         assert "m" not in parameters, line
+        if model in ("sg13_lv_nmos", "sg13_lv_pmos"):
+            found.append(("n" if model == "sg13_lv_nmos" else "p", round(micrometres(parameters["w"]), 4),
+                          round(micrometres(parameters["l"]), 4)))
+        else:
+            assert schematic(model).is_file(), f"{name}: {line} names no cell of the project"
+            found += flat_devices(model)
+    return sorted(found)
+
+
+# Sizes of the C-element: the devices next to Y (MN1, MN3, MP1) are narrow and the YB inverter is long
+CELEM_SIZES = sorted([("n", 0.56, 0.13)] * 3 + [("n", 0.36, 0.13)] * 2 + [("n", 0.56, 0.5)]
+                     + [("p", 0.92, 0.13)] * 4 + [("p", 0.6, 0.13)] + [("p", 0.92, 0.5)])
+
+
+@pytest.mark.parametrize("name, sizes", [
+    ("adv_xmv_1", sorted([("n", 0.56, 0.13)] * 6 + [("p", 0.92, 0.13)] * 6)),
+    ("adv_celem_1", CELEM_SIZES),
+])
+def test_schematic_devices(name, sizes):
+    devices = flat_devices(name)
+    print(f"{name}.cdl: {len(devices)} MOS lines, {sorted(set(devices))}")
+    assert devices == sizes
 
 
 @pytest.mark.parametrize("name", list(TRANSISTORS))
@@ -261,21 +273,15 @@ def test_schematic_matches_drawn_widths(folder, name):
     drawn = Drawn(folder, name)
 
     # Collect the drawn channel sizes
-    drawn_widths, drawn_lengths = {"n": set(), "p": set()}, set()
+    sizes = []
     for piece in channels(drawn):
         x0, y0, x1, y1 = piece["rect"]
-        drawn_widths[piece["side"]].add(round(y1 - y0, 4))
-        drawn_lengths.add(round(x1 - x0, 4))
-    print(f"drawn widths {drawn_widths}, lengths {drawn_lengths}")
-    assert drawn_widths == {"n": {NMOS_WIDTH}, "p": {PMOS_WIDTH}}
+        sizes.append((piece["side"], round(y1 - y0, 4), round(x1 - x0, 4)))
+    print(f"{name}: drawn sizes {sorted(set(sizes))}")
+    assert all(width <= (NMOS_WIDTH if side == "n" else PMOS_WIDTH) for side, width, _ in sizes)
 
-    # Compare with the schematic
-    for _, model, parameters, line in cdl_devices(schematic(name)):
-        if model not in ("sg13_lv_nmos", "sg13_lv_pmos"):
-            continue
-        side = "n" if model == "sg13_lv_nmos" else "p"
-        assert {round(micrometres(parameters["w"]), 4)} == drawn_widths[side], line
-        assert {round(micrometres(parameters["l"]), 4)} == drawn_lengths, line
+    # Compare with the schematic, device for device
+    assert sorted(sizes) == flat_devices(name)
 
 
 def pending_rows(path=PENDING):

@@ -18,8 +18,6 @@ SCHEMATICS = Path(__file__).resolve().parent.parent / "cells"
 
 # Cases that fail because the compiler has that weakness; each is reported as a warning and fails once it holds
 MISSES = (
-    "pmos_contact_row_5",
-    "pmos_contact_row_8",
     "strap_alone_on_its_net",
     "via_beside_a_strap",
     "ring_beside_its_devices",

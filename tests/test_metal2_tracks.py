@@ -12,10 +12,10 @@ SITES = 4
 TRACK = 2 * template.SITE_WIDTH
 CLEAR = RULES["M2.a"] / 2 + RULES["M2.b"]
 
-# Counted by hand from the layout of adv_celem_1: its only Metal2 is its three pins, Y on x = 1.44 um
-# (k = 3), B on x = 1.92 um (k = 4) and A on x = 3.36 um (k = 7), each 0.20 um wide with via pads as
-# narrow, so the nine tracks k = 0 to 8 less those three leave six free.
-CELEM_BY_HAND = [0, 1, 2, 5, 6, 8]
+# Counted by hand from the layout of adv_celem_1: its only Metal2 is its three pins, Y on x = 1.92 um
+# (k = 4), B on x = 2.40 um (k = 5) and A on x = 3.36 um (k = 7), each 0.20 um wide with via pads as
+# narrow, so the ten tracks k = 0 to 9 less those three leave seven free.
+CELEM_BY_HAND = [0, 1, 2, 3, 6, 8, 9]
 
 
 def drawn(folder, shapes, sites=SITES, name="adv_tracks"):

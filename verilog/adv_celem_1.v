@@ -15,8 +15,8 @@ module adv_celem_1 (A, B, Y);
   assign Y = IQ;
 
   specify
-    (A -=> Y) = (0.620025, 0.533649);
-    (B -=> Y) = (0.637677, 0.544172);
+    (A -=> Y) = (0.779643, 0.659647);
+    (B -=> Y) = (0.816536, 0.688603);
   endspecify
 endmodule
 `endcelldefine

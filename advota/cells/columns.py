@@ -85,6 +85,11 @@ class Plan:
     and upright_vias turns the Metal1 pad of every via on a gate pad or a strap along y, where the
     columns are closer than the rows.
 
+    lengths maps a gate slot to its channel length where it is longer than Gat.a, on both sides. widths
+    maps (slot, side) of a gate to the width of its device where it is narrower than the band. A
+    narrow device keeps the part of its band nearest the cell's middle that still holds a contact on the
+    inner contact row (row 2 for nMOS, row 6 for pMOS), and the diffusion steps back to the band beside it.
+
     A row too crowded for the router's fixed net orders is routed by negotiation. rings lists guard rings
     as (left, right, strip left, strip right) in micrometres. sites, when given, is the cell's width.
     """
@@ -113,6 +118,8 @@ class Plan:
     metal2_anywhere: bool = False
     upright_vias: bool = False
     rings: list = field(default_factory=list)
+    widths: dict = field(default_factory=dict)
+    lengths: dict = field(default_factory=dict)
 
 
 @dataclass(frozen=True)
@@ -155,6 +162,8 @@ def placed(plan, first, mirrored=False, nets=None):
         "exits": {(slot(local), side): row for (local, side), row in plan.exits.items()},
         "bridges": {(slot(a), side): (slot(b), other) for (a, side), (b, other) in plan.bridges.items()},
         "pmos_rows": {slot(local): rows for local, rows in plan.pmos_rows.items()},
+        "widths": {(slot(local), side): width for (local, side), width in plan.widths.items()},
+        "lengths": {slot(local): length for local, length in plan.lengths.items()},
         "space": {slot(local) + 1 if mirrored else slot(local): value for local, value in plan.space.items()},
         "wires": {nets.get(net, net): [[(layer, slot(local), row) for layer, local, row in path] for path in paths]
                   for net, paths in plan.wires.items()},
@@ -164,9 +173,9 @@ def placed(plan, first, mirrored=False, nets=None):
 def joined(parts):
     """Merge the placed parts of several plans, and refuse two parts on one slot."""
     whole = {"contacts": {}, "gates": {}, "bare": {}, "pad_rows": {}, "nmos": [], "pmos": [], "straps": (),
-             "exits": {}, "bridges": {}, "pmos_rows": {}, "space": {}, "wires": {}}
+             "exits": {}, "bridges": {}, "pmos_rows": {}, "space": {}, "wires": {}, "widths": {}, "lengths": {}}
     for part in parts:
-        for key in ("contacts", "gates", "bare", "pad_rows", "exits", "bridges", "pmos_rows"):
+        for key in ("contacts", "gates", "bare", "pad_rows", "exits", "bridges", "pmos_rows", "widths", "lengths"):
             clash = set(whole[key]) & set(part[key])
             if clash:
                 raise ValueError(f"placed plans share {key} at {sorted(clash)}")
@@ -179,6 +188,14 @@ def joined(parts):
         whole["pmos"] += part["pmos"]
         whole["straps"] += part["straps"]
     return whole
+
+
+def gate_half(plan, slot):
+    """Half the channel length of a gate slot."""
+    length = plan.lengths.get(slot, RULES["Gat.a"])
+    if length < RULES["Gat.a"] - TOLERANCE:
+        raise ValueError(f"{plan.name}: the gate of slot {slot} is {length} um long, under Gat.a")
+    return length / 2
 
 
 def y_of(row):
@@ -295,7 +312,7 @@ def slot_shapes(plan, slot, belongs):
 
     # gates with their pads
     for side, net, y0, y1, row in gate_pieces(plan, slot):
-        shapes.append(Shape("GatPoly", -GATE_HALF, y0, GATE_HALF, y1, slot))
+        shapes.append(Shape("GatPoly", -gate_half(plan, slot), y0, gate_half(plan, slot), y1, slot))
         if row is None:
             continue
         y = y_of(row)
@@ -336,7 +353,7 @@ def slot_shapes(plan, slot, belongs):
         if strip is None:
             continue
         if gated[0 if side == "n" else 1] is not None:
-            half = GATE_HALF
+            half = gate_half(plan, slot)
         elif (nmos_net, pmos_net)[0 if side == "n" else 1] is not None:
             half = DIFFUSION_REACH
         else:
@@ -425,17 +442,39 @@ def positions(plan):
     return xs, sites
 
 
+def device_band(plan, slot, side):
+    """The Activ band under a gate: the strip's own, or for a narrower device the part of the band nearest the
+    cell's middle that still encloses a contact on the inner contact row, when the width allows it."""
+    bottom, top = (NMOS_BOTTOM, NMOS_TOP) if side == "n" else (PMOS_BOTTOM, PMOS_TOP)
+    width = plan.widths.get((slot, side))
+    if width is None:
+        return None
+    if not RULES["Act.a"] - TOLERANCE <= width <= top - bottom + TOLERANCE:
+        raise ValueError(f"{plan.name}: the {side} device of slot {slot} is {width} um wide, outside Act.a to "
+                         f"the band's {top - bottom:.2f} um")
+    reach = CUT_HALF + RULES["Cnt.c"]
+    if side == "n":
+        low = y_of(NMOS_CONTACT_ROW) - reach
+        start = min(top - width, low) if width >= 2 * reach - TOLERANCE else top - width
+        return snap(start), snap(start + width)
+    high = y_of(min(PMOS_CONTACT_ROWS)) + reach
+    end = max(bottom + width, high) if width >= 2 * reach - TOLERANCE else bottom + width
+    return snap(end - width), snap(end)
+
+
 def draw_strip(cell, plan, xs, side, first, last):
     """Draw one Activ strip of the plan with its gates and contacts."""
     index = 0 if side == "n" else 1
     bottom, top = (NMOS_BOTTOM, NMOS_TOP) if side == "n" else (PMOS_BOTTOM, PMOS_TOP)
-    gates, nets, current, contacts = [], [], set(), []
+    gates, nets, current, contacts, bands, lengths = [], [], set(), [], [], []
     for slot in range(first, last + 1):
         gate = plan.gates.get(slot, (None, None))[index]
         net = plan.contacts.get(slot, (None, None))[index]
         bare = plan.bare.get(slot, (None, None))[index]
         if gate is not None:
             gates.append((xs[slot], gate))
+            bands.append(device_band(plan, slot, side))
+            lengths.append(2 * gate_half(plan, slot))
             nets.append(current)
             current = set()
         elif net is not None:
@@ -449,8 +488,12 @@ def draw_strip(cell, plan, xs, side, first, last):
         if len(piece) != 1:
             raise ValueError(f"{plan.name}: a {side} diffusion piece between slots {first} and {last} "
                              f"has nets {sorted(piece)}, expected exactly one")
-    primitives.mos(cell, "nmos" if side == "n" else "pmos", xs[first] - DIFFUSION_REACH, xs[last] + DIFFUSION_REACH,
-                   bottom, top, gates, [piece.pop() for piece in nets], contacts)
+    try:
+        primitives.mos(cell, "nmos" if side == "n" else "pmos", xs[first] - DIFFUSION_REACH,
+                       xs[last] + DIFFUSION_REACH, bottom, top, gates, [piece.pop() for piece in nets], contacts, bands,
+                       lengths)
+    except ValueError as error:
+        raise ValueError(f"{plan.name}: {error}") from None
 
 
 class Columns:
@@ -475,7 +518,7 @@ def draw_gates(cell, plan, xs, columns, grid, terminals):
     for slot in sorted(plan.gates):
         x = xs[slot]
         for side, net, y0, y1, row in gate_pieces(plan, slot):
-            primitives.gate(cell, x, y0, y1)
+            primitives.gate(cell, x, y0, y1, 2 * gate_half(plan, slot))
             if row is None:
                 continue
             primitives.poly_contact(cell, x, y_of(row), endcap=pad_endcap(row))
@@ -486,8 +529,9 @@ def draw_gates(cell, plan, xs, columns, grid, terminals):
     # draw the poly bridges
     y = y_of(BRIDGE_ROW)
     for (slot, _), (other, _) in sorted(plan.bridges.items()):
-        left, right = sorted((xs[slot], xs[other]))
-        cell.rect("GatPoly", left - GATE_HALF, y - GATE_HALF, right + GATE_HALF, y + GATE_HALF)
+        (left, left_slot), (right, right_slot) = sorted(((xs[slot], slot), (xs[other], other)))
+        cell.rect("GatPoly", left - gate_half(plan, left_slot), y - GATE_HALF, right + gate_half(plan, right_slot),
+                  y + GATE_HALF)
 
 
 def draw_contacts(cell, plan, xs, columns, grid, terminals):
@@ -678,6 +722,12 @@ def build(plan):
     terminals = {}
 
     # draw devices
+    for slot, side in plan.widths:
+        if plan.gates.get(slot, (None, None))[0 if side == "n" else 1] is None:
+            raise ValueError(f"{plan.name}: a width is given for the {side} device of slot {slot}, which has no gate")
+    for slot in plan.lengths:
+        if slot not in plan.gates:
+            raise ValueError(f"{plan.name}: a length is given for slot {slot}, which has no gate")
     for first, last in plan.nmos:
         draw_strip(cell, plan, xs, "n", first, last)
     for first, last in plan.pmos:

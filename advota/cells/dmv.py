@@ -6,7 +6,7 @@ from dataclasses import replace
 from advota import template
 from advota.cellroute import METAL1, METAL2
 from advota.primitives import RING_COLUMN_WIDTH
-from advota.cells import xmv
+from advota.cells import celem, xmv
 from advota.cells.columns import DIFFUSION_REACH, Plan, build, joined, placed, positions
 from advota.rules import RULES
 
@@ -68,7 +68,7 @@ COPY_LANES = (
 COPIES = tuple(replace(COPY, wires={**COPY.wires, **lanes}) for lanes in COPY_LANES)
 
 # The C-element of the DMV keeps its slots one track apart in the room between the copies, and its Y
-# is strapped on Metal1.
+# is strapped on Metal1. Its devices have the widths and lengths of adv_celem_1.
 CELEM = Plan(
     name="adv_celem_1",
     nmos=[(1, 13)],
@@ -78,6 +78,8 @@ CELEM = Plan(
     bare={5: ("N1", "P1")},
     gates={2: ("Y", "Y"), 4: ("A", "A"), 6: ("B", "B"), 8: ("YB", "YB"), 10: ("A", "A"), 12: ("B", "B")},
     straps=(7,),
+    widths=celem.WIDTHS,
+    lengths=celem.LENGTHS,
     pins={},
 )
 CELEM_SLOTS = 13

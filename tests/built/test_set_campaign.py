@@ -1,7 +1,10 @@
 # SET campaign tables of the build
 
+import itertools
 import math
+import re
 import struct
+import tomllib
 
 import pytest
 
@@ -13,6 +16,8 @@ from advota.set.layout import P_PLUS
 from tests import listed
 
 SET = campaign.REPO / "build" / "set"
+README = campaign.REPO / "README.md"
+CONFIG = campaign.REPO / "signoff" / "advota.toml"
 
 # Cases that fail because the design has that weakness; each is reported as a warning and fails once it holds
 MISSES = ()
@@ -27,6 +32,28 @@ HAND_CASE = ("adv_xmv_1", "S", "110", P_PLUS)
 
 def record(case, held, detail):
     listed.record(case, held, detail, MISSES)
+
+
+def bench_conditions(path=CONFIG):
+    """Every condition at which sign-off runs a row of bench set_dmv: each corner, moved by each row's at."""
+    config = tomllib.loads(path.read_text())
+    included = tomllib.loads((campaign.REPO / config["include"]).read_text())
+    corners = [(corner["name"].split("_")[0], corner["vdd"], corner["temp"]) for corner in included["corner"]]
+    found = set()
+    for row in included.get("spec", []) + config.get("spec", []):
+        if not row["figure"].startswith("set_dmv."):
+            continue
+        at = row.get("at", {})
+        for process, vdd, temp in corners:
+            supplies = at.get("vdd", [vdd])
+            temperatures = at.get("temp", [temp])
+            for supply, degrees in itertools.product(supplies if isinstance(supplies, list) else [supplies],
+                                                     temperatures if isinstance(temperatures, list) else [temperatures]):
+                found.add(campaign.condition_name(process, supply, degrees))
+    return sorted(found, key=campaign.condition_order)
+
+
+DMV_CONDITIONS = bench_conditions()
 
 
 def table(cell, corner):
@@ -57,7 +84,37 @@ def test_table_holds_every_case(targets, cell, corner):
     assert all(row["spacing_um"] == spacings[row["node"]] for row in rows)
 
 
-@pytest.mark.parametrize("corner", list(CORNERS))
+def test_every_bench_condition_has_its_table():
+    found = sorted(path.stem.removeprefix("adv_dmv_1_") for path in SET.glob("adv_dmv_1_*.csv"))
+    print(f"sign-off runs set_dmv at {', '.join(DMV_CONDITIONS)}; build/set holds {', '.join(found)}")
+    assert set(CORNERS) <= set(DMV_CONDITIONS)
+    assert found == sorted(DMV_CONDITIONS)
+
+
+def readme_rows(path=README):
+    """The charge table of adv_dmv_1 in the README, one row per condition, as its cells."""
+    rows = [line for line in path.read_text().splitlines() if re.match(r"^\| mos_\w+ \| \d", line)]
+    return [[cell.strip() for cell in line.strip("|").split("|")] for line in rows]
+
+
+def test_readme_gives_the_least_charge_at_each_condition(prepared):
+    expected = []
+    for condition in DMV_CONDITIONS:
+        result = report.read_table(SET / f"adv_dmv_1_{condition}.csv", prepared["adv_dmv_1"])
+        worst = result.worst
+        _, section, supply, temperature = report.condition_text(condition).split(" | ")
+        case = (["", "", ""] if worst.charge is None else
+                [worst.target.node, campaign.pattern_text(worst.pattern),
+                 f"{worst.polarity} ({campaign.STRIKE_PATHS[worst.polarity]})"])
+        expected.append([section, supply, temperature, report.describe(worst), *case])
+    found = readme_rows()
+    for row in expected:
+        print(" | ".join(row))
+    key = lambda row: (row[0], row[1], row[2])
+    assert sorted(found, key=key) == sorted(expected, key=key)
+
+
+@pytest.mark.parametrize("corner", DMV_CONDITIONS)
 def test_dmv_table_comes_from_the_bench(prepared, corner):
     result = report.read_table(SET / f"adv_dmv_1_{corner}.csv", prepared["adv_dmv_1"])
     print(f"adv_dmv_1 {corner}: from `{result.origin.command}` on {result.origin.source}, {result.runs} runs, "
@@ -66,7 +123,7 @@ def test_dmv_table_comes_from_the_bench(prepared, corner):
     assert result.runs > 0 and result.seconds > 0
 
 
-@pytest.mark.parametrize("corner", list(CORNERS))
+@pytest.mark.parametrize("corner", DMV_CONDITIONS)
 def test_dmv_holds_the_limit(corner):
     rows = table("adv_dmv_1", corner)
     charge = least(rows)

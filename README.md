@@ -4,7 +4,19 @@ Advota is a library of TMR voter cells for IHP SG13G2, meant to mask single-even
 
 The cells are drawn by Python generators with gdstk on one slice template, so they abut each other and the kit's sg13g2_stdcell cells in the same rows. Each cell also has a CDL schematic written by hand, apart from the layout.
 
-The cells below are drawn and signed off at the typical and slow corners (DRC, LVS, extraction, LEF, Liberty, logic and arcs, and a routed block). The SET campaign strikes every inner node of the extracted adv_xmv_1 and adv_dmv_1 in all 8 input patterns, with each input driven by its own extracted adv_dfrq_1 through 5 fF of wire. adv_dmv_1 holds at least 237 fC at both corners, against the 100 fC that the specification asks for, while the unhardened adv_xmv_1 upsets at 22.1 fC ([doc/studies/set_campaign.md](doc/studies/set_campaign.md)). With an inverter of the size of the kit's flip-flop output as the driver, adv_dmv_1 upsets at 65.5 fC at the slow corner, on N0 with A = 1, B = 1 and C = 0 (70.4 fC on the layout of 58 sites) ([doc/studies/r1_coupling.md](doc/studies/r1_coupling.md)), so the DMV's figure holds only behind a driver as strong as adv_dfrq_1. The test chip, the NAND-gate voter, the TMR slice and the other planned cells and structures are not built. `signoff/pending` lists every open item with its reason, and CI prints it at the end of every run.
+The cells below are drawn and signed off at the typical and slow corners (DRC, LVS, extraction, LEF, Liberty, logic and arcs, and a routed block). The SET campaign strikes every inner node of the extracted adv_xmv_1 and adv_dmv_1 in all 8 input patterns, with each input driven by its own extracted adv_dfrq_1 through 5 fF of wire. Sign-off runs the campaign of adv_dmv_1 at both corners, at -40 C at each corner's supply, and at 1.08 V at -40 C and 25 C with each process corner. adv_dmv_1 holds at least 163 fC at every one of them, against the 100 fC that the specification asks for, while the unhardened adv_xmv_1 upsets at 22.1 fC ([doc/studies/set_campaign.md](doc/studies/set_campaign.md)). The table gives the least critical charge of adv_dmv_1 at each process corner, supply and temperature that the campaign runs, with the case that gave it.
+
+| process | supply | temperature | least critical charge | node | pattern (ABC) | struck junction |
+| --- | --- | --- | --- | --- | --- | --- |
+| mos_tt | 1.20 V | -40 C | 349 fC | XC/P2 | 000 | p+ (VDD into the node) |
+| mos_tt | 1.20 V | 25 C | 578 fC | XC/P2 | 000 | p+ (VDD into the node) |
+| mos_tt | 1.08 V | -40 C | 163 fC | XC/N1 | 011 | n+ (node to VSS) |
+| mos_tt | 1.08 V | 25 C | 246 fC | XC/P2 | 000 | p+ (VDD into the node) |
+| mos_ss | 1.08 V | -40 C | 186 fC | XC/N1 | 011 | n+ (node to VSS) |
+| mos_ss | 1.08 V | 25 C | 340 fC | N0 | 110 | n+ (node to VSS) |
+| mos_ss | 1.08 V | 125 C | above 1 pC | | | |
+
+These figures come from sign-off's bench set_dmv in the CI run that the SET campaign page names. With an inverter of the size of the kit's flip-flop output as the driver, adv_dmv_1 upsets at 65.5 fC at the slow corner, on N0 with A = 1, B = 1 and C = 0 (70.4 fC on the layout of 58 sites) ([doc/studies/r1_coupling.md](doc/studies/r1_coupling.md)), so the DMV's figure holds only behind a driver as strong as adv_dfrq_1. The test chip, the NAND-gate voter, the TMR slice and the other planned cells and structures are not built. `signoff/pending` lists every open item with its reason, and CI prints it at the end of every run.
 
 ## Cells
 
@@ -14,7 +26,7 @@ The following cells are built so far. The voters and the C-element are marked `d
 | --- | --- | --- | --- | --- | --- |
 | adv_xmv_1 | XOR-MUX majority voter | 12 | A B C Y | 10 sites | instantiated only |
 | adv_dmv_1 | dual-modular majority voter, self-tapped, copies 8.34 um apart | 40 | A B C Y | 44 sites | instantiated only |
-| adv_celem_1 | C-element inverter with keeper, Y = !A when A equals B, else Y holds | 12 | A B Y | 8 sites | instantiated only |
+| adv_celem_1 | C-element inverter with keeper, Y = !A when A equals B, else Y holds | 12 | A B Y | 9 sites | instantiated only |
 | adv_dfrq_1 | D flip-flop with asynchronous active-low reset, Q only | 32 | CLK D RESET_B Q | 25 sites | synthesis or instantiation |
 | adv_tap_1 | well and substrate tap (LEF class CORE WELLTAP) | 0 | VDD VSS | 2 sites | tap insertion |
 | adv_fill_1 | fill with rails, NWell and pSD (LEF class CORE SPACER) | 0 | VDD VSS | 1 site | filler insertion |
@@ -29,6 +41,8 @@ Note that adv_xmv_1 drives Y through a transmission gate from input B or C, so i
 adv_xmv_1 forms S = A xor B from an inverter on A, a transmission gate that passes B while A is low and an inverter on B whose sources are A and its complement. S then selects Y from C (S high) or from B (S low) through two transmission gates. Every NMOS is 0.56 um and every PMOS 0.92 um wide, at the 0.13 um length.
 
 adv_celem_1 is a C-element inverter: two series PMOS from VDD and two series NMOS to VSS, gated by A and B, drive Y. A keeper holds Y while A and B differ. It is an inverter from Y to YB and, on each side, a device gated by YB in series with two parallel devices gated by A and B. When A equals B, both parallel devices on the side that would fight the transition are off, so the keeper never opposes a change of Y.
+
+A strike that drives the node between two series devices past its rail turns on the device next to Y, whose gate is off. The devices next to Y are therefore narrower than the rest (MN1 and MN3 0.36 um, MP1 0.6 um, against 0.56 um and 0.92 um), and the inverter that gives YB is 0.5 um long, so that it turns slowly and the keeper holds Y through the strike.
 
 adv_dmv_1 holds two XOR-MUX copies that give N0 and N1, copy 1 with A and B exchanged, so that a change of one input never disturbs both copies at once. Two inverters give N2 = !N0 and N3 = !N1, and the C-element inverter with keeper gives Y = !N2 while N2 equals N3 and holds Y while a strike holds one copy wrong.
 
