@@ -90,21 +90,26 @@ signoff: block kit-liberty set
 
 # Write the SET page, and the tables and pictures of adv_dmv_1, from the set stage's tables and those that
 # sign-off's bench set_dmv left for each condition; the next sign-off run empties the bench's folders. Two rows
-# can run the same condition, each in its own folder, and then the first table is taken.
+# can run the same condition, each in its own folder, and then the first table is taken. The script stands in a
+# variable because the stage macro would split its commas and parentheses.
+SET_REPORT = tables=""; \
+	for table in $(SET_BENCH)/*/adv_dmv_1_*.csv; do \
+		condition=$$(basename $$table .csv); condition=$${condition\#adv_dmv_1_}; \
+		case " $(SET_CONDITIONS) " in \
+			(*" $$condition "*) ;; \
+			(*) echo "set-report: $$table is at $$condition, which SET_CONDITIONS does not list" >&2; exit 1;; \
+		esac; \
+	done; \
+	for condition in $(SET_CONDITIONS); do \
+		table=$$(ls $(SET_BENCH)/*/adv_dmv_1_$$condition.csv 2>/dev/null | head -n 1); \
+		[ -n "$$table" ] || { echo "set-report: sign-off left no table of adv_dmv_1 at $$condition" >&2; exit 1; }; \
+		tables="$$tables --from $$table"; \
+	done; \
+	$(PYTHON) -m advota.set --out build/set \
+		$(foreach corner,$(CORNERS),$(foreach cell,$(SET_REFERENCES),--from build/set/$(cell)_$(corner).csv)) $$tables
+
 set-report: signoff
-	$(call stage,set-report,tables=""; \
-		for table in $(SET_BENCH)/*/adv_dmv_1_*.csv; do \
-			condition=$$(basename $$table .csv); condition=$${condition#adv_dmv_1_}; \
-			case " $(SET_CONDITIONS) " in *" $$condition "*) ;; \
-			*) echo "set-report: $$table is at $$condition, which SET_CONDITIONS does not list" >&2; exit 1;; esac; \
-		done; \
-		for condition in $(SET_CONDITIONS); do \
-			table=$$(ls $(SET_BENCH)/*/adv_dmv_1_$$condition.csv 2>/dev/null | head -n 1); \
-			[ -n "$$table" ] || { echo "set-report: sign-off left no table of adv_dmv_1 at $$condition" >&2; exit 1; }; \
-			tables="$$tables --from $$table"; \
-		done; \
-		$(PYTHON) -m advota.set --out build/set \
-			$(foreach corner,$(CORNERS),$(foreach cell,$(SET_REFERENCES),--from build/set/$(cell)_$(corner).csv)) $$tables)
+	$(call stage,set-report,$(SET_REPORT))
 
 built-tests: set-report
 	$(call stage,built-tests,$(PYTHON) -m pytest -q --durations=10 tests/built)
