@@ -2,30 +2,32 @@
 
 # Output stage of adv_dfrq_1
 
+Every figure on this page comes from one run of `python -m advota.studies.dfrq_drive` on commit 18ae9d7.
+
 The output stage of adv_dfrq_1 drives the inputs of adv_dmv_1 in a TMR register, and the DMV's copies are joined to those inputs through their transmission gates. A strike on a copy's output N0 therefore pulls on the net that drives it, and a weak driver lets the second copy follow. The study draws the stage with 1 to 4 fingers of NMOS 0.56 um and PMOS 0.92 um at the 0.13 um length, and the library draws it with 4 fingers.
 
 The bench `benches/dmv_dfrq_drive.sp` drives A, B and C of the extracted adv_dmv_1 from three extracted adv_dfrq_1, each loaded by 5 fF of wire, after one clock edge. A current I(t) = Q / (tf - tr) (exp(-t/tf) - exp(-t/tr)) with tr = 25 ps and tf = 150 ps is injected into N0 2 ns after the start. Y is upset when it crosses VDD/2 within 2 ns of the strike. The least charge that upsets Y is found by bisection on a logarithmic scale between 0.1 fC and 1 pC, ceiling first, in 10 further steps.
 
 | fingers | NMOS / PMOS width (um) | corner | case | least charge that upsets Y |
 | --- | --- | --- | --- | --- |
-| 1 | 0.56 / 0.92 | slow (mos_ss, 1.08 V, 125 C) | A = B = 1, C = 0, N0 to VSS | 59.9 fC |
-| 1 | 0.56 / 0.92 | slow (mos_ss, 1.08 V, 125 C) | A = B = 0, C = 1, VDD into N0 | 143 fC |
-| 1 | 0.56 / 0.92 | typ (mos_tt, 1.2 V, 25 C) | A = B = 1, C = 0, N0 to VSS | 77.7 fC |
-| 1 | 0.56 / 0.92 | typ (mos_tt, 1.2 V, 25 C) | A = B = 0, C = 1, VDD into N0 | 158 fC |
-| 2 | 1.12 / 1.84 | slow (mos_ss, 1.08 V, 125 C) | A = B = 1, C = 0, N0 to VSS | 98.2 fC |
+| 1 | 0.56 / 0.92 | slow (mos_ss, 1.08 V, 125 C) | A = B = 1, C = 0, N0 to VSS | 60.4 fC |
+| 1 | 0.56 / 0.92 | slow (mos_ss, 1.08 V, 125 C) | A = B = 0, C = 1, VDD into N0 | 149 fC |
+| 1 | 0.56 / 0.92 | typ (mos_tt, 1.2 V, 25 C) | A = B = 1, C = 0, N0 to VSS | 79.1 fC |
+| 1 | 0.56 / 0.92 | typ (mos_tt, 1.2 V, 25 C) | A = B = 0, C = 1, VDD into N0 | 163 fC |
+| 2 | 1.12 / 1.84 | slow (mos_ss, 1.08 V, 125 C) | A = B = 1, C = 0, N0 to VSS | 102 fC |
 | 2 | 1.12 / 1.84 | slow (mos_ss, 1.08 V, 125 C) | A = B = 0, C = 1, VDD into N0 | above 1 pC |
-| 2 | 1.12 / 1.84 | typ (mos_tt, 1.2 V, 25 C) | A = B = 1, C = 0, N0 to VSS | 131 fC |
+| 2 | 1.12 / 1.84 | typ (mos_tt, 1.2 V, 25 C) | A = B = 1, C = 0, N0 to VSS | 135 fC |
 | 2 | 1.12 / 1.84 | typ (mos_tt, 1.2 V, 25 C) | A = B = 0, C = 1, VDD into N0 | above 1 pC |
-| 3 | 1.68 / 2.76 | slow (mos_ss, 1.08 V, 125 C) | A = B = 1, C = 0, N0 to VSS | 209 fC |
+| 3 | 1.68 / 2.76 | slow (mos_ss, 1.08 V, 125 C) | A = B = 1, C = 0, N0 to VSS | 227 fC |
 | 3 | 1.68 / 2.76 | slow (mos_ss, 1.08 V, 125 C) | A = B = 0, C = 1, VDD into N0 | above 1 pC |
-| 3 | 1.68 / 2.76 | typ (mos_tt, 1.2 V, 25 C) | A = B = 1, C = 0, N0 to VSS | 221 fC |
+| 3 | 1.68 / 2.76 | typ (mos_tt, 1.2 V, 25 C) | A = B = 1, C = 0, N0 to VSS | 231 fC |
 | 3 | 1.68 / 2.76 | typ (mos_tt, 1.2 V, 25 C) | A = B = 0, C = 1, VDD into N0 | above 1 pC |
-| 4 | 2.24 / 3.68 | slow (mos_ss, 1.08 V, 125 C) | A = B = 1, C = 0, N0 to VSS | 965 fC |
+| 4 | 2.24 / 3.68 | slow (mos_ss, 1.08 V, 125 C) | A = B = 1, C = 0, N0 to VSS | above 1 pC |
 | 4 | 2.24 / 3.68 | slow (mos_ss, 1.08 V, 125 C) | A = B = 0, C = 1, VDD into N0 | above 1 pC |
-| 4 | 2.24 / 3.68 | typ (mos_tt, 1.2 V, 25 C) | A = B = 1, C = 0, N0 to VSS | 578 fC |
+| 4 | 2.24 / 3.68 | typ (mos_tt, 1.2 V, 25 C) | A = B = 1, C = 0, N0 to VSS | 610 fC |
 | 4 | 2.24 / 3.68 | typ (mos_tt, 1.2 V, 25 C) | A = B = 0, C = 1, VDD into N0 | above 1 pC |
 
-With 4 fingers the least charge over both corners and both cases is 578 fC (typ, A = B = 1, C = 0, N0 to VSS), against the 100 fC that the DMV must withstand. The least charge rises steeply with the stage, because the struck copy's gate can only pull B as far as the driver lets it. The dense layouts of adv_dmv_1 and adv_dfrq_1 carry less capacitance on N0, on the inputs and on the copies' select nets than the earlier ones, and with 3 fingers the SET campaign's least critical charge of adv_dmv_1 fell below that of the earlier layouts at both corners, so the library draws 4. Each variant was drawn by the cell generator and extracted by `signoff extract` with a schematic whose output stage has that count of fingers. The study covers N0 alone, so the SET campaign over every node and pattern still decides the DMV's figure.
+With 4 fingers the least charge over both corners and both cases is 610 fC (typ, A = B = 1, C = 0, N0 to VSS), against the 100 fC that the DMV must withstand. The least charge rises steeply with the stage, because the struck copy's gate can only pull B as far as the driver lets it. The dense layouts of adv_dmv_1 and adv_dfrq_1 carry less capacitance on N0, on the inputs and on the copies' select nets than the earlier ones, and with 3 fingers the SET campaign's least critical charge of adv_dmv_1 fell below that of the earlier layouts at both corners, so the library draws 4. Each variant was drawn by the cell generator and extracted by `signoff extract` with a schematic whose output stage has that count of fingers. The study covers N0 alone, so the SET campaign over every node and pattern still decides the DMV's figure.
 
 ## Command
 

@@ -2,7 +2,7 @@
 
 # Input coupling of adv_dmv_1
 
-Every figure on this page comes from one run of `python -m advota.studies.r1_coupling` on commit b9515fe.
+Every figure on this page comes from one run of `python -m advota.studies.r1_coupling` on commit 18ae9d7.
 
 adv_dmv_1 votes with two XOR-MUX copies, copy 1 with A and B swapped, and a C-element inverter that holds Y while the copies disagree. With A = B = 1 and C = 0 both copies have S low, so copy 0 joins N0 to B through a conducting transmission gate. A strike that pulls N0 down therefore also pulls on B. If the driver of B gives way, S rises in copy 1, copy 1 passes C = 0 and both C-element inputs turn, so Y falls.
 
@@ -14,10 +14,10 @@ The least charge is found by bisection on a logarithmic scale between 0.1 fC and
 
 | driver of A, B and C | least charge that upsets Y | corner | netlist | command |
 | --- | --- | --- | --- | --- |
-| inverter with NMOS W/L 0.74/0.13 um and PMOS W/L 1.12/0.13 um, 5 fF of wire | 65.5 fC | slow, 1.08 V, 125 C | build/extracted/adv_dmv_1.spice (extracted) | `python -m advota.studies.r1_coupling` |
+| inverter with NMOS W/L 0.74/0.13 um and PMOS W/L 1.12/0.13 um, 5 fF of wire | 66.7 fC | slow, 1.08 V, 125 C | build/extracted/adv_dmv_1.spice (extracted) | `python -m advota.studies.r1_coupling` |
 | ideal sources | above 1 pC | slow, 1.08 V, 125 C | build/extracted/adv_dmv_1.spice (extracted) | `python -m advota.studies.r1_coupling` |
 
-The driven inputs lower the charge that upsets Y, because the strike pulls B down through the conducting gate of copy 0 and copy 1 then passes C. At 65.5 fC with the drivers, B falls to 0.204 V and N1 to 0.139 V.
+The driven inputs lower the charge that upsets Y, because the strike pulls B down through the conducting gate of copy 0 and copy 1 then passes C. At 66.7 fC with the drivers, B falls to 0.181 V and N1 to 0.048 V.
 
 ## Hand estimate
 

@@ -2,7 +2,7 @@
 
 # Single input change of adv_dmv_1
 
-Every figure on this page comes from one run of `python -m advota.studies.single_input_change` on commit b9515fe.
+Every figure on this page comes from one run of `python -m advota.studies.single_input_change` on commit 18ae9d7.
 
 adv_dmv_1 feeds its two XOR-MUX copies from the same inputs, copy 1 with A and B swapped, and its C-element inverter holds Y while the copies disagree. While S = A xor B is low, copy 0 passes B and copy 1 passes A, so a change of B from A = B = C = 1 can glitch N0 but not N1, and a change of A can glitch N1 but not N0. Y must then stay at its rail.
 
@@ -15,19 +15,19 @@ The netlist is build/extracted/adv_dmv_1.spice (extracted), simulated at typ (mo
 | corner | from ABC | input flipped | Y excursion | N0 excursion | N1 excursion | Y holds |
 | --- | --- | --- | --- | --- | --- | --- |
 | typ | 000 | A | 2 mV | 25 mV | 544 mV | yes |
-| typ | 000 | B | 5 mV | 544 mV | 27 mV | yes |
-| typ | 000 | C | 4 mV | 15 mV | 36 mV | yes |
-| typ | 111 | A | 52 mV | 213 mV | 1098 mV | yes |
-| typ | 111 | B | 31 mV | 1095 mV | 199 mV | yes |
+| typ | 000 | B | 6 mV | 544 mV | 27 mV | yes |
+| typ | 000 | C | 5 mV | 15 mV | 36 mV | yes |
+| typ | 111 | A | 38 mV | 213 mV | 1099 mV | yes |
+| typ | 111 | B | 27 mV | 1095 mV | 199 mV | yes |
 | typ | 111 | C | 6 mV | 20 mV | 57 mV | yes |
 | slow | 000 | A | 1 mV | 23 mV | 485 mV | yes |
-| slow | 000 | B | 4 mV | 485 mV | 24 mV | yes |
+| slow | 000 | B | 5 mV | 485 mV | 24 mV | yes |
 | slow | 000 | C | 4 mV | 13 mV | 32 mV | yes |
-| slow | 111 | A | 43 mV | 185 mV | 988 mV | yes |
-| slow | 111 | B | 26 mV | 985 mV | 173 mV | yes |
+| slow | 111 | A | 32 mV | 185 mV | 988 mV | yes |
+| slow | 111 | B | 23 mV | 985 mV | 173 mV | yes |
 | slow | 111 | C | 5 mV | 16 mV | 47 mV | yes |
 
-Y stays at its rail in every case. The largest excursion of Y is 52 mV (typ, from ABC=111, A flips).
+Y stays at its rail in every case. The largest excursion of Y is 38 mV (typ, from ABC=111, A flips).
 
 ## Command
 
