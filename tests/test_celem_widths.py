@@ -1,5 +1,6 @@
 # C-element width study without ngspice
 
+import copy
 import math
 
 import pytest
@@ -11,20 +12,20 @@ from advota.studies.celem_widths import LEAST, StudyError, Variant
 # The C-element of the extracted adv_dmv_1, with the N2 inverter and a wiring capacitance beside it
 NETLIST = """* adv_dmv_1, extracted by Magic
 .subckt adv_dmv_1 A B C Y VDD VSS
-X2 xc_n2 xc_yb Y VSS sg13_lv_nmos ad=0.2324p pd=1.39u as=0.2324p ps=1.39u w=0.56u l=0.13u pre_layout=0
-X13 xc_n1 n2 VSS VSS sg13_lv_nmos ad=0.2324p pd=1.39u as=0.2324p ps=1.39u w=0.56u l=0.13u pre_layout=0
-X14 xc_p2 xc_yb Y VDD sg13_lv_pmos ad=0.3818p pd=1.75u as=0.3818p ps=1.75u w=0.92u l=0.13u pre_layout=0
-X15 VSS n2 xc_n2 VSS sg13_lv_nmos ad=0.2324p pd=1.39u as=0.2324p ps=1.39u w=0.56u l=0.13u pre_layout=0
+X2 xc_n2 xc_yb Y VSS sg13_lv_nmos ad=0.2254p pd=1.39u as=0.1494p ps=1.19u w=0.36u l=0.13u pre_layout=0
+X13 xc_n1 n2 VSS VSS sg13_lv_nmos ad=0.2254p pd=1.39u as=0.1806p ps=1.205u w=0.56u l=0.13u pre_layout=0
+X14 xc_p2 xc_yb Y VDD sg13_lv_pmos ad=0.3818p pd=1.75u as=0.3706p ps=1.75u w=0.92u l=0.13u pre_layout=0
+X15 VSS n2 xc_n2 VSS sg13_lv_nmos ad=0.2324p pd=1.39u as=0.2254p ps=1.39u w=0.56u l=0.13u pre_layout=0
 X16 VDD n2 xc_p2 VDD sg13_lv_pmos ad=0.3818p pd=1.75u as=0.3818p ps=1.75u w=0.92u l=0.13u pre_layout=0
 X17 xc_p2 n3 VDD VDD sg13_lv_pmos ad=0.5198p pd=2.97u as=0.3818p ps=1.75u w=0.92u l=0.13u pre_layout=0
-X23 VSS Y xc_yb VSS sg13_lv_nmos ad=0.2324p pd=1.39u as=0.3164p ps=2.25u w=0.56u l=0.13u pre_layout=0
+X23 VSS Y xc_yb VSS sg13_lv_nmos ad=0.1806p pd=1.205u as=0.2128p ps=1.88u w=0.56u l=0.5u pre_layout=0
 X24 xc_n2 n3 VSS VSS sg13_lv_nmos ad=0.3164p pd=2.25u as=0.2324p ps=1.39u w=0.56u l=0.13u pre_layout=0
-X25 Y n3 xc_p1 VDD sg13_lv_pmos ad=0.3818p pd=1.75u as=0.3818p ps=1.75u w=0.92u l=0.13u pre_layout=0
+X25 Y n3 xc_p1 VDD sg13_lv_pmos ad=0.3706p pd=1.75u as=0.3706p ps=1.75u w=0.6u l=0.13u pre_layout=0
 X30 n2 n0 VDD VDD sg13_lv_pmos ad=0.391p pd=2.69u as=0.1748p ps=1.3u w=0.92u l=0.13u pre_layout=0
-X35 xc_p1 n2 VDD VDD sg13_lv_pmos ad=0.3818p pd=1.75u as=0.3818p ps=1.75u w=0.92u l=0.13u pre_layout=0
-X37 Y n3 xc_n1 VSS sg13_lv_nmos ad=0.2324p pd=1.39u as=0.2324p ps=1.39u w=0.56u l=0.13u pre_layout=0
-X38 VDD Y xc_yb VDD sg13_lv_pmos ad=0.3818p pd=1.75u as=0.5198p
-+ ps=2.97u w=0.92u l=0.13u pre_layout=0
+X35 xc_p1 n2 VDD VDD sg13_lv_pmos ad=0.3706p pd=1.75u as=0.2967p ps=1.565u w=0.92u l=0.13u pre_layout=0
+X37 Y n3 xc_n1 VSS sg13_lv_nmos ad=0.1494p pd=1.19u as=0.2254p ps=1.39u w=0.36u l=0.13u pre_layout=0
+X38 VDD Y xc_yb VDD sg13_lv_pmos ad=0.2967p pd=1.565u as=0.3496p
++ ps=2.6u w=0.92u l=0.5u pre_layout=0
 Cw88 Y xc_yb 5.3402e-16
 .ends
 """
@@ -51,26 +52,112 @@ def devices():
     return celem_widths.celem_devices()
 
 
+@pytest.fixture(scope="module")
+def drawn():
+    return celem_widths.drawn_sizes()
+
+
+def schematics_with(tmp_path, old, new):
+    """A copy of the schematics with one text of adv_celem_1 replaced."""
+    source = celem_widths.SCHEMATICS / "adv_celem_1" / "adv_celem_1.cdl"
+    text = source.read_text()
+    assert old in text
+    folder = tmp_path / "adv_celem_1"
+    folder.mkdir()
+    (folder / "adv_celem_1.cdl").write_text(text.replace(old, new))
+    return tmp_path
+
+
+# Drawn sizes
+
+def test_drawn_sizes_come_from_the_schematic(drawn):
+    print(", ".join(f"{name} {size['width']}/{size['length']}" for name, size in drawn.items()))
+    assert list(drawn) == [name for names in celem_widths.GROUPS.values() for name in names]
+    assert drawn["MN1"]["width"] == drawn["MN3"]["width"] == 0.36 and drawn["MP1"]["width"] == 0.6
+    assert drawn["MN0"]["width"] == 0.56 and drawn["MP0"]["width"] == 0.92
+    assert drawn["MN2"]["length"] == drawn["MP2"]["length"] == 0.5 and drawn["MN0"]["length"] == 0.13
+    assert drawn["MN1"]["side"] == "n" and drawn["MN1"]["gate"] == "B" and drawn["MN1"]["ends"] == ["N1", "Y"]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("MN1 Y B N1 VSS sg13_lv_nmos w=360.00n l=130.00n\n", "", "has no device MN1"),
+    ("MP1 Y B P1 VDD sg13_lv_pmos w=600.00n", "MP1 Y B P1 VDD sg13_lv_pmos w=six", "MP1: cannot read"),
+    ("MN2 YB Y VSS VSS sg13_lv_nmos w=560.00n l=500.00n", "MN2 YB Y VSS VSS sg13_lv_nmos w=560.00n", "MN2 has no l="),
+    ("MN3 N2 YB Y VSS sg13_lv_nmos", "MN3 N2 YB Y VSS sg13_lv_res", "neither NMOS nor PMOS"),
+    ("MN4 VSS A N2 VSS sg13_lv_nmos", "MN4 VSS A N2 sg13_lv_nmos", "MN4 has 4 nets and model"),
+])
+def test_garbled_schematic_device_fails(tmp_path, old, new, message):
+    with pytest.raises(StudyError, match=message):
+        celem_widths.drawn_sizes(schematics_with(tmp_path, old, new))
+    print(f"fails with {message!r}")
+
+
+def test_missing_schematic_fails(tmp_path):
+    with pytest.raises(StudyError, match="is missing"):
+        celem_widths.drawn_sizes(tmp_path)
+    print("a missing schematic fails")
+
+
+def test_sizes_text_names_the_odd_devices(drawn):
+    text = celem_widths.sizes_text(drawn)
+    print(text)
+    assert text.startswith("The NMOS of XC are drawn 0.56 um wide and the PMOS 0.92 um wide, at a length of 0.13 um, "
+                           "except that MN1 and MN3 are 0.36 um wide, MP1 is 0.6 um wide and the YB inverter "
+                           "(MP2 and MN2) is 0.5 um long.")
+    assert "MN1, MN3 and MP1 sit next to Y and are narrow because" in text
+    assert "The long YB inverter turns slowly" in text
+
+
+def test_sizes_text_gives_no_reason_that_does_not_hold(drawn):
+    plain = {name: {**size, "width": 0.56 if size["side"] == "n" else 0.92, "length": 0.13}
+             for name, size in drawn.items()}
+    plain["MN4"] = {**plain["MN4"], "width": 0.3}
+    text = celem_widths.sizes_text(plain)
+    print(text)
+    assert text == ("The NMOS of XC are drawn 0.56 um wide and the PMOS 0.92 um wide, at a length of 0.13 um, "
+                    "except that MN4 is 0.3 um wide.")
+
+
 # Netlist scaling
 
-def test_scaling_follows_each_group(devices):
-    text = celem_widths.variant_netlist(NETLIST, Variant(2, 0.5, LEAST), devices)
-    main, keeper, inverter, other = (fields_of(text, name) for name in ("X13", "X16", "X38", "X30"))
-    print(f"main X13 {main}, keeper X16 {keeper}, inverter X38 {inverter}, N2 inverter X30 {other}")
-    assert main["w"] == "1.12u" and main["ad"] == "0.4648p" and main["pd"] == "2.78u"
+def test_scaling_follows_each_group(devices, drawn):
+    text = celem_widths.variant_netlist(NETLIST, Variant(2, 0.5, LEAST), devices, drawn=drawn)
+    main, narrow, keeper, inverter, other = (fields_of(text, name) for name in ("X13", "X37", "X16", "X38", "X30"))
+    print(f"main X13 {main}, MN1 X37 {narrow}, keeper X16 {keeper}, inverter X38 {inverter}, N2 inverter X30 {other}")
+    assert main["w"] == "1.12u" and main["ad"] == "0.4508p" and main["pd"] == "2.78u"
+    assert narrow["w"] == "0.72u" and narrow["ad"] == "0.2988p" and narrow["l"] == "0.13u"
     assert keeper["w"] == "0.46u" and keeper["as"] == "0.1909p" and keeper["ps"] == "0.875u"
-    assert inverter["w"] == "0.15u"
-    assert math.isclose(float(inverter["ps"][:-1]), 2.97 * 0.15 / 0.92, rel_tol=1e-5)
+    assert inverter["w"] == "0.15u" and inverter["l"] == "0.5u"
+    assert math.isclose(float(inverter["ps"][:-1]), 2.6 * 0.15 / 0.92, rel_tol=1e-5)
     assert other == fields_of(NETLIST, "X30")
     assert "Cw88 Y xc_yb 5.3402e-16" in text.splitlines()
     assert text.splitlines()[1].startswith("* C-element of adv_dmv_1 scaled: main stacks x2, keeper x0.5")
 
 
-def test_drawn_widths_keep_every_device(devices):
-    text = celem_widths.variant_netlist(NETLIST, Variant(1, 1, 1), devices)
+def test_scaling_keeps_each_device_own_width(devices, drawn):
+    text = celem_widths.variant_netlist(NETLIST, Variant(1, 0.5, 1), devices, drawn=drawn)
+    mn3, mn4 = fields_of(text, "X2"), fields_of(text, "X24")
+    print(f"keeper x0.5: MN3 {mn3['w']}, MN4 {mn4['w']}")
+    assert mn3["w"] == "0.18u" and mn4["w"] == "0.28u"
+
+
+def test_drawn_widths_keep_every_device(devices, drawn):
+    text = celem_widths.variant_netlist(NETLIST, Variant(1, 1, 1), devices, drawn=drawn)
     kept = [line for line in text.splitlines() if not line.startswith("*")]
     print(f"{len(kept)} lines kept")
     assert kept == [line for line in celem_widths.netlist.joined_lines(NETLIST, comments=True) if not line.startswith("*")]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("w=0.36u l=0.13u pre_layout=0\nX13", "w=0.56u l=0.13u pre_layout=0\nX13", "X2 \\(MN3\\) has a width of 0.56 um"),
+    ("+ ps=2.6u w=0.92u l=0.5u", "+ ps=2.6u w=0.92u l=0.13u", "X38 \\(MP2\\) has a length of 0.13 um"),
+    ("+ ps=2.6u w=0.92u l=0.5u", "+ ps=2.6u w=0.92u", "X38 \\(MP2\\) has no l="),
+])
+def test_stale_extraction_fails(devices, drawn, old, new, message):
+    assert old in NETLIST
+    with pytest.raises(StudyError, match=message):
+        celem_widths.variant_netlist(NETLIST.replace(old, new), Variant(1, 1, 1), devices, drawn=drawn)
+    print(f"fails with {message!r}")
 
 
 def test_least_width_clamps_every_factor():
@@ -96,8 +183,8 @@ def test_split_device_fails(devices):
 
 
 def test_device_without_width_fails(devices):
-    text = NETLIST.replace("X13 xc_n1 n2 VSS VSS sg13_lv_nmos ad=0.2324p pd=1.39u as=0.2324p ps=1.39u w=0.56u",
-                           "X13 xc_n1 n2 VSS VSS sg13_lv_nmos ad=0.2324p pd=1.39u as=0.2324p ps=1.39u")
+    text = NETLIST.replace("X13 xc_n1 n2 VSS VSS sg13_lv_nmos ad=0.2254p pd=1.39u as=0.1806p ps=1.205u w=0.56u",
+                           "X13 xc_n1 n2 VSS VSS sg13_lv_nmos ad=0.2254p pd=1.39u as=0.1806p ps=1.205u")
     with pytest.raises(StudyError, match="X13 has no w="):
         celem_widths.variant_netlist(text, Variant(2, 1, 1), devices)
     print("a device without w= fails")
@@ -115,14 +202,41 @@ def test_variant_text():
             celem_widths.parse_variant(text)
 
 
-def test_wider_stacks_cost_sites():
-    drawn, wide, half = Variant(1, 1, 1), Variant(2, 1, 1), Variant(1.5, 0.5, 0.5)
-    print(f"slots {celem_widths.added_slots(wide)}, sites {celem_widths.dmv_sites(drawn)} and "
-          f"{celem_widths.dmv_sites(wide)}")
-    assert celem_widths.added_slots(drawn) == 0 and celem_widths.added_slots(Variant(1, 0.5, LEAST)) == 0
-    assert celem_widths.added_slots(wide) == celem_widths.added_slots(half) == 4
-    assert celem_widths.dmv_sites(drawn) == 44
-    assert celem_widths.dmv_sites(wide) > 44
+def test_fingers_follow_the_band():
+    print(f"bands {celem_widths.BANDS}")
+    assert celem_widths.BANDS == {"n": 0.56, "p": 0.92}
+    assert celem_widths.fingers(0.54, "n") == 1 and celem_widths.fingers(0.56, "n") == 1
+    assert celem_widths.fingers(0.72, "n") == 2 and celem_widths.fingers(1.38, "p") == 2
+    assert celem_widths.fingers(0.15, "p") == 1
+
+
+def test_gate_columns_pair_the_sides(drawn):
+    columns = celem_widths.gate_columns(drawn)
+    print(columns)
+    assert columns[("main", "A")] == ["MP0", "MN0"] and columns[("main", "B")] == ["MP1", "MN1"]
+    assert len(columns) == 6 and all(len(names) == 2 for names in columns.values())
+
+
+def test_wider_stacks_cost_sites(drawn):
+    base, wide, half = Variant(1, 1, 1), Variant(2, 1, 1), Variant(1.5, 0.5, 0.5)
+    print(f"slots {celem_widths.added_slots(wide, drawn)} and {celem_widths.added_slots(half, drawn)}, sites "
+          f"{celem_widths.dmv_sites(base, drawn)} and {celem_widths.dmv_sites(wide, drawn)}")
+    assert celem_widths.added_slots(base, drawn) == 0 and celem_widths.added_slots(Variant(1, 0.5, LEAST), drawn) == 0
+    assert celem_widths.added_slots(wide, drawn) == 4
+
+    # MN1 and MP1 still fit their bands at x1.5, so only the A column doubles
+    assert celem_widths.added_slots(half, drawn) == 2
+    assert celem_widths.dmv_sites(base, drawn) == 44
+    assert 44 < celem_widths.dmv_sites(half, drawn) <= celem_widths.dmv_sites(wide, drawn)
+
+
+def test_width_table_shows_each_device(drawn):
+    widths = celem_widths.scaled_widths(Variant(1, 0.5, LEAST), drawn)
+    main = celem_widths.widths_text(widths, ["MN0", "MN1"])
+    keeper = celem_widths.widths_text(widths, ["MN3", "MN4", "MN5"])
+    inverter = celem_widths.widths_text(widths, ["MN2"])
+    print(f"main {main}, keeper {keeper}, inverter {inverter}")
+    assert main == "MN0 0.56 / MN1 0.36" and keeper == "MN3 0.18 / MN4, MN5 0.28" and inverter == "0.15"
 
 
 # Campaign tables
@@ -195,10 +309,70 @@ def test_unsettled_bench_fails():
     print("an unsettled delay bench and a forcing that leaves N2 and N3 together fail")
 
 
-def test_results_without_figures_fail():
+def test_results_without_figures_fail(drawn):
     with pytest.raises(StudyError, match="lack"):
         celem_widths.markdown({"variants": [{"variant": [1, 1, 1]}], "source": "commit 0123abc"})
-    print("results without figures fail")
+    results = results_of(drawn, {(1, 1, 1): 120e-15})
+    del results["drawn"]["MN1"]["width"]
+    with pytest.raises(StudyError, match="lack 'width'"):
+        celem_widths.markdown(results)
+    print("results without figures or without a drawn size fail")
+
+
+# Page
+
+def results_of(drawn, charges, cases=(("XC/N1", "011", "n+"),), drift=5e-6):
+    """Results of a run with the given least charge of each variant at both corners."""
+    variants = []
+    for factors, charge in charges.items():
+        speed = 1 / (1 + 0.2 * (factors[0] - 1))
+        delay = {edge: value * speed for edge, value in (("rise", 440e-12), ("fall", 350e-12))}
+        stage = {f"stage_{edge}": value * 0.6 * speed for edge, value in (("rise", 440e-12), ("fall", 350e-12))}
+        hold = {case: {"before": 1.08, "departure": 0.02, "drift": drift} for case in ("high_n0", "low_n1")}
+        variants.append({
+            "variant": list(factors), "delay": {corner: {**delay, **stage} for corner in celem_widths.CORNERS},
+            "hold": {celem_widths.SLOW: hold}, "campaign_wall": 250.0,
+            "campaign": {corner: {"charge": charge, "cases": [list(case) for case in cases], "count": 208,
+                                  "runs": 90, "seconds": 400.0} for corner in celem_widths.CORNERS}})
+    return {"source": "commit 0123abc", "workers": 2, "wall": 3600.0, "extracted": "build/extracted/adv_dmv_1.spice",
+            "drawn": copy.deepcopy(drawn), "variants": variants}
+
+
+def test_page_describes_the_drawn_sizes(drawn):
+    charges = {(1, 1, 1): 150e-15, (1.5, 1, 1): 120e-15, (2, 1, 1): 110e-15, (1, 0.5, 1): 90e-15}
+    text = celem_widths.markdown(results_of(drawn, charges))
+    print(text)
+    assert "Today" not in text and "not drawn today" not in text
+    assert "MN1, MN3 and MP1 sit next to Y" in text
+    assert "A device can be drawn narrower than its band, but a wider device must be drawn as more fingers." in text
+    assert ("| x1.5 / x1 / x1 | MN0 0.84 / MN1 0.54 | MP0 1.38 / MP1 0.9 | MN3 0.36 / MN4, MN5 0.56 | 0.92 | 0.56 | "
+            "0.92 | 2 | 45 |") in text
+    assert "No variant raises the least critical charge above the 150 fC of the drawn sizes" in text
+    assert "Variant x1 / x0.5 / x1 falls to or below the 100 fC of the specification." in text
+    assert "Of the variants that add fingers, x2 / x1 / x1 has the shortest rise delay" in text
+    assert "An n+ strike on XC/N1, the node that MN1 shares with MN0, drives N1 below VSS" in text
+    assert "so the hold does not decay" in text
+    assert "no variant widens those devices alone or strengthens the keeper." in text
+
+
+def test_conclusion_follows_the_figures(drawn):
+    charges = {(1, 1, 1): 110e-15, (2, 1, 1): 130e-15}
+    results = results_of(drawn, charges, cases=(("XC/P1", "100", "p+"), ("N0", "110", "n+")), drift=2e-4)
+    text = celem_widths.markdown(results)
+    print(text)
+    assert "The largest least critical charge is 130 fC, from variant x2 / x1 / x1, against 110 fC" in text
+    assert "keeps its drawn sizes" not in text and "specification" not in text.split("## Conclusion")[1]
+    assert "A p+ strike on XC/P1, the node that MP1 shares with MP0, drives P1 above VDD" in text
+    assert "Y then drifts by up to 0.20 mV" in text
+
+
+def test_mechanism_of_each_node(drawn):
+    sentence, device = celem_widths.mechanism("XC/N2", "n+", drawn)
+    print(sentence)
+    assert device == "MN3" and sentence.startswith("An n+ strike on XC/N2, the node that MN3 shares with MN4 and MN5")
+    assert celem_widths.mechanism("N0", "n+", drawn) is None
+    assert celem_widths.mechanism("XC/P1", "n+", drawn) is None
+    assert celem_widths.mechanism("XC/YB", "n+", drawn) is None
 
 
 # Continuation lines

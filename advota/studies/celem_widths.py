@@ -11,7 +11,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from advota import spice, template
-from advota.cells import dmv
+from advota.cells import columns, dmv
 from advota.characterise.library import CORNERS
 from advota.primitives import RING_COLUMN_WIDTH
 from advota.rules import RULES
@@ -39,12 +39,15 @@ GROUPS = {
     "inverter": ("MP2", "MN2"),
 }
 GROUP_NAMES = {"main": "main stacks", "keeper": "keeper", "inverter": "YB inverter"}
+SIDES = {"n": "NMOS", "p": "PMOS"}
 
-# Gate columns of each group in the C-element's strip: A and B for the main stacks, YB, A and B for the keeper
-GATE_COLUMNS = {"main": 2, "keeper": 3, "inverter": 1}
+# Device bands of the slice template (um); a wider device takes more fingers
+BANDS = {"n": round(columns.NMOS_TOP - columns.NMOS_BOTTOM, 4), "p": round(columns.PMOS_TOP - columns.PMOS_BOTTOM, 4)}
 
-# Widths drawn today (um) and the least width, which Act.a and the model's wmin both set at 0.15 um
-NMOS_WIDTH, PMOS_WIDTH = 0.56, 0.92
+# Extracted sizes must match the schematic within this much (um)
+SIZE_TOLERANCE = 1e-3
+
+# The least width, which Act.a and the model's wmin both set at 0.15 um
 MODEL_WMIN = 0.15
 LEAST_WIDTH = max(RULES["Act.a"], MODEL_WMIN)
 LEAST = 0.0
@@ -69,6 +72,9 @@ HOLD_CASES = (("high", "n0"), ("high", "n1"), ("low", "n0"), ("low", "n1"))
 # Cap the hold's time step at 5 ns. A cap of 20 ns read Y at the end up to 0.9 mV off, while 5 ns and 2 ns
 # agree within 10 uV.
 HOLD_STEP_NS = 5
+
+# a drift of Y under this much (V) lies at the resolution of the hold bench's solver
+DRIFT_RESOLUTION = 1e-4
 
 # levels before an edge or the forcing must lie this share of VDD from their rail
 SETTLED = 0.1
@@ -135,20 +141,23 @@ def width(drawn, factor):
 
 # Variant netlists
 
+def schematic(cell, schematics=SCHEMATICS):
+    """The name, ports and body of a cell's .subckt in its schematic."""
+    path = Path(schematics) / cell / f"{cell}.cdl"
+    if not path.is_file():
+        raise StudyError(f"schematic {relative(path)} is missing")
+    try:
+        found = netlist.subcircuits(path.read_text(), path)
+    except netlist.NetlistError as error:
+        raise StudyError(str(error)) from None
+    if cell not in found:
+        raise StudyError(f"{relative(path)} holds no .subckt {cell}")
+    return found[cell]
+
+
 def celem_devices(schematics=SCHEMATICS):
     """Each C-element device of the schematic with the nets that the flat extraction of adv_dmv_1 gives it."""
-    paths = {cell: Path(schematics) / cell / f"{cell}.cdl" for cell in (VOTER, CELEM)}
-    definitions = {}
-    for cell, path in paths.items():
-        if not path.is_file():
-            raise StudyError(f"schematic {relative(path)} is missing")
-        try:
-            found = netlist.subcircuits(path.read_text(), path)
-        except netlist.NetlistError as error:
-            raise StudyError(str(error)) from None
-        if cell not in found:
-            raise StudyError(f"{relative(path)} holds no .subckt {cell}")
-        definitions[cell] = found[cell]
+    definitions = {cell: schematic(cell, schematics) for cell in (VOTER, CELEM)}
 
     # find the one instance of the C-element in the voter
     _, _, body = definitions[VOTER]
@@ -176,6 +185,41 @@ def celem_devices(schematics=SCHEMATICS):
     if missing:
         raise StudyError(f"the schematic of {CELEM} has no device {', '.join(missing)}")
     return found
+
+
+def drawn_sizes(schematics=SCHEMATICS):
+    """Side, width and length (um), gate and drain and source nets of each C-element device in its schematic."""
+    _, _, body = schematic(CELEM, schematics)
+    where = f"the schematic of {CELEM}"
+    found = {}
+    for fields in body:
+        if fields[0][0] not in "mM":
+            continue
+        name = fields[0].upper()
+        plain = [field for field in fields[1:] if "=" not in field]
+        values = dict(field.lower().split("=", 1) for field in fields[1:] if "=" in field)
+        if len(plain) < 5:
+            raise StudyError(f"{where}: {name} has {len(plain)} nets and model, not 5")
+        drain, gate, source, _, model = plain[:5]
+        side = "n" if "nmos" in model.lower() else "p" if "pmos" in model.lower() else None
+        if side is None:
+            raise StudyError(f"{where}: {name} has the model {model}, neither NMOS nor PMOS")
+        size = {}
+        for key in ("w", "l"):
+            if key not in values:
+                raise StudyError(f"{where}: {name} has no {key}=")
+            try:
+                size[key] = round(spice.spice_number(values[key]) * 1e6, 4)
+            except spice.SpiceError as error:
+                raise StudyError(f"{where}: {name}: {error}") from None
+            if size[key] <= 0:
+                raise StudyError(f"{where}: {name} has {key}={values[key]}, not a positive size")
+        found[name] = {"side": side, "width": size["w"], "length": size["l"], "gate": gate.upper(),
+                       "ends": sorted({drain.upper(), source.upper()})}
+    missing = [name for names in GROUPS.values() for name in names if name not in found]
+    if missing:
+        raise StudyError(f"{where} has no device {', '.join(missing)}")
+    return {name: found[name] for names in GROUPS.values() for name in names}
 
 
 def device_key(fields):
@@ -214,8 +258,24 @@ def scale_fields(fields, factor, where):
     return scaled
 
 
-def variant_netlist(text, variant, devices, where="netlist"):
-    """The extracted voter with the C-element's devices scaled; every device must be found exactly once."""
+def check_size(fields, name, size, where):
+    """Hold an extracted device's width and length to the schematic's."""
+    values = dict(field.lower().split("=", 1) for field in fields[1:] if "=" in field)
+    for key, measure in (("w", "width"), ("l", "length")):
+        if key not in values:
+            raise StudyError(f"{where}: {fields[0]} ({name}) has no {key}=")
+        try:
+            extracted = spice.spice_number(values[key]) * 1e6
+        except spice.SpiceError as error:
+            raise StudyError(f"{where}: {fields[0]} ({name}): {error}") from None
+        if abs(extracted - size[measure]) > SIZE_TOLERANCE:
+            raise StudyError(f"{where}: {fields[0]} ({name}) has a {measure} of {extracted:g} um, and the schematic "
+                             f"draws {size[measure]:g} um; `make extract` writes the netlist again")
+
+
+def variant_netlist(text, variant, devices, where="netlist", drawn=None):
+    """The extracted voter with the C-element's devices scaled; every device must be found exactly once, and
+    with drawn sizes given, at the schematic's width and length."""
     try:
         lines = netlist.joined_lines(text, comments=True)
     except netlist.NetlistError as error:
@@ -237,6 +297,8 @@ def variant_netlist(text, variant, devices, where="netlist"):
             raise StudyError(f"{where}: {len(found)} devices match {name} of {CELEM} ({model} gate {gate} between "
                              f"{' and '.join(sorted(ends))}), not one")
         index = found[0]
+        if drawn is not None:
+            check_size(lines[index].split(), name, drawn[name], where)
         lines[index] = " ".join(scale_fields(lines[index].split(), factor, where))
 
     title = f"* C-element of {VOTER} scaled: " + ", ".join(
@@ -244,7 +306,7 @@ def variant_netlist(text, variant, devices, where="netlist"):
     return "\n".join([lines[0], title, *lines[1:]]) + "\n"
 
 
-def write_netlists(folder, variant, extracted, devices):
+def write_netlists(folder, variant, extracted, devices, drawn=None):
     """The variant's netlist folder, with the flip-flop that the campaign drives the inputs from."""
     folder = Path(folder) / variant.name / "netlists"
     folder.mkdir(parents=True, exist_ok=True)
@@ -253,7 +315,7 @@ def write_netlists(folder, variant, extracted, devices):
     for path in (source, driver):
         if not path.is_file():
             raise StudyError(f"extracted netlist {relative(path)} is missing; `make extract` writes it")
-    (folder / source.name).write_text(variant_netlist(source.read_text(), variant, devices, relative(source)))
+    (folder / source.name).write_text(variant_netlist(source.read_text(), variant, devices, relative(source), drawn))
     (folder / driver.name).write_text(driver.read_text())
     return folder
 
@@ -445,23 +507,42 @@ def run_benches(folder, variant, workers, report=print):
 
 # Drawing cost
 
-def fingers(factor):
-    """Fingers of the drawn band width that a device of this factor needs; a narrower device keeps one."""
-    return max(1, math.ceil(factor - 1e-9))
+def fingers(scaled, side):
+    """Fingers that a device of this width needs in its band; a device no wider than the band keeps one."""
+    return max(1, math.ceil(scaled / BANDS[side] - 1e-9))
 
 
-def added_slots(variant):
+def gate_columns(drawn):
+    """The devices of each gate column, by group: an NMOS and a PMOS of one group that share their gate net."""
+    found = {}
+    for group, names in GROUPS.items():
+        for name in names:
+            found.setdefault((group, drawn[name]["gate"]), []).append(name)
+    return found
+
+
+def scaled_widths(variant, drawn):
+    """Each device's own drawn width scaled by its group's factor (um)."""
+    return {name: width(drawn[name]["width"], variant.factors[group])
+            for group, names in GROUPS.items() for name in names}
+
+
+def added_slots(variant, drawn):
     """Slots that the C-element gains: each added finger of a gate column takes a gate and a diffusion slot."""
-    return sum(2 * GATE_COLUMNS[group] * (fingers(factor) - 1) for group, factor in variant.factors.items())
+    widths = scaled_widths(variant, drawn)
+    slots = 0
+    for names in gate_columns(drawn).values():
+        slots += 2 * (max(fingers(widths[name], drawn[name]["side"]) for name in names) - 1)
+    return slots
 
 
-def dmv_sites(variant):
+def dmv_sites(variant, drawn):
     """Sites of adv_dmv_1 with the C-element grown by its added slots, one track each, between the copies."""
-    drawn = dmv.plan()
-    xs, _ = dmv.positions(drawn)
+    plan = dmv.plan()
+    xs, _ = dmv.positions(plan)
     left, right = dmv.strip_span(dmv.CELEM, xs, dmv.CELEM_FIRST, False)
     gap = 2 * dmv.RING_CLEARANCE + RING_COLUMN_WIDTH
-    needed = (right - left) + added_slots(variant) * template.SITE_WIDTH + 2 * gap
+    needed = (right - left) + added_slots(variant, drawn) * template.SITE_WIDTH + 2 * gap
     return dmv.plan(max(dmv.COPY_SPACING, needed)).sites
 
 
@@ -471,10 +552,10 @@ def run(folder=FOLDER, variants=VARIANTS, extracted=EXTRACTED, schematics=SCHEMA
     folder = Path(folder)
     workers = workers or spice.cores()
     spice.check_kit()
-    devices = celem_devices(schematics)
+    devices, drawn = celem_devices(schematics), drawn_sizes(schematics)
     started, source = time.monotonic(), spice.source_commit()
     for variant in variants:
-        write_netlists(folder, variant, extracted, devices)
+        write_netlists(folder, variant, extracted, devices, drawn)
     report(f"celem_widths: {len(variants)} variants in {relative(folder)}, {workers} ngspice runs side by side")
 
     # benches first, then one campaign at a time on the whole pool
@@ -489,7 +570,7 @@ def run(folder=FOLDER, variants=VARIANTS, extracted=EXTRACTED, schematics=SCHEMA
         report(f"celem_widths: {variant.name}: least critical charge " +
                ", ".join(f"{charge_label(charge)} at {corner}" for charge, corner in zip(least, CORNERS)))
     return {"source": source, "workers": workers, "wall": round(time.monotonic() - started, 1),
-            "extracted": str(relative(Path(extracted) / f"{VOTER}.spice")), "variants": found}
+            "extracted": str(relative(Path(extracted) / f"{VOTER}.spice")), "drawn": drawn, "variants": found}
 
 
 def charge_label(charge):
@@ -505,6 +586,9 @@ def check_results(results):
                 entry["campaign"][corner]["charge"], entry["delay"][corner]["rise"]
             entry["hold"][SLOW]
         results["source"], results["wall"], results["workers"]
+        for name in (name for names in GROUPS.values() for name in names):
+            size = results["drawn"][name]
+            size["side"], size["width"], size["length"], size["gate"], size["ends"]
     except (KeyError, TypeError) as error:
         raise StudyError(f"the results lack {error}") from None
     if Variant(1, 1, 1) not in variants:
@@ -516,6 +600,67 @@ def check_results(results):
 
 def change(value, base):
     return f"{(value / base - 1) * 100:+.0f} %"
+
+
+def size_label(value):
+    return f"{round(value, 3):g}"
+
+
+def widths_text(widths, names):
+    """Widths of some devices, one value when they agree: MN0 0.56 / MN1 0.36."""
+    found = {}
+    for name in names:
+        found.setdefault(size_label(widths[name]), []).append(name)
+    if len(found) == 1:
+        return next(iter(found))
+    return " / ".join(f"{', '.join(group)} {value}" for value, group in found.items())
+
+
+def usual(values):
+    """The value that most devices share, the first of a tie."""
+    values = list(values)
+    return max(values, key=values.count)
+
+
+def sizes_text(drawn):
+    """The drawn sizes of the C-element, and why the odd ones are drawn so."""
+    widths = {side: usual(size["width"] for size in drawn.values() if size["side"] == side) for side in SIDES}
+    length = usual(size["length"] for size in drawn.values())
+    text = (f"The NMOS of XC are drawn {size_label(widths['n'])} um wide and the PMOS {size_label(widths['p'])} um "
+            f"wide, at a length of {size_label(length)} um")
+
+    # name the devices drawn otherwise
+    odd = {}
+    for side in SIDES:
+        for name, size in drawn.items():
+            if size["side"] == side and size["width"] != widths[side]:
+                odd.setdefault((side, size["width"]), []).append(name)
+    parts = [f"{joined(names)} {'are' if len(names) > 1 else 'is'} {size_label(value)} um wide"
+             for (_, value), names in odd.items()]
+    long = {}
+    for name, size in drawn.items():
+        if size["length"] != length:
+            long.setdefault(size["length"], []).append(name)
+    for value, names in long.items():
+        if set(names) == set(GROUPS["inverter"]):
+            parts.append(f"the YB inverter ({joined(names)}) is {size_label(value)} um long")
+        else:
+            parts.append(f"{joined(names)} {'are' if len(names) > 1 else 'is'} {size_label(value)} um long")
+    if parts:
+        text += ", except that " + joined(parts)
+    text += "."
+
+    # give the reasons that hold for these devices
+    narrow = [name for name, size in drawn.items() if size["width"] < BANDS[size["side"]] - SIZE_TOLERANCE]
+    narrow.sort(key=lambda name: (drawn[name]["side"] != "n", name))
+    if narrow and all("Y" in drawn[name]["ends"] for name in narrow):
+        verbs = "sit next to Y and are" if len(narrow) > 1 else "sits next to Y and is"
+        text += (f" {joined(narrow)} {verbs} narrow because a strike that drives the node between two "
+                 "series devices past its rail turns on the device next to Y, and a narrow device passes less "
+                 "current to Y.")
+    if [set(names) for names in long.values()] == [set(GROUPS["inverter"])] and max(long) > length:
+        text += " The long YB inverter turns slowly, so the keeper holds Y through a strike before YB follows."
+    return text
 
 
 def hand_estimate(base, wide, corner, edge):
@@ -542,11 +687,16 @@ def markdown(results, command=COMMAND):
     corners = list(CORNERS)
 
     # widths and cost
+    drawn = results["drawn"]
     width_rows = []
     for variant, entry in entries.items():
-        cells = [f"{width(NMOS_WIDTH, factor):.2f} / {width(PMOS_WIDTH, factor):.2f}"
-                 for factor in variant.factors.values()]
-        width_rows.append(f"| {variant.label} | {' | '.join(cells)} | {added_slots(variant)} | {dmv_sites(variant)} |")
+        widths = scaled_widths(variant, drawn)
+        cells = [widths_text(widths, [name for name in names if drawn[name]["side"] == side])
+                 for names in GROUPS.values() for side in SIDES]
+        width_rows.append(f"| {variant.label} | {' | '.join(cells)} | {added_slots(variant, drawn)} | "
+                          f"{dmv_sites(variant, drawn)} |")
+    width_head = " | ".join(f"{GROUP_NAMES[group].removesuffix(' stacks')} {SIDES[side]} (um)"
+                            for group in GROUPS for side in SIDES)
 
     # critical charge
     charge_rows = []
@@ -602,7 +752,7 @@ def markdown(results, command=COMMAND):
                 hand_rows.append(f"| {corner} | {edge} | {stage * 1e12:.1f} | {predicted * 1e12:.1f} | "
                                  f"{simulated * 1e12:.1f} | {ratio:.2f} |")
 
-    conclusion = conclude(entries, base)
+    conclusion = conclude(entries, base, drawn)
     lines = [
         f"<!-- Generated by {command}. Do not edit. -->",
         "",
@@ -614,28 +764,31 @@ def markdown(results, command=COMMAND):
         "The output Y of adv_dmv_1 is driven by the C-element inverter XC, so it is the one node that the voter cannot "
         "mask. XC has two stacks that switch Y (MP0 and MP1 from VDD, MN0 and MN1 to VSS), a keeper that holds Y "
         "while N2 and N3 differ (MP3 to MP5 and MN3 to MN5) and the inverter MP2 and MN2 that gives the keeper YB. "
-        "Today every NMOS is 0.56 um and every PMOS 0.92 um wide at the 0.13 um length. The study scales the widths "
-        "of each group in copies of the extracted netlist "
+        f"{sizes_text(drawn)} The study scales the widths of each group in copies of the extracted netlist "
         f"`{results['extracted']}` and runs the SET campaign, a delay bench and a hold bench on each copy.",
         "",
-        "A wider device can only be drawn as more fingers, because the slice template gives every NMOS a band of "
-        "0.56 um and every PMOS a band of 0.92 um, and a device narrower than its band is not drawn today. A factor "
-        "of 1.5 therefore costs the same fingers as a factor of 2. The least width is "
-        f"{LEAST_WIDTH:g} um, set by Act.a and by the model's wmin alike.",
+        f"The slice template gives every NMOS a band of {BANDS['n']:g} um and every PMOS a band of {BANDS['p']:g} um. "
+        "A device can be drawn narrower than its band, but a wider device must be drawn as more fingers. The least "
+        f"width is {LEAST_WIDTH:g} um, set by Act.a and by the model's wmin alike.",
         "",
         "## Variants",
         "",
-        "A variant gives the width factor of the main stacks, the keeper and the YB inverter, in that order. Each "
-        "scaled device keeps its length, and its junction areas and perimeters scale with its width, as two "
-        "unshared fingers would give for a factor of 2. The extracted wiring capacitances are kept, so the "
-        "added wiring of a wider drawing is left out. The sites assume one track for each added slot of the "
-        "C-element, as the DMV places it between the copies today, and the copies moved apart to keep the "
-        "ring columns clear of it. A strip with two fingers in each main stack has four nets of odd degree "
-        "and cannot be drawn as one unbroken diffusion, so its break can cost one slot more.",
+        "A variant gives the width factor of the main stacks, the keeper and the YB inverter, in that order, and "
+        "each device's own drawn width is scaled by the factor of its group. Each scaled device keeps its length, "
+        "and its junction areas and perimeters scale with its width, as two unshared fingers would give for a "
+        "factor of 2. The extracted wiring capacitances are kept, so the added wiring of a wider drawing is left "
+        "out.",
         "",
-        "| variant (main / keeper / YB inverter) | main NMOS / PMOS (um) | keeper NMOS / PMOS (um) | "
-        "YB inverter NMOS / PMOS (um) | added slots | sites of adv_dmv_1 |",
-        "| --- | --- | --- | --- | --- | --- |",
+        "The NMOS and the PMOS of one group on one gate net share a gate column of the C-element, and the column "
+        "takes as many fingers as the wider of the two needs in its band. Each added finger adds a gate slot and a "
+        "diffusion slot. The sites assume one track for each added slot, as for a gate of "
+        f"{RULES['Gat.a']:g} um, with the C-element between the copies as the DMV places it today and the copies "
+        "moved apart to keep the ring columns clear of it. A second finger on MN0 or MN1 (or on MP0 or MP1) leaves "
+        "its strip with four nets of odd degree, so the strip cannot be drawn as one unbroken diffusion, and its "
+        "break can cost one slot more than the table gives.",
+        "",
+        f"| variant (main / keeper / YB inverter) | {width_head} | added slots | sites of adv_dmv_1 |",
+        "| --- | --- | --- | --- | --- | --- | --- | --- | --- |",
         *width_rows,
         "",
         "## Critical charge",
@@ -643,7 +796,7 @@ def markdown(results, command=COMMAND):
         "Each variant runs the whole campaign of adv_dmv_1 at both corners (`python -m advota.set adv_dmv_1 "
         "--netlists FOLDER`), which strikes every inner node in all 8 input patterns on each junction, with the "
         "inputs driven by extracted adv_dfrq_1 flip-flops. The table gives the least critical charge over every "
-        "case, its change against the drawn widths and every case that gives it. The page \"SET campaign\" "
+        "case, its change against the drawn sizes and every case that gives it. The page \"SET campaign\" "
         "describes the campaign.",
         "",
         f"| variant | least at {corners[0]} | change | case | least at {corners[1]} | change | case |",
@@ -659,7 +812,7 @@ def markdown(results, command=COMMAND):
         f"The delay bench drives A of one copy of the variant from an ideal ramp of {SLEW * 1e12:g} ps from 20 % to "
         f"80 % of VDD, with B = 1 and C = 0, so that Y follows A, and loads Y with {LOAD * 1e15:g} fF. This is the "
         "second slew and the second load of the Liberty tables. The delay runs from A to Y at VDD/2 and is given "
-        "in ps, with its change against the drawn widths.",
+        "in ps, with its change against the drawn sizes.",
         "",
         f"| variant | rise at {corners[0]} | fall at {corners[0]} | rise at {corners[1]} | fall at {corners[1]} |",
         "| --- | --- | --- | --- | --- |",
@@ -678,11 +831,7 @@ def markdown(results, command=COMMAND):
         "| --- | --- | --- | --- | --- |",
         *hold_rows,
         "",
-        "The keeper is a static path. Once N2 and N3 differ, Y settles within nanoseconds at the level where the "
-        "keeper's current meets the leakage of the off stack, and it stays there, so the hold does not "
-        "decay over the 10 us. The farthest departure is the step that Y takes when N2 and N3 part, and a drift "
-        "under 0.1 mV lies at the resolution of the solver, whose time steps are capped at "
-        f"{HOLD_STEP_NS:g} ns.",
+        hold_note(entries),
         "",
     ]
     if wide:
@@ -692,7 +841,7 @@ def markdown(results, command=COMMAND):
             "The C-element's own delay, from the later of N2 and N3 at VDD/2 to Y at VDD/2, is set mostly by the "
             "resistance of the main stack that switches Y against the load on Y. Widening the main stacks by a "
             "factor k divides that resistance by k, so the hand estimate of the change of the delay A->Y is the "
-            "C-element's own delay with the drawn widths times (1 - 1/k), with the copies and the inverters of "
+            "C-element's own delay with the drawn sizes times (1 - 1/k), with the copies and the inverters of "
             f"N2 and N3 taken as unchanged. Here k = {wide['variant'][0]:g}. The estimate must lie within a factor "
             f"of {HAND_FACTOR:g} of the simulated change.",
             "",
@@ -727,73 +876,141 @@ def markdown(results, command=COMMAND):
     return "\n".join(lines) + "\n"
 
 
+def hold_note(entries):
+    """What the hold table shows about the keeper, from the drift of every case."""
+    drift = max(abs(case["drift"]) for entry in entries.values() for case in entry["hold"][SLOW].values())
+    text = ("The keeper is a static path. Once N2 and N3 differ, Y settles at the level where the keeper's current "
+            "meets the leakage of the off stack. The farthest departure is the step that Y takes when N2 and N3 part.")
+    if drift < DRIFT_RESOLUTION:
+        return (f"{text} Y then stays at that level, so the hold does not decay over the {HOLD_TIME * 1e6:g} us, and "
+                f"a drift under {DRIFT_RESOLUTION * 1e3:g} mV lies at the resolution of the solver, whose time steps "
+                f"are capped at {HOLD_STEP_NS:g} ns.")
+    return (f"{text} Y then drifts by up to {drift * 1e3:.2f} mV over the {HOLD_TIME * 1e6:g} us, more than the "
+            f"{DRIFT_RESOLUTION * 1e3:g} mV that the solver resolves with its time steps capped at {HOLD_STEP_NS:g} ns.")
+
+
 def least_over_corners(entry):
     charges = [entry["campaign"][corner]["charge"] for corner in CORNERS]
     return min(math.inf if charge is None else charge for charge in charges)
 
 
-def conclude(entries, base):
+def least_cases(entry):
+    """The node and junction of every case that gives a variant's least charge over both corners."""
+    least = least_over_corners(entry)
+    found = []
+    for corner in CORNERS:
+        campaign = entry["campaign"][corner]
+        if campaign["charge"] is not None and campaign["charge"] <= least * (1 + 1e-9):
+            found += [(case[0], case[2]) for case in campaign["cases"] if (case[0], case[2]) not in found]
+    return tuple(found)
+
+
+def article(polarity):
+    return "an" if polarity.startswith("n") else "a"
+
+
+def strike_text(cases):
+    return joined([f"{article(polarity)} {polarity} strike on {node}" for node, polarity in cases])
+
+
+def mechanism(node, polarity, drawn):
+    """How a strike on a node between two series devices of XC reaches Y, or None for any other node."""
+    if not node.upper().startswith("XC/"):
+        return None
+    net = node.upper().removeprefix("XC/")
+    inner = [name for name, size in drawn.items() if net in size["ends"] and "Y" in size["ends"]]
+    outer = [name for name, size in drawn.items() if net in size["ends"] and "Y" not in size["ends"]]
+    if len(inner) != 1 or not outer or net == "Y":
+        return None
+    side = drawn[inner[0]]["side"]
+    if (side, polarity) not in (("n", "n+"), ("p", "p+")):
+        return None
+    rail, gate, action, level, hold = (("below VSS", "low", "discharges", "high", "pull-ups") if side == "n" else
+                                       ("above VDD", "high", "charges", "low", "pull-downs"))
+    return (f"{article(polarity).capitalize()} {polarity} strike on {node}, the node that {inner[0]} shares with {joined(outer)}, drives {net} {rail} "
+            f"while Y is {level}, so {inner[0]} conducts with its gate {gate} and {action} Y, which the {hold} of the "
+            f"main stack and the keeper must hold."), inner[0]
+
+
+def conclude(entries, base, drawn):
     """The conclusion's paragraphs, from the figures."""
     base_least = least_over_corners(base)
     best_variant, best = max(entries.items(), key=lambda item: least_over_corners(item[1]))
     base_delay = base["delay"][TYPICAL]
-    drawn_sites = dmv_sites(Variant(1, 1, 1))
+    drawn_sites = dmv_sites(Variant(1, 1, 1), drawn)
 
-    # each variant against the drawn widths
+    # each variant against the drawn sizes
     sentences = []
     for variant, entry in entries.items():
         if entry is base:
             continue
         least = least_over_corners(entry)
         delay = entry["delay"][TYPICAL]
-        verb = "raises" if least > base_least else "lowers"
+        verb = "raises" if least > base_least else "lowers" if least < base_least else "keeps"
         sentences.append(
-            f"Variant {variant.label} {verb} the least critical charge over both corners to "
-            f"{charge_label(None if least == math.inf else least)} ({change(least, base_least)}) and takes the delay "
-            f"A->Y at {TYPICAL} to {delay['rise'] * 1e12:.0f} ps rise ({change(delay['rise'], base_delay['rise'])}) "
-            f"and {delay['fall'] * 1e12:.0f} ps fall ({change(delay['fall'], base_delay['fall'])}).")
-    paragraphs = [" ".join(sentences)]
+            f"Variant {variant.label} {verb} the least critical charge over both corners "
+            f"{'at' if verb == 'keeps' else 'to'} {charge_label(None if least == math.inf else least)} "
+            f"({change(least, base_least)}) and takes the delay A->Y at {TYPICAL} to {delay['rise'] * 1e12:.0f} ps "
+            f"rise ({change(delay['rise'], base_delay['rise'])}) and {delay['fall'] * 1e12:.0f} ps fall "
+            f"({change(delay['fall'], base_delay['fall'])}).")
+    paragraphs = [" ".join(sentences)] if sentences else []
 
-    # the case that sets the figure
-    worst = set()
-    for entry in entries.values():
-        least = least_over_corners(entry)
-        for corner in CORNERS:
-            found = entry["campaign"][corner]
-            if found["charge"] is not None and found["charge"] <= least * (1 + 1e-9):
-                worst |= {tuple(case[0::2]) for case in found["cases"]}
-    if worst == {("XC/N1", "n+")}:
-        paragraphs.append(
-            "In every variant the least charge over both corners comes from an n+ strike on XC/N1, the node "
-            "between MN0 and MN1, while Y is high. The strike draws N1 below VSS, so MN1 conducts with its gate "
-            "low and discharges Y, which MP0, MP1 and the keeper's pull-up must hold. The figures follow that "
-            "picture. A smaller keeper pulls back less, and wider main stacks widen MN1 along with the PMOS, so "
-            "both lower the critical charge. The study does not try wider PMOS alone or a stronger keeper "
-            "pull-up, which this picture favours.")
+    # the cases that set the figure
+    by_cases = {}
+    for variant, entry in entries.items():
+        if least_over_corners(entry) < math.inf:
+            by_cases.setdefault(least_cases(entry), []).append(variant.label)
+    sentences = []
+    for cases, labels in by_cases.items():
+        if len(by_cases) == 1 and len(labels) == len(entries):
+            sentences.append(f"In every variant the least charge over both corners comes from {strike_text(cases)}.")
+        else:
+            sentences.append(f"In {'variant' if len(labels) == 1 else 'variants'} {joined(labels)} the least charge "
+                             f"over both corners comes from {strike_text(cases)}.")
+    inner = []
+    for case in dict.fromkeys(case for cases in by_cases for case in cases):
+        found = mechanism(*case, drawn)
+        if found:
+            sentences.append(found[0])
+            inner.append(found[1])
+    main_inner = [name for name in dict.fromkeys(inner) if name in GROUPS["main"]]
+    if main_inner:
+        stronger = any(variant.keeper > 1 for variant in entries)
+        sentences.append(f"Wider main stacks widen {joined(main_inner)} along with the devices that hold Y, and no "
+                         f"variant widens those devices alone{'' if stronger else ' or strengthens the keeper'}.")
+    if sentences:
+        paragraphs.append(" ".join(sentences))
 
     # verdict
     below = [variant.label for variant, entry in entries.items() if least_over_corners(entry) <= LIMIT]
-    holding = all(worst_hold(entry)[1]["departure"] <= HOLD_LIMIT * CORNERS[SLOW].vdd for entry in entries.values())
-    wide = [variant for variant in entries if added_slots(variant)]
-    if best is base:
+    failing = [variant.label for variant, entry in entries.items()
+               if worst_hold(entry)[1]["departure"] > HOLD_LIMIT * CORNERS[SLOW].vdd]
+    wide = [variant for variant in entries if added_slots(variant, drawn)]
+    if best is base or least_over_corners(best) <= base_least:
         verdict = (f"No variant raises the least critical charge above the {charge_label(base_least)} of the drawn "
-                   "widths, so the widths do not pay, and the C-element keeps its drawn widths.")
+                   "sizes, so no scaling pays, and the C-element keeps its drawn sizes.")
     else:
         verdict = (f"The largest least critical charge is {charge_label(least_over_corners(best))}, from variant "
-                   f"{best_variant.label}, against {charge_label(base_least)} with the drawn widths.")
+                   f"{best_variant.label}, against {charge_label(base_least)} with the drawn sizes.")
     if below:
         verdict += (f" Variant {below[0]} falls to or below the {fc(LIMIT)} of the specification."
                     if len(below) == 1 else
                     f" Variants {joined(below)} fall to or below the {fc(LIMIT)} of the specification.")
     if wide:
         fastest = min(wide, key=lambda variant: entries[variant]["delay"][TYPICAL]["rise"])
-        gain = 1 - entries[fastest]["delay"][TYPICAL]["rise"] / base_delay["rise"]
-        verdict += (f" Drawing the main stacks with two fingers adds {added_slots(fastest)} slots to the C-element "
-                    f"and takes adv_dmv_1 from {drawn_sites} to {dmv_sites(fastest)} sites, for a rise delay A->Y "
-                    f"at {TYPICAL} that is at best {gain * 100:.0f} % shorter.")
-    if holding:
-        verdict += (" Every variant holds Y for the 10 us, the least keeper included, so the critical charge, "
-                    "not the hold, sets how small the keeper may be.")
+        rise = entries[fastest]["delay"][TYPICAL]["rise"]
+        verdict += (f" Of the variants that add fingers, {fastest.label} has the shortest rise delay A->Y at "
+                    f"{TYPICAL}, {rise * 1e12:.0f} ps ({change(rise, base_delay['rise'])}), and its "
+                    f"{added_slots(fastest, drawn)} added slots take adv_dmv_1 from {drawn_sites} to "
+                    f"{dmv_sites(fastest, drawn)} sites.")
+    if failing:
+        verdict += (f" Variant {failing[0]} fails the hold." if len(failing) == 1 else
+                    f" Variants {joined(failing)} fail the hold.")
+    else:
+        least_keeper = any(variant.keeper == LEAST for variant in entries)
+        verdict += (f" Every variant holds Y for the {HOLD_TIME * 1e6:g} us"
+                    f"{', the least keeper included' if least_keeper else ''}, so the critical charge, not the hold, "
+                    "sets how small the keeper may be.")
     paragraphs.append(verdict)
     return [line for paragraph in paragraphs for line in (paragraph, "")][:-1]
 

@@ -17,9 +17,9 @@ def netlists(tmp_path_factory):
     if not path.is_file():
         pytest.fail(f"{path} is missing; run `make extract` to make it")
     folder = tmp_path_factory.mktemp("celem_widths")
-    devices = celem_widths.celem_devices()
+    devices, drawn = celem_widths.celem_devices(), celem_widths.drawn_sizes()
     for variant in (Variant(1, 1, 1), Variant(2, LEAST, LEAST)):
-        celem_widths.write_netlists(folder, variant, celem_widths.EXTRACTED, devices)
+        celem_widths.write_netlists(folder, variant, celem_widths.EXTRACTED, devices, drawn)
         print(f"wrote {variant.name}")
     return folder
 
