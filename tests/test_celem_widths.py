@@ -366,6 +366,15 @@ def test_conclusion_follows_the_figures(drawn):
     assert "Y then drifts by up to 0.20 mV" in text
 
 
+def test_least_cases_name_each_node_once(drawn):
+    cases = (("XC/P2", "000", "p+"), ("XC/P2", "001", "p+"), ("N0", "110", "n+"))
+    entry = results_of(drawn, {(1, 1, 1): 578e-15}, cases=cases)["variants"][0]
+    found = celem_widths.least_cases(entry)
+    print(found)
+    assert found == (("XC/P2", "p+"), ("N0", "n+"))
+    assert celem_widths.strike_text(found) == "a p+ strike on XC/P2 and an n+ strike on N0"
+
+
 def test_mechanism_of_each_node(drawn):
     sentence, device = celem_widths.mechanism("XC/N2", "n+", drawn)
     print(sentence)

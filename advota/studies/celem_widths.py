@@ -901,8 +901,8 @@ def least_cases(entry):
     for corner in CORNERS:
         campaign = entry["campaign"][corner]
         if campaign["charge"] is not None and campaign["charge"] <= least * (1 + 1e-9):
-            found += [(case[0], case[2]) for case in campaign["cases"] if (case[0], case[2]) not in found]
-    return tuple(found)
+            found += [(case[0], case[2]) for case in campaign["cases"]]
+    return tuple(dict.fromkeys(found))
 
 
 def article(polarity):
