@@ -2,63 +2,65 @@
 
 # C-element widths of adv_dmv_1
 
-Every figure on this page comes from one run of `python -m advota.studies.celem_widths` on commit 33a726a, with 3 ngspice runs side by side, in 32 minutes of wall time.
+Every figure on this page comes from one run of `python -m advota.studies.celem_widths` on commit 208ee40, with 2 ngspice runs side by side, in 51 minutes of wall time.
 
-The output Y of adv_dmv_1 is driven by the C-element inverter XC, so it is the one node that the voter cannot mask. XC has two stacks that switch Y (MP0 and MP1 from VDD, MN0 and MN1 to VSS), a keeper that holds Y while N2 and N3 differ (MP3 to MP5 and MN3 to MN5) and the inverter MP2 and MN2 that gives the keeper YB. Today every NMOS is 0.56 um and every PMOS 0.92 um wide at the 0.13 um length. The study scales the widths of each group in copies of the extracted netlist `build/extracted/adv_dmv_1.spice` and runs the SET campaign, a delay bench and a hold bench on each copy.
+The output Y of adv_dmv_1 is driven by the C-element inverter XC, so it is the one node that the voter cannot mask. XC has two stacks that switch Y (MP0 and MP1 from VDD, MN0 and MN1 to VSS), a keeper that holds Y while N2 and N3 differ (MP3 to MP5 and MN3 to MN5) and the inverter MP2 and MN2 that gives the keeper YB. The NMOS of XC are drawn 0.56 um wide and the PMOS 0.92 um wide, at a length of 0.13 um, except that MN1 and MN3 are 0.36 um wide, MP1 is 0.6 um wide and the YB inverter (MP2 and MN2) is 0.5 um long. MN1, MN3 and MP1 sit next to Y and are narrow because a strike that drives the node between two series devices past its rail turns on the device next to Y, and a narrow device passes less current to Y. The long YB inverter turns slowly, so the keeper holds Y through a strike before YB follows. The study scales the widths of each group in copies of the extracted netlist `build/extracted/adv_dmv_1.spice` and runs the SET campaign, a delay bench and a hold bench on each copy.
 
-A wider device can only be drawn as more fingers, because the slice template gives every NMOS a band of 0.56 um and every PMOS a band of 0.92 um, and a device narrower than its band is not drawn today. A factor of 1.5 therefore costs the same fingers as a factor of 2. The least width is 0.15 um, set by Act.a and by the model's wmin alike.
+The slice template gives every NMOS a band of 0.56 um and every PMOS a band of 0.92 um. A device can be drawn narrower than its band, but a wider device must be drawn as more fingers. The least width is 0.15 um, set by Act.a and by the model's wmin alike.
 
 ## Variants
 
-A variant gives the width factor of the main stacks, the keeper and the YB inverter, in that order. Each scaled device keeps its length, and its junction areas and perimeters scale with its width, as two unshared fingers would give for a factor of 2. The extracted wiring capacitances are kept, so the added wiring of a wider drawing is left out. The sites assume one track for each added slot of the C-element, as the DMV places it between the copies today, and the copies moved apart to keep the ring columns clear of it. A strip with two fingers in each main stack has four nets of odd degree and cannot be drawn as one unbroken diffusion, so its break can cost one slot more.
+A variant gives the width factor of the main stacks, the keeper and the YB inverter, in that order, and each device's own drawn width is scaled by the factor of its group. Each scaled device keeps its length, and its junction areas and perimeters scale with its width, as two unshared fingers would give for a factor of 2. The extracted wiring capacitances are kept, so the added wiring of a wider drawing is left out.
 
-| variant (main / keeper / YB inverter) | main NMOS / PMOS (um) | keeper NMOS / PMOS (um) | YB inverter NMOS / PMOS (um) | added slots | sites of adv_dmv_1 |
-| --- | --- | --- | --- | --- | --- |
-| x1 / x1 / x1 | 0.56 / 0.92 | 0.56 / 0.92 | 0.56 / 0.92 | 0 | 44 |
-| x1.5 / x1 / x1 | 0.84 / 1.38 | 0.56 / 0.92 | 0.56 / 0.92 | 4 | 47 |
-| x2 / x1 / x1 | 1.12 / 1.84 | 0.56 / 0.92 | 0.56 / 0.92 | 4 | 47 |
-| x1 / x0.5 / x1 | 0.56 / 0.92 | 0.28 / 0.46 | 0.56 / 0.92 | 0 | 44 |
-| x1 / x0.5 / x0.5 | 0.56 / 0.92 | 0.28 / 0.46 | 0.28 / 0.46 | 0 | 44 |
-| x2 / x0.5 / x0.5 | 1.12 / 1.84 | 0.28 / 0.46 | 0.28 / 0.46 | 4 | 47 |
-| x2 / least / least | 1.12 / 1.84 | 0.15 / 0.15 | 0.15 / 0.15 | 4 | 47 |
+The NMOS and the PMOS of one group on one gate net share a gate column of the C-element, and the column takes as many fingers as the wider of the two needs in its band. Each added finger adds a gate slot and a diffusion slot. The sites assume one track for each added slot, as for a gate of 0.13 um, with the C-element between the copies as the DMV places it today and the copies moved apart to keep the ring columns clear of it. A second finger on MN0 or MN1 (or on MP0 or MP1) leaves its strip with four nets of odd degree, so the strip cannot be drawn as one unbroken diffusion, and its break can cost one slot more than the table gives.
+
+| variant (main / keeper / YB inverter) | main NMOS (um) | main PMOS (um) | keeper NMOS (um) | keeper PMOS (um) | YB inverter NMOS (um) | YB inverter PMOS (um) | added slots | sites of adv_dmv_1 |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| x1 / x1 / x1 | MN0 0.56 / MN1 0.36 | MP0 0.92 / MP1 0.6 | MN3 0.36 / MN4, MN5 0.56 | 0.92 | 0.56 | 0.92 | 0 | 44 |
+| x1.5 / x1 / x1 | MN0 0.84 / MN1 0.54 | MP0 1.38 / MP1 0.9 | MN3 0.36 / MN4, MN5 0.56 | 0.92 | 0.56 | 0.92 | 2 | 45 |
+| x2 / x1 / x1 | MN0 1.12 / MN1 0.72 | MP0 1.84 / MP1 1.2 | MN3 0.36 / MN4, MN5 0.56 | 0.92 | 0.56 | 0.92 | 4 | 47 |
+| x1 / x0.5 / x1 | MN0 0.56 / MN1 0.36 | MP0 0.92 / MP1 0.6 | MN3 0.18 / MN4, MN5 0.28 | 0.46 | 0.56 | 0.92 | 0 | 44 |
+| x1 / x0.5 / x0.5 | MN0 0.56 / MN1 0.36 | MP0 0.92 / MP1 0.6 | MN3 0.18 / MN4, MN5 0.28 | 0.46 | 0.28 | 0.46 | 0 | 44 |
+| x2 / x0.5 / x0.5 | MN0 1.12 / MN1 0.72 | MP0 1.84 / MP1 1.2 | MN3 0.18 / MN4, MN5 0.28 | 0.46 | 0.28 | 0.46 | 4 | 47 |
+| x2 / least / least | MN0 1.12 / MN1 0.72 | MP0 1.84 / MP1 1.2 | 0.15 | 0.15 | 0.15 | 0.15 | 4 | 47 |
 
 ## Critical charge
 
-Each variant runs the whole campaign of adv_dmv_1 at both corners (`python -m advota.set adv_dmv_1 --netlists FOLDER`), which strikes every inner node in all 8 input patterns on each junction, with the inputs driven by extracted adv_dfrq_1 flip-flops. The table gives the least critical charge over every case, its change against the drawn widths and every case that gives it. The page "SET campaign" describes the campaign.
+Each variant runs the whole campaign of adv_dmv_1 at both corners (`python -m advota.set adv_dmv_1 --netlists FOLDER`), which strikes every inner node in all 8 input patterns on each junction, with the inputs driven by extracted adv_dfrq_1 flip-flops. The table gives the least critical charge over every case, its change against the drawn sizes and every case that gives it. The page "SET campaign" describes the campaign.
 
 | variant | least at typ_1p20V_25C | change | case | least at slow_1p08V_125C | change | case |
 | --- | --- | --- | --- | --- | --- | --- |
-| x1 / x1 / x1 | 237 fC | +0 % | XC/N1, n+, ABC = 011, 101, 110, 111 | 965 fC | +0 % | N0, n+, ABC = 110 |
-| x1.5 / x1 / x1 | 130 fC | -45 % | XC/N1, n+, ABC = 011, 101, 110, 111 | 505 fC | -48 % | XC/N1, n+, ABC = 011, 101, 110, 111 |
-| x2 / x1 / x1 | 135 fC | -43 % | XC/N1, n+, ABC = 011, 101, 110, 111 | 279 fC | -71 % | XC/N1, n+, ABC = 011, 101, 110, 111 |
-| x1 / x0.5 / x1 | 73 fC | -69 % | XC/N1, n+, ABC = 011, 110, 111 | 209 fC | -78 % | XC/N1, n+, ABC = 011, 101, 110, 111 |
-| x1 / x0.5 / x0.5 | 72.3 fC | -69 % | XC/N1, n+, ABC = 011, 101, 110, 111 | 221 fC | -77 % | XC/N1, n+, ABC = 011, 110, 111 |
-| x2 / x0.5 / x0.5 | 103 fC | -57 % | XC/N1, n+, ABC = 011, 101, 110, 111 | 120 fC | -88 % | XC/N1, n+, ABC = 011, 101, 110, 111 |
-| x2 / least / least | 89 fC | -62 % | XC/N1, n+, ABC = 011, 101, 110, 111 | 79.1 fC | -92 % | XC/N1, n+, ABC = 011, 110, 111 |
+| x1 / x1 / x1 | 578 fC | +0 % | XC/P2, p+, ABC = 000, 001, 010, 100 | above 1 pC | - | every case held |
+| x1.5 / x1 / x1 | 594 fC | +3 % | N0, n+, ABC = 110 | 982 fC | - | N0, n+, ABC = 110 |
+| x2 / x1 / x1 | 583 fC | +1 % | N0, n+, ABC = 110 | 965 fC | - | N0, n+, ABC = 110 |
+| x1 / x0.5 / x1 | 523 fC | -9 % | XC/N1, n+, ABC = 011, 101, 110, 111 | 1 pC | - | N0, n+, ABC = 110 |
+| x1 / x0.5 / x0.5 | 433 fC | -25 % | XC/N1, n+, ABC = 011, 101, 110, 111 | 956 fC | - | N0, n+, ABC = 110 |
+| x2 / x0.5 / x0.5 | 147 fC | -75 % | XC/N1, n+, ABC = 011, 101, 110, 111 | 723 fC | - | XC/N1, n+, ABC = 011, 110, 111 |
+| x2 / least / least | 103 fC | -82 % | XC/N1, n+, ABC = 011, 101, 110, 111 | 207 fC | - | XC/N1, n+, ABC = 011, 101, 110, 111 |
 
 | variant | cases at each corner | ngspice runs | ngspice seconds | wall time (s) |
 | --- | --- | --- | --- | --- |
-| x1 / x1 / x1 | 208 | 82 | 773 | 265 |
-| x1.5 / x1 / x1 | 208 | 152 | 757 | 258 |
-| x2 / x1 / x1 | 208 | 192 | 755 | 263 |
-| x1 / x0.5 / x1 | 208 | 192 | 762 | 263 |
-| x1 / x0.5 / x0.5 | 208 | 192 | 760 | 260 |
-| x2 / x0.5 / x0.5 | 208 | 192 | 763 | 264 |
-| x2 / least / least | 208 | 192 | 868 | 302 |
+| x1 / x1 / x1 | 208 | 102 | 730 | 371 |
+| x1.5 / x1 / x1 | 208 | 72 | 808 | 406 |
+| x2 / x1 / x1 | 208 | 82 | 847 | 426 |
+| x1 / x0.5 / x1 | 208 | 82 | 803 | 405 |
+| x1 / x0.5 / x0.5 | 208 | 82 | 839 | 429 |
+| x2 / x0.5 / x0.5 | 208 | 192 | 947 | 480 |
+| x2 / least / least | 208 | 192 | 1012 | 509 |
 
 ## Delay
 
-The delay bench drives A of one copy of the variant from an ideal ramp of 96.6 ps from 20 % to 80 % of VDD, with B = 1 and C = 0, so that Y follows A, and loads Y with 23.4 fF. This is the second slew and the second load of the Liberty tables. The delay runs from A to Y at VDD/2 and is given in ps, with its change against the drawn widths.
+The delay bench drives A of one copy of the variant from an ideal ramp of 96.6 ps from 20 % to 80 % of VDD, with B = 1 and C = 0, so that Y follows A, and loads Y with 23.4 fF. This is the second slew and the second load of the Liberty tables. The delay runs from A to Y at VDD/2 and is given in ps, with its change against the drawn sizes.
 
 | variant | rise at typ_1p20V_25C | fall at typ_1p20V_25C | rise at slow_1p08V_125C | fall at slow_1p08V_125C |
 | --- | --- | --- | --- | --- |
-| x1 / x1 / x1 | 447.6 (+0 %) | 356.7 (+0 %) | 698.3 (+0 %) | 564.7 (+0 %) |
-| x1.5 / x1 / x1 | 377.8 (-16 %) | 295.1 (-17 %) | 588.6 (-16 %) | 458.2 (-19 %) |
-| x2 / x1 / x1 | 344.6 (-23 %) | 267.1 (-25 %) | 536.7 (-23 %) | 410.2 (-27 %) |
-| x1 / x0.5 / x1 | 431.8 (-4 %) | 340.9 (-4 %) | 672.8 (-4 %) | 538.4 (-5 %) |
-| x1 / x0.5 / x0.5 | 426.0 (-5 %) | 336.3 (-6 %) | 664.2 (-5 %) | 531.2 (-6 %) |
-| x2 / x0.5 / x0.5 | 332.2 (-26 %) | 255.4 (-28 %) | 517.0 (-26 %) | 391.7 (-31 %) |
-| x2 / least / least | 325.3 (-27 %) | 248.5 (-30 %) | 506.0 (-28 %) | 380.6 (-33 %) |
+| x1 / x1 / x1 | 543.1 (+0 %) | 431.3 (+0 %) | 843.8 (+0 %) | 692.2 (+0 %) |
+| x1.5 / x1 / x1 | 437.2 (-19 %) | 343.9 (-20 %) | 678.5 (-20 %) | 540.2 (-22 %) |
+| x2 / x1 / x1 | 386.5 (-29 %) | 301.4 (-30 %) | 600.3 (-29 %) | 467.5 (-32 %) |
+| x1 / x0.5 / x1 | 526.7 (-3 %) | 412.9 (-4 %) | 817.1 (-3 %) | 661.0 (-5 %) |
+| x1 / x0.5 / x0.5 | 494.7 (-9 %) | 392.9 (-9 %) | 770.3 (-9 %) | 629.3 (-9 %) |
+| x2 / x0.5 / x0.5 | 362.1 (-33 %) | 281.2 (-35 %) | 562.7 (-33 %) | 435.3 (-37 %) |
+| x2 / least / least | 348.5 (-36 %) | 269.5 (-38 %) | 541.9 (-36 %) | 416.7 (-40 %) |
 
 ## Hold
 
@@ -66,41 +68,41 @@ The hold bench runs at slow_1p08V_125C with A = B = C at one level, so that Y si
 
 | variant | farthest departure from the rail (mV) | case | drift at the end (uV) | result |
 | --- | --- | --- | --- | --- |
-| x1 / x1 / x1 | 16.1 | Y low, N1 forced | -5.3 | holds |
-| x1.5 / x1 / x1 | 18.8 | Y low, N1 forced | +11.6 | holds |
-| x2 / x1 / x1 | 19.0 | Y low, N1 forced | +11.3 | holds |
-| x1 / x0.5 / x1 | 21.3 | Y low, N1 forced | +13.0 | holds |
-| x1 / x0.5 / x0.5 | 26.5 | Y low, N1 forced | +14.6 | holds |
-| x2 / x0.5 / x0.5 | 30.0 | Y low, N1 forced | +18.3 | holds |
-| x2 / least / least | 43.9 | Y low, N1 forced | +21.6 | holds |
+| x1 / x1 / x1 | 15.9 | Y low, N1 forced | -0.5 | holds |
+| x1.5 / x1 / x1 | 22.0 | Y low, N1 forced | +9.0 | holds |
+| x2 / x1 / x1 | 26.7 | Y low, N1 forced | +10.3 | holds |
+| x1 / x0.5 / x1 | 16.9 | Y low, N1 forced | +8.4 | holds |
+| x1 / x0.5 / x0.5 | 26.8 | Y low, N1 forced | +9.7 | holds |
+| x2 / x0.5 / x0.5 | 45.0 | Y low, N1 forced | +16.1 | holds |
+| x2 / least / least | 63.1 | Y low, N1 forced | +18.0 | holds |
 
-The keeper is a static path. Once N2 and N3 differ, Y settles within nanoseconds at the level where the keeper's current meets the leakage of the off stack, and it stays there, so the hold does not decay over the 10 us. The farthest departure is the step that Y takes when N2 and N3 part, and a drift under 0.1 mV lies at the resolution of the solver, whose time steps are capped at 5 ns.
+The keeper is a static path. Once N2 and N3 differ, Y settles at the level where the keeper's current meets the leakage of the off stack. The farthest departure is the step that Y takes when N2 and N3 part. Y then stays at that level, so the hold does not decay over the 10 us, and a drift under 0.1 mV lies at the resolution of the solver, whose time steps are capped at 5 ns.
 
 ## Hand estimate
 
-The C-element's own delay, from the later of N2 and N3 at VDD/2 to Y at VDD/2, is set mostly by the resistance of the main stack that switches Y against the load on Y. Widening the main stacks by a factor k divides that resistance by k, so the hand estimate of the change of the delay A->Y is the C-element's own delay with the drawn widths times (1 - 1/k), with the copies and the inverters of N2 and N3 taken as unchanged. Here k = 2. The estimate must lie within a factor of 2 of the simulated change.
+The C-element's own delay, from the later of N2 and N3 at VDD/2 to Y at VDD/2, is set mostly by the resistance of the main stack that switches Y against the load on Y. Widening the main stacks by a factor k divides that resistance by k, so the hand estimate of the change of the delay A->Y is the C-element's own delay with the drawn sizes times (1 - 1/k), with the copies and the inverters of N2 and N3 taken as unchanged. Here k = 2. The estimate must lie within a factor of 2 of the simulated change.
 
 | corner | edge | C-element delay, drawn (ps) | estimated change (ps) | simulated change (ps) | estimate over simulated |
 | --- | --- | --- | --- | --- | --- |
-| typ_1p20V_25C | rise | 259.7 | 129.8 | 103.0 | 1.26 |
-| typ_1p20V_25C | fall | 216.8 | 108.4 | 89.7 | 1.21 |
-| slow_1p08V_125C | rise | 410.7 | 205.3 | 161.6 | 1.27 |
-| slow_1p08V_125C | fall | 361.4 | 180.7 | 154.4 | 1.17 |
+| typ_1p20V_25C | rise | 355.2 | 177.6 | 156.5 | 1.13 |
+| typ_1p20V_25C | fall | 291.3 | 145.6 | 129.9 | 1.12 |
+| slow_1p08V_125C | rise | 556.1 | 278.1 | 243.5 | 1.14 |
+| slow_1p08V_125C | fall | 488.6 | 244.3 | 224.7 | 1.09 |
 
 Every estimate lies within a factor of 2. Every estimate errs high, because the wider stacks also add gate load on N2 and N3 and drain capacitance on Y.
 
 ## Conclusion
 
-Variant x1.5 / x1 / x1 lowers the least critical charge over both corners to 130 fC (-45 %) and takes the delay A->Y at typ_1p20V_25C to 378 ps rise (-16 %) and 295 ps fall (-17 %). Variant x2 / x1 / x1 lowers the least critical charge over both corners to 135 fC (-43 %) and takes the delay A->Y at typ_1p20V_25C to 345 ps rise (-23 %) and 267 ps fall (-25 %). Variant x1 / x0.5 / x1 lowers the least critical charge over both corners to 73 fC (-69 %) and takes the delay A->Y at typ_1p20V_25C to 432 ps rise (-4 %) and 341 ps fall (-4 %). Variant x1 / x0.5 / x0.5 lowers the least critical charge over both corners to 72.3 fC (-69 %) and takes the delay A->Y at typ_1p20V_25C to 426 ps rise (-5 %) and 336 ps fall (-6 %). Variant x2 / x0.5 / x0.5 lowers the least critical charge over both corners to 103 fC (-57 %) and takes the delay A->Y at typ_1p20V_25C to 332 ps rise (-26 %) and 255 ps fall (-28 %). Variant x2 / least / least lowers the least critical charge over both corners to 79.1 fC (-67 %) and takes the delay A->Y at typ_1p20V_25C to 325 ps rise (-27 %) and 248 ps fall (-30 %).
+Variant x1.5 / x1 / x1 raises the least critical charge over both corners to 594 fC (+3 %) and takes the delay A->Y at typ_1p20V_25C to 437 ps rise (-19 %) and 344 ps fall (-20 %). Variant x2 / x1 / x1 raises the least critical charge over both corners to 583 fC (+1 %) and takes the delay A->Y at typ_1p20V_25C to 387 ps rise (-29 %) and 301 ps fall (-30 %). Variant x1 / x0.5 / x1 lowers the least critical charge over both corners to 523 fC (-9 %) and takes the delay A->Y at typ_1p20V_25C to 527 ps rise (-3 %) and 413 ps fall (-4 %). Variant x1 / x0.5 / x0.5 lowers the least critical charge over both corners to 433 fC (-25 %) and takes the delay A->Y at typ_1p20V_25C to 495 ps rise (-9 %) and 393 ps fall (-9 %). Variant x2 / x0.5 / x0.5 lowers the least critical charge over both corners to 147 fC (-75 %) and takes the delay A->Y at typ_1p20V_25C to 362 ps rise (-33 %) and 281 ps fall (-35 %). Variant x2 / least / least lowers the least critical charge over both corners to 103 fC (-82 %) and takes the delay A->Y at typ_1p20V_25C to 348 ps rise (-36 %) and 270 ps fall (-38 %).
 
-In every variant the least charge over both corners comes from an n+ strike on XC/N1, the node between MN0 and MN1, while Y is high. The strike draws N1 below VSS, so MN1 conducts with its gate low and discharges Y, which MP0, MP1 and the keeper's pull-up must hold. The figures follow that picture. A smaller keeper pulls back less, and wider main stacks widen MN1 along with the PMOS, so both lower the critical charge. The study does not try wider PMOS alone or a stronger keeper pull-up, which this picture favours.
+In variant x1 / x1 / x1 the least charge over both corners comes from a p+ strike on XC/P2. In variants x1.5 / x1 / x1 and x2 / x1 / x1 the least charge over both corners comes from an n+ strike on N0. In variants x1 / x0.5 / x1, x1 / x0.5 / x0.5, x2 / x0.5 / x0.5 and x2 / least / least the least charge over both corners comes from an n+ strike on XC/N1. A p+ strike on XC/P2, the node that MP3 shares with MP4 and MP5, drives P2 above VDD while Y is low, so MP3 conducts with its gate high and charges Y, which the pull-downs of the main stack and the keeper must hold. An n+ strike on XC/N1, the node that MN1 shares with MN0, drives N1 below VSS while Y is high, so MN1 conducts with its gate low and discharges Y, which the pull-ups of the main stack and the keeper must hold. Wider main stacks widen MN1 along with the devices that hold Y, and no variant widens those devices alone or strengthens the keeper.
 
-No variant raises the least critical charge above the 237 fC of the drawn widths, so the widths do not pay, and the C-element keeps its drawn widths. Variants x1 / x0.5 / x1, x1 / x0.5 / x0.5 and x2 / least / least fall to or below the 100 fC of the specification. Drawing the main stacks with two fingers adds 4 slots to the C-element and takes adv_dmv_1 from 44 to 47 sites, for a rise delay A->Y at typ_1p20V_25C that is at best 27 % shorter. Every variant holds Y for the 10 us, the least keeper included, so the critical charge, not the hold, sets how small the keeper may be.
+The largest least critical charge is 594 fC, from variant x1.5 / x1 / x1, against 578 fC with the drawn sizes. Of the variants that add fingers, x2 / least / least has the shortest rise delay A->Y at typ_1p20V_25C, 348 ps (-36 %), and its 4 added slots take adv_dmv_1 from 44 to 47 sites. Every variant holds Y for the 10 us, the least keeper included, so the critical charge, not the hold, sets how small the keeper may be.
 
 ## Command
 
 Run this from the repository root after `make extract` and `make gds`, which write the extracted adv_dmv_1 and adv_dfrq_1 and the layout that the campaign reads its junctions from. The run folders go to build/studies/celem_widths unless --folder names another, and --report names the page. The option --results writes the page again from the results file of an earlier run, without a simulation.
 
 ```
-python -m advota.studies.celem_widths --workers 3 --report doc/studies/celem_widths.md
+python -m advota.studies.celem_widths --workers 2 --report doc/studies/celem_widths.md
 ```
