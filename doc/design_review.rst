@@ -29,7 +29,7 @@ The review of the dense column compiler (D1 to D6) read the log of the commits f
    * - R1
      - A strike on the output of one DMV copy pushes charge through its conducting transmission gate onto a shared input net, and with a flip-flop-sized driver the other copy follows (about 65 fC at the slow corner).
      - high
-     - Built for ``adv_dmv_1``. The SET campaign (``python -m advota.set``) drives A, B and C of the extracted cell each from its own extracted ``adv_dfrq_1`` through 5 fF of wire, and the flip-flop's output stage has four fingers. Over every inner node, all 8 input patterns and both struck junctions, the least charge that upsets Y is 237 fC at the typical corner, on the C-element's XC/N1 with A = 0, B = 1 and C = 1, and 965 fC at the slow one, on N0 with A = 1, B = 1 and C = 0 ("SET campaign", bench ``set_dmv`` on commit a185f13). The dense layouts hold less capacitance on N0 and N1, on the inputs and on the copies' select nets than the earlier ones. With three fingers the least charge fell from 229 fC to 221 fC at the typical corner and from 246 fC to 209 fC at the slow one, on N0 with A = 1, B = 1 and C = 0, so the stage was given a fourth finger ("Output stage of adv_dfrq_1"). With each input driven by an inverter of the size of sg13g2_dfrbp_1's output stage instead, the same kind of strike upset Y at 65.5 fC at the slow corner on the dense layout, against 70.4 fC on the layout of 58 sites (``python -m advota.studies.r1_coupling`` on commit b9515fe). In ``adv_tmr_1`` each flip-flop will have one output driver for each voter copy, so the copies share no net but Y and the supplies.
+     - Built for ``adv_dmv_1``. The SET campaign (``python -m advota.set``) drives A, B and C of the extracted cell each from its own extracted ``adv_dfrq_1`` through 5 fF of wire, and the flip-flop's output stage has four fingers. Over every inner node, all 8 input patterns and both struck junctions, the least charge that upsets Y is 578 fC at the typical corner, on the C-element's XC/P2 with A = B = C = 0, and above 1 pC at the slow one ("SET campaign", bench ``set_dmv`` on commit 18ae9d7). On N0 with A = 1, B = 1 and C = 0, the output stage of three fingers holds 227 fC at the slow corner and the stage of four holds at least 610 fC, so the stage has four fingers ("Output stage of adv_dfrq_1", on commit 18ae9d7). With each input driven by an inverter of the size of sg13g2_dfrbp_1's output stage instead, the same kind of strike upsets Y at 66.7 fC at the slow corner (``python -m advota.studies.r1_coupling`` on commit 18ae9d7). In ``adv_tmr_1`` each flip-flop will have one output driver for each voter copy, so the copies share no net but Y and the supplies.
      - ``signoff run signoff/advota.toml`` (spec rows ``dmv_set_upsets`` and ``dmv_set_qcrit``, bench ``set_dmv``), ``tests/built/test_set_campaign.py``, ``tests/built/test_dmv_studies.py``, ``unbuilt:cell:adv_tmr_1``
    * - R2
      - A tap every 24 sites leaves 23 free sites, too few for the flip-flop, the DMV and the TMR slice, and detailed placement of a 96-site cell failed (DPL-0036).
@@ -69,7 +69,7 @@ The review of the dense column compiler (D1 to D6) read the log of the commits f
    * - C1
      - With A = B = C = 1, both DMV copies pass B while S is low, so an upset on input B alone disturbs both C-element inputs for a few gate delays and Y glitches.
      - high
-     - Fixed. Copy 1 of ``adv_dmv_1`` takes A and B swapped. S = A xor B is symmetric, so that copy passes A while S is low, and no change of a single input disturbs both copies. The bench flips each input alone from 000 and from 111. On the extracted cell, at both corners, Y crossed VDD/2 in none of the 12 cases and moved at most 48 mV, while the copy that the input reaches moved by up to 1.13 V (``python -m advota.studies.single_input_change``).
+     - Fixed. Copy 1 of ``adv_dmv_1`` takes A and B swapped. S = A xor B is symmetric, so that copy passes A while S is low, and no change of a single input disturbs both copies. The bench flips each input alone from 000 and from 111. On the extracted cell, at both corners, Y crossed VDD/2 in none of the 12 cases and moved at most 38 mV, while the copy that the input reaches moved by up to 1.10 V (``python -m advota.studies.single_input_change`` on commit 18ae9d7).
      - ``tests/built/test_dmv_studies.py``. The same bench for ``adv_tmr_1`` is ``unbuilt:study:single_input_change``.
    * - C2
      - Setup and hold of the TMR slice measured at the voted Q hide a flip-flop that missed the data, because the other two outvote it.

@@ -693,3 +693,13 @@ def test_study_page_names_the_worst_case_and_the_run(tmp_path, fake_ngspice):
     assert "| adv_xmv_1 | typ_1p20V_25C | 16 | 2 | 14 | 28 | 7.0 |" in page
     assert "Only S upset the output below the ceiling" in page
     assert "none is left out" in page and "The figures come from a test run." in page
+
+
+def test_page_names_no_case_where_every_case_held(tmp_path, fake_ngspice):
+    fake_ngspice({})
+    result = run_one(tmp_path, [Target("s", "S", (N_PLUS,), 1.0)])
+    page = report.markdown([result], "python -m advota.set adv_xmv_1", "The figures come from a test run.")
+    row = next(line for line in page.splitlines() if line.startswith("| adv_xmv_1 | typ_1p20V_25C | mos_tt"))
+    print(row)
+    assert row.endswith("| above 1 pC | | | | |")
+    assert "overstates the processor time" in page

@@ -265,9 +265,10 @@ def markdown(results, command, run_note):
     worst_rows, count_rows = [], []
     for result in results:
         worst = result.worst
-        worst_rows.append(f"| {result.cell} | {condition_text(result.corner)} | {describe(worst)} | {worst.target.node} | "
-                          f"{pattern_text(worst.pattern)} | {worst.polarity} ({STRIKE_PATHS[worst.polarity]}) | "
-                          f"{worst.target.spacing:g} |")
+        case = ("| | | |" if worst.charge is None else
+                f"{worst.target.node} | {pattern_text(worst.pattern)} | {worst.polarity} "
+                f"({STRIKE_PATHS[worst.polarity]}) | {worst.target.spacing:g} |")
+        worst_rows.append(f"| {result.cell} | {condition_text(result.corner)} | {describe(worst)} | {case}")
         count_rows.append(f"| {result.cell} | {result.corner} | {len(result.cases)} | {len(result.upsets)} | "
                           f"{sum(case.charge is None for case in result.cases)} | {result.runs} | "
                           f"{result.seconds:.1f} |")
@@ -351,12 +352,13 @@ def markdown(results, command, run_note):
         "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |",
         *worst_rows,
         "",
-        f"| cell | corner | cases | upsets at or below {fc(LIMIT)} | held at 1 pC | ngspice runs | ngspice seconds |",
+        f"| cell | conditions | cases | upsets at or below {fc(LIMIT)} | held at 1 pC | ngspice runs | ngspice seconds |",
         "| --- | --- | --- | --- | --- | --- | --- |",
         *count_rows,
         "",
         f"The campaign made {total_runs} ngspice runs with {total_seconds:.0f} s of ngspice time in all "
-        f"(the sum of each run's own elapsed time), about {total_seconds / 2 / 60:.1f} minutes on 2 cores. " + run_note,
+        "(the sum of each run's own elapsed time). Sign-off runs its conditions side by side, each on every core, so "
+        "where runs outnumber the cores that time counts the sharing and overstates the processor time. " + run_note,
         "",
         "## Least critical charge of each node",
         "",

@@ -28,9 +28,9 @@ REFERENCE_STEP = 0.002
 REFERENCE_MARGIN = 3.0
 
 # Cases that fail because that method has that weakness; each is reported as a warning and fails once it holds.
-# The whole-table deck sums the sampled supply current with INTEG at 20 ps steps, and at loads 1 to 3 its energies
-# lie more than 1 % below the 2 ps runs, where the sweep's metered energies lie within 1.1 %.
-MISSES = ("whole_energy_1", "whole_energy_2", "whole_energy_3")
+# None is listed: on the C-element of commit 18ae9d7 every figure of the row, the whole-table deck's energies summed
+# with INTEG at 20 ps steps included, lies within the tolerance of the 2 ps runs.
+MISSES = ()
 
 
 def table():

@@ -24,8 +24,7 @@ TOLERANCE = 0.01
 # near zero, such as the input energy of D, move by a large share for a small charge.
 MISSES = (
     "adv_xmv_1 delay", "adv_xmv_1 transition", "adv_xmv_1 energy",
-    "adv_celem_1 transition", "adv_celem_1 energy",
-    "adv_dmv_1 transition", "adv_dmv_1 energy",
+    "adv_dmv_1 energy",
     "adv_dfrq_1 transition", "adv_dfrq_1 energy",
 )
 

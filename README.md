@@ -16,7 +16,7 @@ The cells below are drawn and signed off at the typical and slow corners (DRC, L
 | mos_ss | 1.08 V | 25 C | 340 fC | N0 | 110 | n+ (node to VSS) |
 | mos_ss | 1.08 V | 125 C | above 1 pC | | | |
 
-These figures come from sign-off's bench set_dmv in the CI run that the SET campaign page names. With an inverter of the size of the kit's flip-flop output as the driver, adv_dmv_1 upsets at 65.5 fC at the slow corner, on N0 with A = 1, B = 1 and C = 0 (70.4 fC on the layout of 58 sites) ([doc/studies/r1_coupling.md](doc/studies/r1_coupling.md)), so the DMV's figure holds only behind a driver as strong as adv_dfrq_1. The test chip, the NAND-gate voter, the TMR slice and the other planned cells and structures are not built. `signoff/pending` lists every open item with its reason, and CI prints it at the end of every run.
+These figures come from sign-off's bench set_dmv in the CI run that the SET campaign page names. With an inverter of the size of the kit's flip-flop output as the driver, adv_dmv_1 upsets at 66.7 fC at the slow corner, on N0 with A = 1, B = 1 and C = 0 ([doc/studies/r1_coupling.md](doc/studies/r1_coupling.md)), so the DMV's figure holds only behind a driver as strong as adv_dfrq_1. The test chip, the NAND-gate voter, the TMR slice and the other planned cells and structures are not built. `signoff/pending` lists every open item with its reason, and CI prints it at the end of every run.
 
 ## Cells
 
@@ -32,7 +32,7 @@ The following cells are built so far. The voters and the C-element are marked `d
 | adv_fill_1 | fill with rails, NWell and pSD (LEF class CORE SPACER) | 0 | VDD VSS | 1 site | filler insertion |
 | adv_fill_2 | fill with rails, NWell and pSD (LEF class CORE SPACER) | 0 | VDD VSS | 2 sites | filler insertion |
 
-The output stage of adv_dfrq_1 has four fingers, because it drives the inputs of adv_dmv_1 in a TMR register and the DMV's copies reach back into those nets through their transmission gates. With this stage the DMV holds at least 578 fC on N0 at both corners, where three fingers hold 209 fC at the slow corner ([doc/studies/dfrq_drive.md](doc/studies/dfrq_drive.md)).
+The output stage of adv_dfrq_1 has four fingers, because it drives the inputs of adv_dmv_1 in a TMR register and the DMV's copies reach back into those nets through their transmission gates. With this stage the DMV holds at least 610 fC on N0 at both corners, where three fingers hold 227 fC at the slow corner ([doc/studies/dfrq_drive.md](doc/studies/dfrq_drive.md)).
 
 Note that adv_xmv_1 drives Y through a transmission gate from input B or C, so it must be driven by a restoring gate and must not drive long wires. Its Liberty files hold Y to 11.7 fF (max_capacitance), the load at which an inverter of the size of sg13g2_inv_1 driving B or C keeps its net above 0.8 VDD at both corners, and such a driver adds 2.40 ps for each fF on Y at the typical corner and 3.78 ps at the slow corner ([doc/studies/xmv_output_load.md](doc/studies/xmv_output_load.md)). The limit does not apply inside adv_dmv_1 or in a ring stage, where B and C are tied to the rails.
 

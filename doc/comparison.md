@@ -16,11 +16,11 @@ unconditional arcs, without the load's own energy. Leakage is the mean over the 
 
 | cell | area (um2) | delay (ps) | slowest arc | internal energy (fJ) | leakage (pW) |
 | --- | --- | --- | --- | --- | --- |
-| adv_dmv_1 | 79.83 | 447.8 | A to Y, rise | 30.79 | 390.7 |
+| adv_dmv_1 | 79.83 | 543.5 | A to Y, rise | 33.81 | 518.1 |
 | adv_xmv_1 | 18.14 | 226.0 | A to Y, rise | -13.87 | 86.4 |
 | sg13g2_xor2_1 | 14.52 | 232.0 | A to X, rise | 5.70 | 132.4 |
 | sg13g2_mux2_1 | 18.14 | 237.0 | S to X, fall | 9.87 | 186.0 |
-| adv_celem_1 | 14.52 | 262.4 | B to Y, rise | 10.15 | 133.2 |
+| adv_celem_1 | 16.33 | 358.6 | B to Y, rise | 13.56 | 261.3 |
 
 The internal energy of adv_xmv_1 is negative. Its output is charged through a transmission gate from
 input B or C, so the load's energy comes from the driver of that input and not from the cell's own
@@ -64,17 +64,17 @@ there. The input capacitance is the largest of the cell's input pins, from the s
 | adv_xmv_1 | 10 | 18.14 | 12 | 1.51 | 12.75 | 4 of 11 |
 | sg13g2_xor2_1 | 8 | 14.52 | 10 | 1.45 | 4.93 | 9 of 9 |
 | sg13g2_mux2_1 | 10 | 18.14 | 12 | 1.51 | 5.21 | 11 of 11 |
-| adv_celem_1 | 8 | 14.52 | 12 | 1.21 | 4.86 | 6 of 9 |
-| adv_dmv_1 | 44 | 79.83 | 40 | 2.00 | 28.23 | 2 of 45 |
+| adv_celem_1 | 9 | 16.33 | 12 | 1.36 | 4.92 | 7 of 10 |
+| adv_dmv_1 | 44 | 79.83 | 40 | 2.00 | 28.22 | 2 of 45 |
 | adv_dfrq_1 | 25 | 45.36 | 32 | 1.42 | 8.25 | 5 of 26 |
 | sg13g2_dfrbp_1 | 29 | 52.62 | 34 | 1.55 | 6.23 | 30 of 30 |
 | sg13g2_dfrbpq_1 | 27 | 48.99 | 32 | 1.53 | 5.09 | 28 of 28 |
 
-The measure finds tracks k = 0, 1, 2, 5, 6, 8 free over adv_celem_1. A count made by hand from its layout, in which its only Metal2 is its three pins, gives the same tracks, and the test of the measure holds the two equal.
+The measure finds tracks k = 0, 1, 2, 3, 6, 8, 9 free over adv_celem_1. A count made by hand from its layout, in which its only Metal2 is its three pins, gives the same tracks, and the test of the measure holds the two equal.
 
 ## Run
 
-The figures of the library's cells come from the Liberty files committed under lib/ at commit b9515fe (make views-update on the dense layouts). The kit cells' figures, the GDS and the CDL come from the CI run of commit 2bf3e8b (bash .ci/run on a clean clone, 8 cores, 2026-12-23), whose rebuilt Liberty sign-off held within 1 % of the committed files.
+The figures of the library's cells come from the Liberty files committed under lib/ at commit 18ae9d7 (make views-update with the narrow devices next to Y in the C-element). The kit cells' figures, the GDS and the CDL come from the CI run of commit 18ae9d7 (bash .ci/run on a clean clone, 6 cores, 2026-12-24), whose rebuilt Liberty sign-off held within 1 % of the committed files.
 
 The page is written by these commands, run from the repository root:
 
