@@ -136,6 +136,11 @@ The review of the dense column compiler (D1 to D6) read the log of the commits f
      - high
      - Fixed. MN1 and MN3 are 0.36 um, MP1 0.6 um, the YB inverter 0.5 um long.
      - Spec rows ``dmv_set_qcrit_cold``, ``dmv_set_qcrit_low_supply``
+   * - F2
+     - Searches at a 10 fC charge tolerance from a never-clocked flip-flop gave slow hold of a falling D 28.6 ps, not 69.4 ps.
+     - high
+     - Setup and hold fixed: charge tolerance 1e-18 C, both states; recovery pending.
+     - Spec row ``dfrq_constraints_resimulated``
 
 Review of the load sweeps
 -------------------------

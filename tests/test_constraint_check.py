@@ -99,12 +99,16 @@ def test_worst_of_nothing_fails():
 
 # Races
 
-@pytest.mark.parametrize("point", constraints.POINTS)
+@pytest.mark.parametrize("point", constraints.RUNS)
 def test_race_moves_its_pin_about_the_clock_edge(point):
     drives, level = point.plan(0.05)
     clock_edges = drives["CLK"][1]
     print(f"{point.label}: Q to {level}, CLK {clock_edges}, {point.pin} {drives[point.pin]}")
-    assert clock_edges[0][0] < clock_edges[1][0] < constraints.MOVE < clock_edges[2][0] == constraints.EDGE
+    assert clock_edges[0][0] < clock_edges[1][0] < constraints.MOVE < clock_edges[-1][0] == constraints.EDGE
+    assert len(clock_edges) == (5 if point.pulsed else 3)
+    if point.pulsed:
+        reset_low = [edge for edge in drives["RESET_B"][1] if edge[2] == 0][0][0]
+        assert reset_low < clock_edges[2][0] < clock_edges[3][0] < drives["RESET_B"][1][-1][0] - point.reach
     race = drives[point.pin][1][-1]
     sign = 1 if point.timing_type == "hold_rising" else -1
     assert math.isclose(race[0], constraints.EDGE + sign * 0.05) and race[1] == point.slew
@@ -167,7 +171,7 @@ def test_search_finds_each_limit_and_counts_the_misses(tmp_path, fake_ngspice):
     # put every simulated limit on its Liberty value but two: 20 ps off, and 1 ps off at the fastest slews
     far = Point("hold_rising", "fall", "D", 0.51636, 0.51636)
     near = Point("setup_rising", "fall", "D", 0.0186, 0.0186)
-    limits = {point.label: committed[point] for point in constraints.POINTS}
+    limits = {point.label: committed[point.table_point] for point in constraints.RUNS}
     limits[far.label] += 0.020
     limits[near.label] += 0.001
     fake_ngspice(limits)
@@ -175,6 +179,26 @@ def test_search_finds_each_limit_and_counts_the_misses(tmp_path, fake_ngspice):
     print(found)
     assert found["points"] == 15 and found["misses"] == 1
     assert 20 <= found["worst_ps"] <= 21
+
+
+@pytest.mark.parametrize("pulsed_later", [True, False])
+def test_recovery_takes_the_worse_state_in_both_orders(tmp_path, fake_ngspice, pulsed_later):
+    committed = committed_limits()
+    limits = {point.label: committed[point.table_point] for point in constraints.RUNS}
+    late = [point for point in constraints.RUNS if point.timing_type == "recovery_rising" and point.pulsed == pulsed_later]
+    for point in late:
+        limits[point.label] += 0.010
+    fake_ngspice(limits)
+    found = run(tmp_path)
+    print(found)
+    # the third recovery point, near 515 ps, lies within 5 % of a limit 10 ps later
+    assert found["points"] == 15 and found["misses"] == 2
+    assert 10 <= found["worst_ps"] <= 11
+
+
+def test_worst_state_of_nothing_fails():
+    with pytest.raises(CheckError, match="no simulated limit"):
+        constraints.worst_state([], POINT)
 
 
 def test_search_of_one_table(tmp_path, fake_ngspice):

@@ -38,11 +38,12 @@ def sloped_outcome(offset, limit, width=0.05):
 
 class Recorder:
     def __init__(self, limits, outcome=step_outcome):
-        self.limits, self.outcome, self.runs, self.offsets = limits, outcome, [], []
+        self.limits, self.outcome, self.runs, self.offsets, self.trial_runs = limits, outcome, [], [], []
 
     def __call__(self, run, trials):
         self.runs.append(run)
         self.offsets += [(slot, offset) for slot, offset in trials]
+        self.trial_runs += [run for _ in trials]
         return [self.outcome(offset, self.limits[slot]) for slot, offset in trials]
 
 
@@ -88,6 +89,22 @@ def test_search_keeps_every_bracket_apart():
         assert bracket.safe == min(offset for offset in tried if offset >= limit)
         assert bracket.unsafe == max(offset for offset in tried if offset < limit)
     print("each point keeps its own bracket")
+
+
+def test_narrow_bracket_leaves_the_later_runs():
+    brackets, recorder = run_search([LIMIT_NS, 0.0123], 20, outcome=sloped_outcome)
+    per_run = {run: recorder.trial_runs.count(run) for run in recorder.runs}
+    assert all(bracket.width <= constraints.RESOLUTION_NS for bracket in brackets)
+    assert recorder.runs[-1] < 20, "the search ran its whole count with every bracket closed"
+    assert per_run[0] == 4 and per_run[1] == 2, "the first runs must try both ends, then step both brackets"
+    assert min(per_run.values()) == 1, "no run left out the bracket that had closed"
+    print(f"trials per run {per_run}")
+
+
+def test_search_at_zero_resolution_runs_its_whole_count():
+    recorder = Recorder([LIMIT_NS], sloped_outcome)
+    constraints.search(recorder, [1.0], [-1.0], 30, ["point 0"], resolution=0.0)
+    assert recorder.runs == list(range(31))
 
 
 def test_constraint_that_never_passes_fails():
@@ -266,6 +283,25 @@ def test_race_edges_follow_the_offset(name, edges):
     assert [(pin, time, level) for pin, time, _, level in race.edges] == edges
 
 
+@pytest.mark.parametrize("name, data", [("setup_rise", (0, [])), ("hold_fall", (0, [(constraints.DATA_MOVE, 1)])),
+                                         ("recovery_rise", (1, [])), ("removal_rise", (1, []))])
+def test_races_from_the_reset_also_run_from_a_clocked_flip_flop(name, data):
+    table = next(table for table in constraints.tables(FLIP_FLOP) if table.name == name)
+    assert table.cases == ["reset", "clocked"]
+    preps = {case: table.races(case, 0.0186, 0.0186, 0.2).prep for case in table.cases}
+    assert preps["reset"]["CLK"] == (0, [])
+    assert preps["clocked"]["CLK"] == (0, [(constraints.STORE_RISE, 1), (constraints.STORE_FALL, 0)])
+    assert preps["clocked"]["D"] == data
+    assert all(time < constraints.RACE_START for _, set_up in preps["clocked"].values() for time, _ in set_up)
+
+
+def test_clock_pulse_that_stores_a_one_runs_from_both_states():
+    table = next(table for table in constraints.tables(FLIP_FLOP) if table.name == "pulse_clock_high")
+    preps = {case: table.races(case, 0.0186, 0.0186, 0.2).prep["CLK"] for case in table.cases}
+    assert preps == {(1, "reset"): (0, []), (1, "clocked"): (0, [(constraints.STORE_RISE, 1), (constraints.STORE_FALL, 0)]),
+                     (0, "clocked"): (0, [(constraints.STORE_RISE, 1), (constraints.STORE_FALL, 0)])}
+
+
 def test_search_deck_has_one_copy_a_trial(tmp_path):
     netlist = tmp_path / "sg13g2_dfrbp_1.spice"
     netlist.write_text(".subckt sg13g2_dfrbp_1 Q Q_N CLK D RESET_B VDD VSS\n.ends\n")
@@ -280,6 +316,24 @@ def test_search_deck_has_one_copy_a_trial(tmp_path):
         assert data.edges[1][0] >= constraints.RACE_START
         assert stop > edge_time + max(time for _, time, _, _ in race[2].edges)
     print(f"3 copies, measured edge at {edge_time:.3f} ns, stop {stop:.3f} ns")
+
+
+def test_search_decks_hold_the_charge_tolerance(tmp_path, monkeypatch):
+    netlist = tmp_path / "sg13g2_dfrbp_1.spice"
+    netlist.write_text(".subckt sg13g2_dfrbp_1 Q Q_N CLK D RESET_B VDD VSS\n.ends\n")
+    table = next(table for table in constraints.tables(FLIP_FLOP) if table.name == "hold_fall")
+    search = constraints.TableSearch("sg13g2_dfrbp_1", FLIP_FLOP, CORNER, netlist, table, SCALE, tmp_path,
+                                     {"Q": 0.001, "Q_N": 0.001}, row=1)
+    written = []
+
+    def simulate(folder, name, text, arguments):
+        written.append(text)
+        raise constraints.spice.SpiceError("not run")
+    monkeypatch.setattr(constraints.spice, "simulate", simulate)
+    with pytest.raises(ConstraintError, match="not run"):
+        search.evaluate(0, [(0, 0.3), (1, 0.3)])
+    assert "chgtol=1e-18" in written[0] and "reltol=1e-3" in written[0]
+    assert any(line.split()[:1] == [".tran"] and line.split()[-1] == "0.1n" for line in written[0].splitlines())
 
 
 def test_q_only_flip_flop_has_no_qn():

@@ -11,8 +11,11 @@ from advota import spice
 from advota.characterise.decks import Copy, Drive, ramp, render
 from advota.characterise.library import CONSTRAINT_SLEWS, SET_UP_SLEW, FlipFlop
 
-# secant steps after the first run, which tries both ends of every bracket
-ITERATIONS = 7
+# Secant steps after the first run, which tries both ends of every bracket, at most. A bracket no wider than the
+# resolution takes no further step, and its copy leaves the later runs. Seven steps had left brackets of adv_dfrq_1
+# up to 27 ps wide; with 14 every bracket of its typical corner closed within 0.5 ps.
+ITERATIONS = 14
+RESOLUTION_NS = 0.0005
 
 # At a safe offset the delay to Q is at most 10 % above its value at the generous offset, and a Q that must stand
 # moves by at most 10 % of VDD more than it does there.
@@ -34,10 +37,12 @@ DATA_MOVE = 1.1
 RACE_START = 1.4
 END_MARGIN = 0.005
 
-# Search decks take the default relative tolerance and a 0.1 ns largest step, which moved the crossings of a
-# pushed-out Q by under 3 ps and halved the time of a run.
+# The nodes of a flip-flop hold a few fC, and ngspice's default charge tolerance of 10 fC let its time step run
+# over the push-out of a Q near the limit (hold of a falling D at 0.516 ns slews, typical corner: 21.5 ps against
+# 46.5 ps). With the charge tolerance at 1e-18 C the limits lay within 0.3 ps of runs whose largest step was
+# 1.25 ps, at a third of their time, so the search decks keep a 0.1 ns largest step.
 MAX_STEP_NS = 0.1
-OPTIONS = ".option method=gear klu reltol=1e-3 trtol=1"
+OPTIONS = ".option method=gear klu reltol=1e-3 trtol=1 chgtol=1e-18"
 
 # a secant step keeps this share of the bracket clear of each end, so that a score of exactly zero cannot stall it
 GUARD = 0.05
@@ -111,12 +116,13 @@ class Bracket:
         return self.safe - self.unsafe
 
 
-def search(evaluate, safe, unsafe, iterations, labels, stretches=None):
-    """Find the least safe offset of every slot, each from its own bracket, in 1 + iterations calls of evaluate.
+def search(evaluate, safe, unsafe, iterations, labels, stretches=None, resolution=RESOLUTION_NS):
+    """Find the least safe offset of every slot, each from its own bracket, in at most 1 + iterations calls of evaluate.
 
     evaluate(run, trials) takes (slot, offset) pairs and returns an Outcome for each. In run 0 every slot is tried
     at its safe end and then at its unsafe end, and the safe end is the slot's reference. Each bracket is stepped
-    on a scale stretched about its first centre by its own stretch, or linearly without one."""
+    on a scale stretched about its first centre by its own stretch, or linearly without one. A bracket no wider
+    than the resolution is not stepped again, and the search ends early when none is wider."""
     count = len(safe)
     stretches = [math.inf] * count if stretches is None else list(stretches)
     if not (len(unsafe) == len(labels) == len(stretches) == count):
@@ -138,12 +144,14 @@ def search(evaluate, safe, unsafe, iterations, labels, stretches=None):
         brackets.append(Bracket(safe[slot], unsafe[slot], max(high.score, 0.0), min(low.score, -1e-9),
                                 (safe[slot] + unsafe[slot]) / 2, stretches[slot]))
 
-    # step every bracket once a run
+    # step every bracket that is still wider than the resolution once a run
     for run in range(1, iterations + 1):
-        offsets = [bracket.next() for bracket in brackets]
-        outcomes = checked(evaluate(run, list(enumerate(offsets))), count, run)
-        for bracket, offset, outcome in zip(brackets, offsets, outcomes):
-            bracket.update(offset, outcome)
+        trials = [(slot, bracket.next()) for slot, bracket in enumerate(brackets) if bracket.width > resolution]
+        if not trials:
+            break
+        outcomes = checked(evaluate(run, trials), len(trials), run)
+        for (slot, offset), outcome in zip(trials, outcomes):
+            brackets[slot].update(offset, outcome)
     return brackets
 
 
@@ -218,15 +226,36 @@ def stored(spec, clock_stays_high=False, data=1):
 
 
 def cleared(spec, data=0):
-    """Set-up drives that leave Q at 0 after the reset is released."""
+    """Set-up drives that leave Q at 0 after the reset is released, with no clock edge since."""
     return {spec.clear: (0, [(RELEASE, 1)]), spec.data: (data, []), spec.clock: (0, [])}
+
+
+def clocked(spec, data=0):
+    """Set-up drives that leave Q at 0 as in operation: reset released, a 0 clocked in, D then moved to its level."""
+    return {spec.clear: (0, [(RELEASE, 1)]), spec.data: (0, [(DATA_MOVE, 1)] if data else []),
+            spec.clock: (0, [(STORE_RISE, 1), (STORE_FALL, 0)])}
+
+
+def held(spec, clocked_in_reset):
+    """Set-up drives for a race of the reset's release: the reset held low, D high, and one clock pulse under the
+    reset in the clocked case."""
+    clocking = [(STORE_RISE, 1), (STORE_FALL, 0)] if clocked_in_reset else []
+    return {spec.clear: (0, []), spec.data: (1, []), spec.clock: (0, clocking)}
+
+
+# A race that ends with Q at 0 before the measured edge runs from two states, the reset released with no clock edge
+# since and a 0 clocked in after the release, and a table takes the worse of the two at each point.
+STATES = ["reset", "clocked"]
 
 
 def tables(spec):
     clock, data, clear = spec.clock, spec.data, spec.clear
 
+    def low(state, data_level=0):
+        return clocked(spec, data_level) if state == "clocked" else cleared(spec, data_level)
+
     def setup_rise(case, constrained, related, offset):
-        return Race(cleared(spec), [(data, -offset, constrained, 1), (clock, 0.0, related, 1)], "delay", 1)
+        return Race(low(case), [(data, -offset, constrained, 1), (clock, 0.0, related, 1)], "delay", 1)
 
     def setup_fall(case, constrained, related, offset):
         return Race(stored(spec), [(data, -offset, constrained, 0), (clock, 0.0, related, 1)], "delay", 0)
@@ -235,20 +264,19 @@ def tables(spec):
         return Race(stored(spec, data=0), [(clock, 0.0, related, 1), (data, offset, constrained, 1)], "delay", 0)
 
     def hold_fall(case, constrained, related, offset):
-        return Race(cleared(spec, data=1), [(clock, 0.0, related, 1), (data, offset, constrained, 0)], "delay", 1)
+        return Race(low(case, 1), [(clock, 0.0, related, 1), (data, offset, constrained, 0)], "delay", 1)
 
     def recovery(case, constrained, related, offset):
-        prep = {clear: (0, []), data: (1, []), clock: (0, [])}
-        return Race(prep, [(clear, -offset, constrained, 1), (clock, 0.0, related, 1)], "delay", 1)
+        return Race(held(spec, case == "clocked"), [(clear, -offset, constrained, 1), (clock, 0.0, related, 1)], "delay", 1)
 
     # The clock edge comes while the reset is still asserted, so Q must stand at 0 through the release.
     def removal(case, constrained, related, offset):
-        prep = {clear: (0, []), data: (1, []), clock: (0, [])}
-        return Race(prep, [(clock, 0.0, related, 1), (clear, offset, constrained, 1)], "stand", 0)
+        return Race(held(spec, case == "clocked"), [(clock, 0.0, related, 1), (clear, offset, constrained, 1)], "stand", 0)
 
     # A high clock pulse stores D, with Q at the other level before; the delay runs from the rising edge.
-    def clock_high(level, constrained, related, offset):
-        prep = cleared(spec, data=1) if level else stored(spec, data=0)
+    def clock_high(case, constrained, related, offset):
+        level, state = case
+        prep = low(state, 1) if level else stored(spec, data=0)
         return Race(prep, [(clock, 0.0, constrained, 1), (clock, offset, constrained, 0)], "delay", level)
 
     # A low clock pulse opens the master after D has moved under a high clock; the delay runs from the rising edge.
@@ -264,13 +292,14 @@ def tables(spec):
 
     both = [(0, 0), (0, 1), (1, 0), (1, 1)]
     return [
-        Table("setup_rise", data, clock, "setup_rising", "rise", spec.q, setup_rise),
+        Table("setup_rise", data, clock, "setup_rising", "rise", spec.q, setup_rise, list(STATES)),
         Table("setup_fall", data, clock, "setup_rising", "fall", spec.q, setup_fall),
         Table("hold_rise", data, clock, "hold_rising", "rise", spec.q, hold_rise),
-        Table("hold_fall", data, clock, "hold_rising", "fall", spec.q, hold_fall),
-        Table("recovery_rise", clear, clock, "recovery_rising", "rise", spec.q, recovery),
-        Table("removal_rise", clear, clock, "removal_rising", "rise", spec.q, removal),
-        Table("pulse_clock_high", clock, clock, "min_pulse_width", "rise", spec.q, clock_high, [1, 0], True),
+        Table("hold_fall", data, clock, "hold_rising", "fall", spec.q, hold_fall, list(STATES)),
+        Table("recovery_rise", clear, clock, "recovery_rising", "rise", spec.q, recovery, list(STATES)),
+        Table("removal_rise", clear, clock, "removal_rising", "rise", spec.q, removal, list(STATES)),
+        Table("pulse_clock_high", clock, clock, "min_pulse_width", "rise", spec.q, clock_high,
+              [(1, "reset"), (1, "clocked"), (0, "clocked")], True),
         Table("pulse_clock_low", clock, clock, "min_pulse_width", "fall", spec.q, clock_low, [1, 0], True),
         Table("pulse_clear_low", clear, clear, "min_pulse_width", "fall", spec.q, clear_low, both, True),
     ]

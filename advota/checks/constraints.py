@@ -7,7 +7,7 @@ import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from advota import liberty, spice
@@ -44,11 +44,13 @@ END_BAND = 0.2
 MAX_STEP_PS = 2
 OPTIONS = ".option method=gear klu reltol=1e-4 trtol=1"
 
-# set-up (ns): reset released, one clock pulse that stores the first level, D or the reset moved, and the
-# measured clock edge, whose middle lies at EDGE
+# set-up (ns): reset released, one clock pulse that stores the first level, D or the reset moved, the clock
+# pulse under the reset of a recovery race that starts from it, and the measured clock edge, whose middle lies
+# at EDGE
 RELEASE = 0.1
 PULSE = (0.5, 0.8)
 MOVE = 1.1
+PULSE_UNDER_RESET = (1.25, 1.4)
 EDGE = 4.2
 SET_UP_SLEW = 0.0186
 SETTLE_NS = 1.5
@@ -75,14 +77,22 @@ class Point:
     pin: str
     slew: float
     clock_slew: float
+    pulsed: bool = False
 
     @property
     def name(self):
-        return f"{self.timing_type}_{self.edge}_{self.slew:g}_{self.clock_slew:g}".replace(".", "p")
+        text = f"{self.timing_type}_{self.edge}_{self.slew:g}_{self.clock_slew:g}".replace(".", "p")
+        return text + ("_pulsed" if self.pulsed else "")
 
     @property
     def label(self):
-        return f"{self.timing_type} {self.edge}_constraint at {self.pin} {self.slew:g} ns, CLK {self.clock_slew:g} ns"
+        text = f"{self.timing_type} {self.edge}_constraint at {self.pin} {self.slew:g} ns, CLK {self.clock_slew:g} ns"
+        return text + (", clock pulsed under the reset" if self.pulsed else "")
+
+    @property
+    def table_point(self):
+        """The point of the Liberty table, whatever the state that the flip-flop starts from."""
+        return Point(self.timing_type, self.edge, self.pin, self.slew, self.clock_slew)
 
     @property
     def reach(self):
@@ -104,12 +114,18 @@ class Point:
             return {"CLK": clock, "D": data, "RESET_B": (0, [release])}, level
         if self.timing_type == "recovery_rising":
             reset = (0, [release, (MOVE, SET_UP_SLEW, 0), (EDGE - offset, self.slew, 1)])
+            if self.pulsed:
+                clock = (0, clock[1][:2] + [(PULSE_UNDER_RESET[0], SET_UP_SLEW, 1),
+                                            (PULSE_UNDER_RESET[1], SET_UP_SLEW, 0), edge])
             return {"CLK": clock, "D": (1, []), "RESET_B": reset}, 1
         raise CheckError(f"no race for {self.timing_type}")
 
 
+# Recovery runs from two states, the clock idle and the clock pulsed once while the reset is asserted, and the
+# table point takes the worse (larger) of the two limits.
 POINTS = tuple(Point(timing_type, edge, pin, slew, clock_slew)
                for timing_type, edge, pin in TABLES for slew, clock_slew in SLEWS)
+RUNS = POINTS + tuple(replace(point, pulsed=True) for point in POINTS if point.timing_type == "recovery_rising")
 
 
 def pwl(start, edges, vdd):
@@ -267,6 +283,13 @@ def within(committed, simulated):
     return abs(committed - simulated) <= max(SHARE * abs(simulated), ABSOLUTE_NS) * (1 + 1e-9)
 
 
+def worst_state(limits, point):
+    """The larger limit of a point over the states that it ran from."""
+    if not limits:
+        raise CheckError(f"{point.label}: no simulated limit")
+    return max(limits)
+
+
 def worst(rows):
     """The row whose Liberty lies farthest from the simulation, in ps."""
     if not rows:
@@ -283,20 +306,24 @@ def check(head, netlist_paths, library_path, vdd, folder, workers, report=print)
         raise CheckError(str(error)) from None
     committed = {point: liberty_value(library, point) for point in POINTS}
     tables = {}
-    for point in POINTS:
-        tables.setdefault((point.timing_type, point.edge), []).append(point)
+    for point in RUNS:
+        tables.setdefault((point.timing_type, point.edge, point.pulsed), []).append(point)
     with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
         finished = list(pool.map(lambda points: run_table(points, head, ports, vdd, folder, report),
                                  tables.values()))
 
-    # compare every point
-    rows = []
+    # compare every table point with the worse of its states
+    simulated = {}
     for searches, _ in finished:
         for search in searches:
-            value, simulated = committed[search.point], search.safe
-            rows.append((search.point, value, simulated, within(value, simulated)))
-            report(f"constraints: {search.point.label}: Liberty {value * 1e3:.1f} ps, simulated "
-                   f"{simulated * 1e3:.1f} ps, {'within' if rows[-1][3] else 'outside'} 5 % or 2 ps")
+            report(f"constraints: {search.point.label}: simulated {search.safe * 1e3:.1f} ps")
+            simulated.setdefault(search.point.table_point, []).append(search.safe)
+    rows = []
+    for point in POINTS:
+        value, limit = committed[point], worst_state(simulated.get(point, []), point)
+        rows.append((point, value, limit, within(value, limit)))
+        report(f"constraints: {point.label}: Liberty {value * 1e3:.1f} ps, simulated {limit * 1e3:.1f} ps, "
+               f"{'within' if rows[-1][3] else 'outside'} 5 % or 2 ps")
     farthest = worst(rows)
     report(f"constraints: farthest {farthest[0].label}, Liberty {farthest[1] * 1e3:.1f} ps against "
            f"{farthest[2] * 1e3:.1f} ps")

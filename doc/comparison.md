@@ -47,8 +47,8 @@ with adv_dfrq_1 directly.
 
 | cell | figures from | area (um2) | clock to Q (ps) | setup (ps) | hold (ps) | Q transition (fJ) | clock, Q holds (fJ) | leakage (pW) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| adv_dfrq_1 | advota.characterise | 45.36 | 302.1 | 22.6 | 53.7 | 33.38 | 28.40 | 481.3 |
-| sg13g2_dfrbp_1 | advota.characterise | 52.62 | 258.5 | 166.6 | -15.4 | 26.41 | 22.00 | 474.7 |
+| adv_dfrq_1 | advota.characterise | 45.36 | 302.1 | 23.6 | 54.2 | 33.38 | 28.40 | 481.3 |
+| sg13g2_dfrbp_1 | advota.characterise | 52.62 | 258.5 | 167.3 | -16.1 | 26.41 | 22.00 | 474.7 |
 | sg13g2_dfrbp_1 | kit Liberty | 52.62 | 286.6 | 114.9 | -31.8 | 46.95 | 31.02 | 567.0 |
 | sg13g2_dfrbpq_1 | kit Liberty | 48.99 | 259.6 | 112.5 | -34.2 | 25.62 | 30.99 | 510.5 |
 
@@ -74,7 +74,7 @@ The measure finds tracks k = 0, 1, 2, 3, 6, 8, 9 free over adv_celem_1. A count 
 
 ## Run
 
-The figures of the library's cells come from the Liberty files committed under lib/ at commit 18ae9d7 (make views-update with the narrow devices next to Y in the C-element). The kit cells' figures, the GDS and the CDL come from the CI run of commit 18ae9d7 (bash .ci/run on a clean clone, 6 cores, 2026-12-24), whose rebuilt Liberty sign-off held within 1 % of the committed files.
+The figures of the library's cells come from the Liberty files committed under lib/ with this page (make views-update after the constraint searches took ngspice's charge tolerance to 1e-18 C and began to search from a clocked flip-flop as well). The kit cells' figures, the GDS and the CDL come from make kit-liberty in the same build, on 2026-12-24.
 
 The page is written by these commands, run from the repository root:
 
