@@ -311,7 +311,8 @@ def markdown(results, command, run_note):
         "# SET campaign",
         "",
         "The campaign strikes every inner net of the extracted voters and finds the least charge that upsets "
-        "the output. Each input of the voter is driven by its own extracted adv_dfrq_1, reset and then clocked "
+        "the output. Y itself is not an inner node, so a strike on Y is not masked and is not part of the "
+        "campaign. Each input of the voter is driven by its own extracted adv_dfrq_1, reset and then clocked "
         f"once, through {WIRE * 1e15:g} fF of wire, and each copy of the voter in a deck has its own flip-flops "
         "and its own supply source. A double-exponential current "
         f"I(t) = Q / (tf - tr) (exp(-t/tf) - exp(-t/tr)) with tr = {RISE * 1e12:g} ps and tf = {FALL * 1e12:g} ps "

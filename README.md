@@ -4,7 +4,7 @@ Advota is a library of TMR voter cells for IHP SG13G2, meant to mask single-even
 
 The cells are drawn by Python generators with gdstk on one slice template, so they abut each other and the kit's sg13g2_stdcell cells in the same rows. Each cell also has a CDL schematic written by hand, apart from the layout.
 
-The cells below are drawn and signed off at the typical and slow corners (DRC, LVS, extraction, LEF, Liberty, logic and arcs, and a routed block). The SET campaign strikes every inner node of the extracted adv_xmv_1 and adv_dmv_1 in all 8 input patterns, with each input driven by its own extracted adv_dfrq_1 through 5 fF of wire. Sign-off runs the campaign of adv_dmv_1 at both corners, at -40 C at each corner's supply, and at 1.08 V at -40 C and 25 C with each process corner. adv_dmv_1 holds at least 163 fC at every one of them, against the 100 fC that the specification asks for, while the unhardened adv_xmv_1 upsets at 22.1 fC ([doc/studies/set_campaign.md](doc/studies/set_campaign.md)). The table gives the least critical charge of adv_dmv_1 at each process corner, supply and temperature that the campaign runs, with the case that gave it.
+The cells below are drawn and signed off at the typical and slow corners (DRC, LVS, extraction, LEF, Liberty, logic and arcs, and a routed block). The SET campaign strikes every inner node of the extracted adv_xmv_1 and adv_dmv_1 in all 8 input patterns, with each input driven by its own extracted adv_dfrq_1 through 5 fF of wire. Y itself is not an inner node, so a strike on Y is not masked and is not part of the campaign. Sign-off runs the campaign of adv_dmv_1 at both corners, at -40 C at each corner's supply, and at 1.08 V at -40 C and 25 C with each process corner. adv_dmv_1 holds at least 163 fC at every one of them, against the 100 fC that the specification asks for, while the unhardened adv_xmv_1 upsets at 22.1 fC ([doc/studies/set_campaign.md](doc/studies/set_campaign.md)). The table gives the least critical charge of adv_dmv_1 at each process corner, supply and temperature that the campaign runs, with the case that gave it.
 
 | process | supply | temperature | least critical charge | node | pattern (ABC) | struck junction |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -34,7 +34,7 @@ The following cells are built so far. The voters and the C-element are marked `d
 
 The output stage of adv_dfrq_1 has four fingers, because it drives the inputs of adv_dmv_1 in a TMR register and the DMV's copies reach back into those nets through their transmission gates. With this stage the DMV holds at least 610 fC on N0 at both corners, where three fingers hold 227 fC at the slow corner ([doc/studies/dfrq_drive.md](doc/studies/dfrq_drive.md)).
 
-Note that adv_xmv_1 drives Y through a transmission gate from input B or C, so it must be driven by a restoring gate and must not drive long wires. Its Liberty files hold Y to 11.7 fF (max_capacitance), the load at which an inverter of the size of sg13g2_inv_1 driving B or C keeps its net above 0.8 VDD at both corners, and such a driver adds 2.40 ps for each fF on Y at the typical corner and 3.78 ps at the slow corner ([doc/studies/xmv_output_load.md](doc/studies/xmv_output_load.md)). The limit does not apply inside adv_dmv_1 or in a ring stage, where B and C are tied to the rails.
+Note that adv_xmv_1 drives Y through a transmission gate from input B or C, so it must be driven by a restoring gate and must not drive long wires. Its Liberty files hold Y to 11.7 fF (max_capacitance), the load at which an inverter of the size of sg13g2_inv_1 driving B or C keeps its net above 0.8 VDD at both corners, and such a driver adds 2.40 ps for each fF on Y at the typical corner and 3.78 ps at the slow corner ([doc/studies/xmv_output_load.md](doc/studies/xmv_output_load.md)). The limit does not apply inside adv_dmv_1 or in a ring stage, where B and C are tied to the rails. Y follows B until S switches, so B falling while A and C stay high pulls Y below VDD/2 for a short pulse. adv_xmv_1 therefore does not mask every lone upset of B, and adv_dmv_1 does.
 
 ### Circuits
 

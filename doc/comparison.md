@@ -41,7 +41,9 @@ the mean of Q's rise and fall internal energy from CLK, and the clock energy is 
 one rising and one falling CLK edge while Q holds.
 
 A setup, hold, recovery or removal time of this characteriser is the least offset at which the delay
-to Q is at most 10 % above its value at a generous offset. The kit's Liberty does not state its
+to Q, with 1 fF on Q, is at most 10 % above its value at a generous offset. A race that
+starts from a cleared flip-flop runs with and without a clock pulse since the reset, and the worse
+counts. The kit's Liberty does not state its
 criterion, so its constraints are compared with the kit flip-flop's row of this characteriser, not
 with adv_dfrq_1 directly.
 
@@ -74,7 +76,7 @@ The measure finds tracks k = 0, 1, 2, 3, 6, 8, 9 free over adv_celem_1. A count 
 
 ## Run
 
-The figures of the library's cells come from the Liberty files committed under lib/ with this page (make views-update after the constraint searches took ngspice's charge tolerance to 1e-18 C and began to search from a clocked flip-flop as well). The kit cells' figures, the GDS and the CDL come from make kit-liberty in the same build, on 2026-12-24.
+The figures of the library's cells come from the Liberty files committed under lib/ at commit 0ad0f83 (make views-update after the constraint searches took ngspice's charge tolerance to 1e-18 C and began to search from a clocked flip-flop as well). The kit cells' figures, the GDS and the CDL come from make kit-liberty in the same build, on 2026-12-24.
 
 The page is written by these commands, run from the repository root:
 

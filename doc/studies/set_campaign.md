@@ -2,7 +2,7 @@
 
 # SET campaign
 
-The campaign strikes every inner net of the extracted voters and finds the least charge that upsets the output. Each input of the voter is driven by its own extracted adv_dfrq_1, reset and then clocked once, through 5 fF of wire, and each copy of the voter in a deck has its own flip-flops and its own supply source. A double-exponential current I(t) = Q / (tf - tr) (exp(-t/tf) - exp(-t/tr)) with tr = 25 ps and tf = 150 ps starts 1.5 ns after the clock edge, at 1.8 ns, once every node of a copy, the flip-flops' own included, has settled within 1 % of VDD of its level at the strike in every input pattern at both corners (`python -m advota.set.settling`). Before the strike every input and the output must lie within 10 % of VDD of its rail, or the run fails. The output is upset when it crosses VDD/2 within 2 ns of the strike.
+The campaign strikes every inner net of the extracted voters and finds the least charge that upsets the output. Y itself is not an inner node, so a strike on Y is not masked and is not part of the campaign. Each input of the voter is driven by its own extracted adv_dfrq_1, reset and then clocked once, through 5 fF of wire, and each copy of the voter in a deck has its own flip-flops and its own supply source. A double-exponential current I(t) = Q / (tf - tr) (exp(-t/tf) - exp(-t/tr)) with tr = 25 ps and tf = 150 ps starts 1.5 ns after the clock edge, at 1.8 ns, once every node of a copy, the flip-flops' own included, has settled within 1 % of VDD of its level at the strike in every input pattern at both corners (`python -m advota.set.settling`). Before the strike every input and the output must lie within 10 % of VDD of its rail, or the run fails. The output is upset when it crosses VDD/2 within 2 ns of the strike.
 
 A run's conditions are named as the kit names its Liberty corners, by process corner, supply and temperature, so typ_1p08V_m40C runs the mos_tt models at 1.08 V and -40 C. Sign-off runs adv_dmv_1 at every supply and temperature that a row of its specification names, and each run has its own table.
 
