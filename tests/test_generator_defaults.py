@@ -21,6 +21,7 @@ GENERATORS = (
     "advota.views.verilog",
     "advota.views.library",
     "advota.characterise.__main__",
+    "advota.checks.constraints",
     "advota.set.__main__",
     "advota.set.settling",
     "advota.studies.comparison",
