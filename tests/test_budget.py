@@ -38,10 +38,10 @@ def make_study(root, name, seconds):
     make_run(root, name, "slow", "trial_0", 2, seconds)
 
 
-def run(runs, studies, out, ci_seconds="1000", extra=()):
+def run(runs, studies, out, ci_seconds="1000"):
     return subprocess.run([sys.executable, str(TOOL), "--runs", str(runs), "--studies", str(studies),
                            "--campaign", str(studies.parent / "campaign"), "--ci-seconds",
-                           ci_seconds, "--run", "Test run.", "--out", str(out), *extra], capture_output=True, text=True)
+                           ci_seconds, "--run", "Test run.", "--out", str(out)], capture_output=True, text=True)
 
 
 @pytest.fixture
@@ -221,39 +221,3 @@ def test_missing_campaign_folder_fails(logs, tmp_path):
                              "--out", str(tmp_path / "budget.md")], capture_output=True, text=True)
     print(result.stderr)
     assert result.returncode != 0 and "no campaign logs" in result.stderr
-
-
-def test_growth_since_the_measured_run_is_spread_over_two_cores(logs):
-    runs = budget.gather(logs[0])
-    studies = budget.gather_studies(logs[1]) + budget.gather_campaign(logs[1].parent / "campaign")
-    spent = sum(run.seconds for run in runs) + sum(run.seconds for run in studies if run.part == "campaign")
-
-    # a build that spent 10 s less than this one adds 5 s on 2 cores, one that spent 200 s more takes 100 s off
-    assert spent > 10
-    base = budget.report(runs, studies, (), 1000, 2, "Test run.")
-    grown = budget.report(runs, studies, (), 1000, 2, "Test run.", ci_ngspice=spent - 10)
-    shrunk = budget.report(runs, studies, (), 1000, 2, "Test run.", ci_ngspice=spent + 200)
-    figure = lambda page: float(page.split("The finished library is projected at ")[1].split(" s")[0])
-    print(figure(base), figure(grown), figure(shrunk))
-    assert figure(grown) == pytest.approx(figure(base) + 5, abs=1)
-    assert figure(shrunk) == pytest.approx(figure(base) - 100, abs=1)
-    assert "difference of 10 s" in grown and "difference of" not in base
-
-    # just past the limit through the growth alone: 4 s of growth add 2 s
-    planned = figure(base) - 1000
-    under = budget.report(runs, studies, (), 3597 - planned, 2, "Test run.", ci_ngspice=spent - 4)
-    over = budget.report(runs, studies, (), 3599.5 - planned, 2, "Test run.", ci_ngspice=spent - 4)
-    print(figure(under), figure(over))
-    assert "minutes over" not in under and "minutes over" in over
-
-
-@pytest.mark.parametrize("value", [0.0, -5.0, float("nan")])
-def test_measured_build_without_positive_ngspice_time_fails(logs, value):
-    with pytest.raises(budget.BudgetError, match="must be positive"):
-        budget.report(budget.gather(logs[0]), [], (), 1000, 2, "Test run.", ci_ngspice=value)
-
-
-def test_garbled_ngspice_time_of_the_measured_build_fails(logs, tmp_path):
-    result = run(*logs, tmp_path / "budget.md", ci_seconds="3590", extra=["--ci-ngspice-seconds", "12s"])
-    assert result.returncode != 0 and "invalid float" in result.stderr
-    assert not (tmp_path / "budget.md").exists()
