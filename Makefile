@@ -128,8 +128,17 @@ kitref: kit-liberty
 unit-tests: venv
 	$(call stage,unit-tests,$(PYTHON) -m pytest -q tests --ignore=tests/built)
 
-test: unit-tests
-	$(MAKE) --no-print-directory all
+# The unit tests run beside the build, because they take minutes on about one core while the build's stages use
+# every core; their log is printed when both have ended, and either failing fails the test.
+test: venv
+	@mkdir -p build; rm -f build/unit-tests.status; \
+	( start=$$(date +%s); $(PYTHON) -m pytest -q tests --ignore=tests/built > build/unit-tests.log 2>&1; \
+	  echo "$$? $$(( $$(date +%s) - start ))" > build/unit-tests.status ) & \
+	$(MAKE) --no-print-directory all; built=$$?; wait; \
+	read status seconds < build/unit-tests.status || { echo "unit-tests: no exit status" >&2; exit 1; }; \
+	echo "== unit-tests (beside the build)"; cat build/unit-tests.log; \
+	echo "== unit-tests ended with $$status in $$seconds s"; \
+	test "$$built" -eq 0 && test "$$status" -eq 0
 
 clean:
 	rm -rf build

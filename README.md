@@ -94,7 +94,7 @@ The committed LEF, Liberty and Verilog (`lef/`, `lib/`, `verilog/`) are held equ
 
 The characteriser first runs a settling probe for each arc table, with every load as its own copy of the cell at the fastest slew, and measures how long each load takes to settle within 0.1 % of VDD of its rail and how fast its output edge is. Each slew row then runs as one ngspice process with one copy of the cell, which a control block runs once for each load, in a window of the row's input ramp and 1.5 times that load's settling time, with a largest step of a sixteenth of that load's output slew (from 5 ps to 20 ps). The supply's charge is metered on a capacitor that the solver integrates with the circuit, and a point whose output has not settled at the end of its window fails the run. The processes run on as many workers as the process has cores (by its CPU affinity). Each ngspice process uses one thread. A flip-flop's setup, hold, recovery, removal and pulse-width tables are found by a secant search of at most 14 steps, one ngspice run for each step of each table row, with 1 fF on Q and ngspice's charge tolerance at 1e-18 C. A race that starts from a cleared flip-flop runs twice, once with no clock edge since the reset and once after one clock pulse, and each point takes the worse of the two.
 
-Run `make test` to run the unit tests and then `make`.
+Run `make test` to run the unit tests beside `make`, which builds and signs off everything; the unit tests' log is printed when both have ended.
 
 Run `make block-png` after `make block` to draw the routed block again into `build/block/advota_block.png`. Drawing needs `$PYTHON_EXE` to name a Python with the klayout module. The block and its tap script are described in [flow/block/README.md](flow/block/README.md).
 
