@@ -64,6 +64,12 @@ def committed_limits():
     return {point: constraints.liberty_value(library, point) for point in constraints.POINTS}
 
 
+def limits_on_liberty():
+    """Simulated limits of every run, each on its table point's committed value, by the run's label."""
+    committed = committed_limits()
+    return {point.label: committed[point.table_point] for point in constraints.RUNS}
+
+
 def run(tmp_path):
     netlist = tmp_path / "adv_dfrq_1.spice"
     netlist.write_text(NETLIST)
@@ -166,12 +172,10 @@ def test_missing_liberty_fails(tmp_path):
 # Searches
 
 def test_search_finds_each_limit_and_counts_the_misses(tmp_path, fake_ngspice):
-    committed = committed_limits()
-
     # put every simulated limit on its Liberty value but two: 20 ps off, and 1 ps off at the fastest slews
     far = Point("hold_rising", "fall", "D", 0.51636, 0.51636)
     near = Point("setup_rising", "fall", "D", 0.0186, 0.0186)
-    limits = {point.label: committed[point.table_point] for point in constraints.RUNS}
+    limits = limits_on_liberty()
     limits[far.label] += 0.020
     limits[near.label] += 0.001
     fake_ngspice(limits)
@@ -183,8 +187,7 @@ def test_search_finds_each_limit_and_counts_the_misses(tmp_path, fake_ngspice):
 
 @pytest.mark.parametrize("pulsed_later", [True, False])
 def test_recovery_takes_the_worse_state_in_both_orders(tmp_path, fake_ngspice, pulsed_later):
-    committed = committed_limits()
-    limits = {point.label: committed[point.table_point] for point in constraints.RUNS}
+    limits = limits_on_liberty()
     late = [point for point in constraints.RUNS if point.timing_type == "recovery_rising" and point.pulsed == pulsed_later]
     for point in late:
         limits[point.label] += 0.010
