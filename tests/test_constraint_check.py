@@ -41,7 +41,7 @@ for key, label, offset in re.findall(r"^\* copy (\d+): (.+), offset (\S+) ps$", 
         print(f".meas tran c{{key}} when v(q{{key}})=0.6 {{level}}=1 td=4n failed")
         continue
     delay = 0.1 if offset >= limit else 0.15
-    print(f"c{{key}} = {{(4.2 + delay) * 1e-9:e}}")
+    print(f"c{{key}} = {{({edge} + delay) * 1e-9:e}}")
     print(f"l{{key}} = {{right:e}}")
 print("Total elapsed time (seconds) = 0.125")
 '''
@@ -49,7 +49,7 @@ print("Total elapsed time (seconds) = 0.125")
 
 @pytest.fixture
 def fake_ngspice(tmp_path, monkeypatch):
-    on_path(tmp_path, monkeypatch, "ngspice", FAKE_NGSPICE.format(python=sys.executable))
+    on_path(tmp_path, monkeypatch, "ngspice", FAKE_NGSPICE.format(python=sys.executable, edge=constraints.EDGE))
 
     def configure(limits, mode=""):
         monkeypatch.setenv("FAKE_LIMITS", json.dumps(limits))
@@ -111,14 +111,37 @@ def test_race_moves_its_pin_about_the_clock_edge(point):
     clock_edges = drives["CLK"][1]
     print(f"{point.label}: Q to {level}, CLK {clock_edges}, {point.pin} {drives[point.pin]}")
     assert clock_edges[0][0] < clock_edges[1][0] < constraints.MOVE < clock_edges[-1][0] == constraints.EDGE
-    assert len(clock_edges) == (5 if point.pulsed else 3)
-    if point.pulsed:
-        reset_low = [edge for edge in drives["RESET_B"][1] if edge[2] == 0][0][0]
-        assert reset_low < clock_edges[2][0] < clock_edges[3][0] < drives["RESET_B"][1][-1][0] - point.reach
+    assert len(clock_edges) == (5 if point.state == "pulsed" else 3)
+    reset_edges = drives["RESET_B"][1]
+    if point.state == "pulsed":
+        reset_low = [edge for edge in reset_edges if edge[2] == 0][0][0]
+        assert reset_low < clock_edges[2][0] < clock_edges[3][0] < reset_edges[-1][0] - point.reach
+    if point.state == "held":
+        assert drives["RESET_B"][0] == 0 and len(reset_edges) == 1
     race = drives[point.pin][1][-1]
     sign = 1 if point.timing_type == "hold_rising" else -1
     assert math.isclose(race[0], constraints.EDGE + sign * 0.05) and race[1] == point.slew
     assert constraints.pwl(*drives[point.pin], 1.2).startswith("pwl(0n ")
+
+
+@pytest.mark.parametrize("point", constraints.RUNS)
+def test_set_up_clock_pulses_are_a_nanosecond_wide(point):
+    # every clock pulse before the measured edge, at the generous offset
+    drives, _ = point.plan(point.reach + constraints.GENEROUS_NS)
+    clock_edges = drives["CLK"][1]
+    widths = [fall[0] - rise[0] for rise, fall in zip(clock_edges[:-1:2], clock_edges[1:-1:2])]
+    print(f"{point.label}: set-up clock pulses {widths} ns wide")
+    assert widths and all(width >= 1.0 - 1e-9 for width in widths)
+    # the race edge of the reset starts after the last set-up clock pulse has ended
+    if point.timing_type == "recovery_rising":
+        race = drives["RESET_B"][1][-1]
+        assert race[0] - constraints.ramp(race[1]) / 2 > clock_edges[-2][0] + constraints.ramp(constraints.SET_UP_SLEW) / 2
+
+
+def test_unknown_recovery_state_fails():
+    point = Point("recovery_rising", "rise", "RESET_B", 0.0186, 0.0186, "nokit")
+    with pytest.raises(CheckError, match="no recovery state"):
+        point.plan(0.05)
 
 
 def test_overlapping_edges_fail():
@@ -127,9 +150,10 @@ def test_overlapping_edges_fail():
 
 
 def test_wrong_end_level_is_no_delay():
-    assert constraints.delay_of(POINT, 4.3e-9, 0.1, 1.2) is None
+    crossing = (constraints.EDGE + 0.1) * 1e-9
+    assert constraints.delay_of(POINT, crossing, 0.1, 1.2) is None
     assert constraints.delay_of(POINT, None, 1.2, 1.2) is None
-    assert math.isclose(constraints.delay_of(POINT, 4.3e-9, 1.2, 1.2), 0.1)
+    assert math.isclose(constraints.delay_of(POINT, crossing, 1.2, 1.2), 0.1)
 
 
 def test_garbled_result_fails():
@@ -185,17 +209,17 @@ def test_search_finds_each_limit_and_counts_the_misses(tmp_path, fake_ngspice):
     assert 20 <= found["worst_ps"] <= 21
 
 
-@pytest.mark.parametrize("pulsed_later", [True, False])
-def test_recovery_takes_the_worse_state_in_both_orders(tmp_path, fake_ngspice, pulsed_later):
+@pytest.mark.parametrize("late_state", constraints.RECOVERY_STATES)
+def test_recovery_takes_the_worst_state_whichever_it_is(tmp_path, fake_ngspice, late_state):
     limits = limits_on_liberty()
-    late = [point for point in constraints.RUNS if point.timing_type == "recovery_rising" and point.pulsed == pulsed_later]
+    late = [point for point in constraints.RUNS if point.state == late_state]
     for point in late:
         limits[point.label] += 0.010
     fake_ngspice(limits)
     found = run(tmp_path)
     print(found)
     # the third recovery point, near 515 ps, lies within 5 % of a limit 10 ps later
-    assert found["points"] == 15 and found["misses"] == 2
+    assert len(late) == 3 and found["points"] == 15 and found["misses"] == 2
     assert 10 <= found["worst_ps"] <= 11
 
 

@@ -45,15 +45,23 @@ MAX_STEP_PS = 2
 OPTIONS = ".option method=gear klu reltol=1e-4 trtol=1"
 
 # set-up (ns): reset released, one clock pulse that stores the first level, D or the reset moved, the clock
-# pulse under the reset of a recovery race that starts from it, and the measured clock edge, whose middle lies
-# at EDGE
+# pulse under a reset asserted again, and the measured clock edge, whose middle lies at EDGE. Every set-up clock
+# pulse is 1 ns wide, as an ordinary clock pulse is, so that the flip-flop starts from the state that such a pulse
+# leaves at the slow corner too.
 RELEASE = 0.1
-PULSE = (0.5, 0.8)
-MOVE = 1.1
-PULSE_UNDER_RESET = (1.25, 1.4)
-EDGE = 4.2
+PULSE = (0.5, 1.5)
+MOVE = 1.8
+PULSE_UNDER_RESET = (2.1, 3.1)
+EDGE = 6.0
 SET_UP_SLEW = 0.0186
 SETTLE_NS = 1.5
+
+# the states that a recovery race starts from
+RECOVERY_STATES = {
+    "reasserted": "reset asserted again after a stored 1, clock idle",
+    "pulsed": "reset asserted again after a stored 1, clock pulsed once under it",
+    "held": "reset held since power-up, clock pulsed once under it",
+}
 
 # bisection steps after the run at both ends
 STEPS = 12
@@ -77,17 +85,17 @@ class Point:
     pin: str
     slew: float
     clock_slew: float
-    pulsed: bool = False
+    state: str = None
 
     @property
     def name(self):
         text = f"{self.timing_type}_{self.edge}_{self.slew:g}_{self.clock_slew:g}".replace(".", "p")
-        return text + ("_pulsed" if self.pulsed else "")
+        return text + (f"_{self.state}" if self.state else "")
 
     @property
     def label(self):
         text = f"{self.timing_type} {self.edge}_constraint at {self.pin} {self.slew:g} ns, CLK {self.clock_slew:g} ns"
-        return text + (", clock pulsed under the reset" if self.pulsed else "")
+        return text + (f", {RECOVERY_STATES.get(self.state, self.state)}" if self.state else "")
 
     @property
     def table_point(self):
@@ -113,19 +121,24 @@ class Point:
             data = (1 - level, [(MOVE, SET_UP_SLEW, level), (EDGE + offset, self.slew, 1 - level)])
             return {"CLK": clock, "D": data, "RESET_B": (0, [release])}, level
         if self.timing_type == "recovery_rising":
-            reset = (0, [release, (MOVE, SET_UP_SLEW, 0), (EDGE - offset, self.slew, 1)])
-            if self.pulsed:
+            race = (EDGE - offset, self.slew, 1)
+            if self.state == "held":
+                return {"CLK": clock, "D": (1, []), "RESET_B": (0, [race])}, 1
+            if self.state not in ("reasserted", "pulsed"):
+                raise CheckError(f"{self.label}: no recovery state {self.state!r}")
+            reset = (0, [release, (MOVE, SET_UP_SLEW, 0), race])
+            if self.state == "pulsed":
                 clock = (0, clock[1][:2] + [(PULSE_UNDER_RESET[0], SET_UP_SLEW, 1),
                                             (PULSE_UNDER_RESET[1], SET_UP_SLEW, 0), edge])
             return {"CLK": clock, "D": (1, []), "RESET_B": reset}, 1
         raise CheckError(f"no race for {self.timing_type}")
 
 
-# Recovery runs from two states, the clock idle and the clock pulsed once while the reset is asserted, and the
-# table point takes the worse (larger) of the two limits.
+# Recovery runs from each of its states, and the table point takes the worst (largest) of their limits.
 POINTS = tuple(Point(timing_type, edge, pin, slew, clock_slew)
                for timing_type, edge, pin in TABLES for slew, clock_slew in SLEWS)
-RUNS = POINTS + tuple(replace(point, pulsed=True) for point in POINTS if point.timing_type == "recovery_rising")
+RUNS = tuple(point for point in POINTS if point.timing_type != "recovery_rising") + tuple(
+    replace(point, state=state) for state in RECOVERY_STATES for point in POINTS if point.timing_type == "recovery_rising")
 
 
 def pwl(start, edges, vdd):
@@ -307,7 +320,7 @@ def check(head, netlist_paths, library_path, vdd, folder, workers, report=print)
     committed = {point: liberty_value(library, point) for point in POINTS}
     tables = {}
     for point in RUNS:
-        tables.setdefault((point.timing_type, point.edge, point.pulsed), []).append(point)
+        tables.setdefault((point.timing_type, point.edge, point.state), []).append(point)
     with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
         finished = list(pool.map(lambda points: run_table(points, head, ports, vdd, folder, report),
                                  tables.values()))
