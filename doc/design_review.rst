@@ -139,7 +139,12 @@ The review of the dense column compiler (D1 to D6) read the log of the commits f
    * - F2
      - Searches at a 10 fC charge tolerance from a never-clocked flip-flop gave slow hold of a falling D 28.6 ps, not 69.4 ps.
      - high
-     - Setup and hold fixed: charge tolerance 1e-18 C, both states; recovery pending.
+     - Fixed. Charge tolerance 1e-18 C, both states.
+     - Spec row ``dfrq_constraints_resimulated``
+   * - F3
+     - At the slow corner a 0.3 ns set-up clock pulse left recovery at 0.0186 ns slews 2.2 ps early.
+     - medium
+     - Fixed. Every set-up clock pulse is 1 ns wide.
      - Spec row ``dfrq_constraints_resimulated``
 
 Review of the load sweeps

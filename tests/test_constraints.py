@@ -4,7 +4,7 @@ import pytest
 
 from advota.characterise import constraints, decks, writer
 from advota.characterise.constraints import ConstraintError, Outcome
-from advota.characterise.library import CELLS, CONSTRAINT_SLEWS, CORNERS, GRIDS
+from advota.characterise.library import CELLS, CONSTRAINT_SLEWS, CORNERS, GRIDS, SET_UP_SLEW
 from tests import listed
 
 CORNER = CORNERS["typ_1p20V_25C"]
@@ -293,6 +293,20 @@ def test_races_from_the_reset_also_run_from_a_clocked_flip_flop(name, data):
     assert preps["clocked"]["CLK"] == (0, [(constraints.STORE_RISE, 1), (constraints.STORE_FALL, 0)])
     assert preps["clocked"]["D"] == data
     assert all(time < constraints.RACE_START for _, set_up in preps["clocked"].values() for time, _ in set_up)
+
+
+def test_set_up_clock_pulses_are_a_nanosecond_wide():
+    # every clock pulse of a set-up sequence, and every set-up edge ended before the earliest race edge
+    widths = []
+    for table in constraints.tables(FLIP_FLOP):
+        for case in table.cases:
+            prep = table.races(case, 0.0186, 0.0186, 0.2).prep
+            clock = prep["CLK"][1]
+            widths += [fall - rise for (rise, high), (fall, low) in zip(clock[::2], clock[1::2]) if high and not low]
+            for pin, (_, set_up) in prep.items():
+                assert all(time + decks.ramp(SET_UP_SLEW) < constraints.RACE_START for time, _ in set_up), (table.name, case, pin)
+    print(f"set-up clock pulses: {sorted(set(widths))} ns wide")
+    assert widths and min(widths) >= 1.0
 
 
 def test_clock_pulse_that_stores_a_one_runs_from_both_states():

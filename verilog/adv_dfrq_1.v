@@ -19,12 +19,12 @@ module adv_dfrq_1 (CLK, D, RESET_B, Q);
     (posedge CLK => (Q +: D)) = (0.442811, 0.407389);
     (negedge RESET_B => (Q +: 1'b0)) = (0.383389, 0.383389);
 
-    $setuphold(posedge CLK, posedge D, 0.0684611, 0.234644);
-    $setuphold(posedge CLK, negedge D, 0.198026, 0.0568886);
-    $recrem(posedge RESET_B, posedge CLK, 0.0375875, 0.0586003);
+    $setuphold(posedge CLK, posedge D, 0.0693721, 0.234626);
+    $setuphold(posedge CLK, negedge D, 0.198049, 0.0568885);
+    $recrem(posedge RESET_B, posedge CLK, 0.0381429, 0.0585992);
     $width(posedge CLK, 1.29471);
     $width(negedge CLK, 1.07095);
-    $width(negedge RESET_B, 1.3274);
+    $width(negedge RESET_B, 1.32742);
   endspecify
 endmodule
 `endcelldefine

@@ -29,12 +29,14 @@ SETTLE_DELAYS = 2
 # Q must end within this share of the swing from its rail
 END_BAND = 0.2
 
-# set-up sequence (ns): reset released, a 1 clocked in, D moved on, and the earliest start of a race edge
+# set-up sequence (ns): reset released, a level clocked in, D moved on, and the earliest start of a race edge.
+# The set-up clock pulse is 1 ns wide, as an ordinary clock pulse is: at the slow corner a 0.3 ns pulse under the
+# reset left recovery at 0.0186 ns slews 2.2 ps earlier.
 RELEASE = 0.1
 STORE_RISE = 0.5
-STORE_FALL = 0.8
-DATA_MOVE = 1.1
-RACE_START = 1.4
+STORE_FALL = 1.5
+DATA_MOVE = 1.8
+RACE_START = 2.1
 END_MARGIN = 0.005
 
 # The nodes of a flip-flop hold a few fC, and ngspice's default charge tolerance of 10 fC let its time step run
@@ -243,8 +245,10 @@ def held(spec, clocked_in_reset):
     return {spec.clear: (0, []), spec.data: (1, []), spec.clock: (0, clocking)}
 
 
-# A race that ends with Q at 0 before the measured edge runs from two states, the reset released with no clock edge
-# since and a 0 clocked in after the release, and a table takes the worse of the two at each point.
+# A race from a cleared flip-flop runs from two states, and a table takes the worse of the two at each point. For
+# setup, hold and the clock pulse they are the reset released with no clock edge since ("reset") and a 0 clocked in
+# after the release ("clocked"); for recovery and removal, the reset held since power-up with no clock edge
+# ("reset") and with one clock pulse under it ("clocked").
 STATES = ["reset", "clocked"]
 
 

@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 from advota import liberty
+from advota.characterise.constraints import STORE_FALL, STORE_RISE
 from advota.characterise.library import GRIDS
 from advota.checks import metal2_tracks
 from advota.views.lef import Layout, LayoutError, read_layout
@@ -30,6 +31,8 @@ LOAD = 0.0234
 CONSTRAINT_SLEW = 0.0186
 # the lightest load of the tables, on which the characteriser's constraint searches run (pF)
 SEARCH_LOAD = GRIDS["kit"].loads[0]
+# the width of the clock pulse that sets a flip-flop up before a constraint race (ns)
+SET_UP_PULSE = STORE_FALL - STORE_RISE
 VDD = 1.2
 
 
@@ -263,8 +266,8 @@ def report(rows, flip_flops, run, dense=()):
         "",
         "A setup, hold, recovery or removal time of this characteriser is the least offset at which the delay",
         f"to Q, with {SEARCH_LOAD * 1000:g} fF on Q, is at most 10 % above its value at a generous offset. A race that",
-        "starts from a cleared flip-flop runs with and without a clock pulse since the reset, and the worse",
-        "counts. The kit's Liberty does not state its",
+        f"starts from a cleared flip-flop runs with and without a clock pulse {SET_UP_PULSE:g} ns wide since or under",
+        "the reset, and the worse counts. The kit's Liberty does not state its",
         "criterion, so its constraints are compared with the kit flip-flop's row of this characteriser, not",
         "with adv_dfrq_1 directly.",
         "",

@@ -92,7 +92,7 @@ Run `make` to build the library and sign it off. The stages run in this order, a
 
 The committed LEF, Liberty and Verilog (`lef/`, `lib/`, `verilog/`) are held equal to the rebuilt ones by sign-off, Liberty figures within 1 %. After you change a cell or the characteriser, run `make views-update` and commit the new views with the change.
 
-The characteriser first runs a settling probe for each arc table, with every load as its own copy of the cell at the fastest slew, and measures how long each load takes to settle within 0.1 % of VDD of its rail and how fast its output edge is. Each slew row then runs as one ngspice process with one copy of the cell, which a control block runs once for each load, in a window of the row's input ramp and 1.5 times that load's settling time, with a largest step of a sixteenth of that load's output slew (from 5 ps to 20 ps). The supply's charge is metered on a capacitor that the solver integrates with the circuit, and a point whose output has not settled at the end of its window fails the run. The processes run on as many workers as the process has cores (by its CPU affinity). Each ngspice process uses one thread. A flip-flop's setup, hold, recovery, removal and pulse-width tables are found by a secant search of at most 14 steps, one ngspice run for each step of each table row, with 1 fF on Q and ngspice's charge tolerance at 1e-18 C. A race that starts from a cleared flip-flop runs twice, once with no clock edge since the reset and once after one clock pulse, and each point takes the worse of the two.
+The characteriser first runs a settling probe for each arc table, with every load as its own copy of the cell at the fastest slew, and measures how long each load takes to settle within 0.1 % of VDD of its rail and how fast its output edge is. Each slew row then runs as one ngspice process with one copy of the cell, which a control block runs once for each load, in a window of the row's input ramp and 1.5 times that load's settling time, with a largest step of a sixteenth of that load's output slew (from 5 ps to 20 ps). The supply's charge is metered on a capacitor that the solver integrates with the circuit, and a point whose output has not settled at the end of its window fails the run. The processes run on as many workers as the process has cores (by its CPU affinity). Each ngspice process uses one thread. A flip-flop's setup, hold, recovery, removal and pulse-width tables are found by a secant search of at most 14 steps, one ngspice run for each step of each table row, with 1 fF on Q and ngspice's charge tolerance at 1e-18 C. A race that starts from a cleared flip-flop runs twice, once with no clock edge since the reset and once after one clock pulse, and each point takes the worse of the two. Every clock pulse that sets a flip-flop up before a race is 1 ns wide, as an ordinary clock pulse is.
 
 Run `make test` to run the unit tests beside `make`, which builds and signs off everything; the unit tests' log is printed when both have ended.
 

@@ -42,15 +42,15 @@ one rising and one falling CLK edge while Q holds.
 
 A setup, hold, recovery or removal time of this characteriser is the least offset at which the delay
 to Q, with 1 fF on Q, is at most 10 % above its value at a generous offset. A race that
-starts from a cleared flip-flop runs with and without a clock pulse since the reset, and the worse
-counts. The kit's Liberty does not state its
+starts from a cleared flip-flop runs with and without a clock pulse 1 ns wide since or under
+the reset, and the worse counts. The kit's Liberty does not state its
 criterion, so its constraints are compared with the kit flip-flop's row of this characteriser, not
 with adv_dfrq_1 directly.
 
 | cell | figures from | area (um2) | clock to Q (ps) | setup (ps) | hold (ps) | Q transition (fJ) | clock, Q holds (fJ) | leakage (pW) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| adv_dfrq_1 | advota.characterise | 45.36 | 302.1 | 23.6 | 54.2 | 33.38 | 28.40 | 481.3 |
-| sg13g2_dfrbp_1 | advota.characterise | 52.62 | 258.5 | 167.3 | -16.1 | 26.41 | 22.00 | 474.7 |
+| adv_dfrq_1 | advota.characterise | 45.36 | 302.1 | 23.7 | 54.2 | 33.38 | 28.40 | 481.3 |
+| sg13g2_dfrbp_1 | advota.characterise | 52.62 | 258.5 | 167.6 | -16.1 | 26.41 | 22.00 | 474.7 |
 | sg13g2_dfrbp_1 | kit Liberty | 52.62 | 286.6 | 114.9 | -31.8 | 46.95 | 31.02 | 567.0 |
 | sg13g2_dfrbpq_1 | kit Liberty | 48.99 | 259.6 | 112.5 | -34.2 | 25.62 | 30.99 | 510.5 |
 
@@ -76,7 +76,7 @@ The measure finds tracks k = 0, 1, 2, 3, 6, 8, 9 free over adv_celem_1. A count 
 
 ## Run
 
-The figures of the library's cells come from the Liberty files committed under lib/ at commit 0ad0f83 (make views-update after the constraint searches took ngspice's charge tolerance to 1e-18 C and began to search from a clocked flip-flop as well). The kit cells' figures, the GDS and the CDL come from make kit-liberty in the same build, on 2026-12-24.
+The figures of the library's cells come from the Liberty files committed under lib/ by make views-update in the commit that widened the constraint searches' set-up clock pulse to 1 ns (its parent is 9aa5108). The kit cells' figures, the GDS and the CDL come from make kit-liberty in the same build, on 2026-12-24.
 
 The page is written by these commands, run from the repository root:
 
