@@ -30,8 +30,7 @@ SETTLE_DELAYS = 2
 END_BAND = 0.2
 
 # set-up sequence (ns): reset released, a level clocked in, D moved on, and the earliest start of a race edge.
-# The set-up clock pulse is 1 ns wide, as an ordinary clock pulse is: at the slow corner a 0.3 ns pulse under the
-# reset left recovery at 0.0186 ns slews 2.2 ps earlier.
+# The set-up clock pulse is 1 ns wide, as an ordinary clock pulse is.
 RELEASE = 0.1
 STORE_RISE = 0.5
 STORE_FALL = 1.5

@@ -46,8 +46,7 @@ OPTIONS = ".option method=gear klu reltol=1e-4 trtol=1"
 
 # set-up (ns): reset released, one clock pulse that stores the first level, D or the reset moved, the clock
 # pulse under a reset asserted again, and the measured clock edge, whose middle lies at EDGE. Every set-up clock
-# pulse is 1 ns wide, as an ordinary clock pulse is, so that the flip-flop starts from the state that such a pulse
-# leaves at the slow corner too.
+# pulse is 1 ns wide, as an ordinary clock pulse is.
 RELEASE = 0.1
 PULSE = (0.5, 1.5)
 MOVE = 1.8
@@ -121,11 +120,11 @@ class Point:
             data = (1 - level, [(MOVE, SET_UP_SLEW, level), (EDGE + offset, self.slew, 1 - level)])
             return {"CLK": clock, "D": data, "RESET_B": (0, [release])}, level
         if self.timing_type == "recovery_rising":
+            if self.state not in RECOVERY_STATES:
+                raise CheckError(f"{self.label}: no recovery state {self.state!r}")
             race = (EDGE - offset, self.slew, 1)
             if self.state == "held":
                 return {"CLK": clock, "D": (1, []), "RESET_B": (0, [race])}, 1
-            if self.state not in ("reasserted", "pulsed"):
-                raise CheckError(f"{self.label}: no recovery state {self.state!r}")
             reset = (0, [release, (MOVE, SET_UP_SLEW, 0), race])
             if self.state == "pulsed":
                 clock = (0, clock[1][:2] + [(PULSE_UNDER_RESET[0], SET_UP_SLEW, 1),
